@@ -1,0 +1,199 @@
+"""Layout of bitcell7t: Magic devices placed with klayout.db and wired on li, met1, met2 and met3."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from alsike import devices, draw, ports, tech  # noqa: E402
+from alsike.devices import Device  # noqa: E402
+from alsike.via_stack import via_stack  # noqa: E402
+
+PORTS = ["BL", "WL", "W", "WB", "VDD", "VSS"]
+
+# device table: name, model, W, gate contact side, column
+DEVICES = {
+    "M1": ("nfet_01v8_lvt", 0.42, "top", 3),
+    "M2": ("pfet_01v8", 0.42, "bottom", 0),
+    "M3": ("nfet_01v8_lvt", 0.84, "top", 0),
+    "M4": ("pfet_01v8", 0.42, "bottom", 1),
+    "M5": ("nfet_01v8_lvt", 0.84, "top", 1),
+    "M6": ("nfet_01v8_lvt", 0.84, "bottom", 2),
+    "M7": ("pfet_01v8", 0.42, "top", 2),
+}
+
+PITCH = 1.0          # column pitch
+FIRST = 0.5          # centre of column 0 from the left edge
+NFET_BOTTOM = 0.90   # lower edge of the nfet diffusions
+GAP = 0.94           # nfet diffusion top to pfet diffusion bottom
+RAIL = 0.30          # VDD and VSS rail width
+LINE = 0.40          # WL, W and WB width on met3
+BL_WIDTH = 0.17
+
+
+def build(path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("bitcell7t")
+    um = tech.um
+
+    # devices
+    placed = {}
+    devices.generate([Device(m, w, 0.15, g) for m, w, g, c in DEVICES.values()])
+    nfet_top = NFET_BOTTOM + max(w for m, w, g, c in DEVICES.values() if m.startswith("n"))
+    pfet_bottom = nfet_top + GAP
+    for name, (model, width, gate, column) in DEVICES.items():
+        device = Device(model, width, 0.15, gate)
+        sub = devices.place(layout, device)
+        t = devices.terminals(layout, sub)
+        x = FIRST + column * PITCH
+        y = NFET_BOTTOM if device.kind == "n" else pfet_bottom
+        shift = db.Trans(um(x) - t.diff.center().x, um(y) - t.diff.bottom)
+        cell.insert(db.CellInstArray(sub.cell_index(), shift))
+        placed[name] = (x, devices.Terminals(t.diff.transformed(shift), t.left.transformed(shift),
+                                             t.right.transformed(shift),
+                                             [p.transformed(shift) for p in t.gates]))
+
+    def edges(b):
+        return b.left / 1000, b.bottom / 1000, b.right / 1000, b.top / 1000
+
+    pfet_top = pfet_bottom + max(w for m, w, g, c in DEVICES.values() if m.startswith("p"))
+    x_m1 = placed["M1"][0]
+    width = x_m1 + 0.365 + 0.205 + BL_WIDTH / 2 + 0.07 + 0.1
+    gate_w = placed["M7"][1].gates[-1]
+    height = gate_w.top / 1000 + 0.085 + 0.14 + RAIL + 0.02
+
+    # rails with their taps
+    draw.box(cell, "met1", 0, 0, width, RAIL)
+    draw.box(cell, "li", 0, 0, width, RAIL)
+    draw.box(cell, "met1", 0, height - RAIL, width, height)
+    draw.box(cell, "li", 0, height - RAIL, width, height)
+    for i in range(int(width / 0.36)):
+        x = 0.1 + i * 0.36
+        draw.box(cell, "mcon", x, RAIL / 2 - 0.085, x + 0.17, RAIL / 2 + 0.085)
+        draw.box(cell, "mcon", x, height - RAIL / 2 - 0.085, x + 0.17, height - RAIL / 2 + 0.085)
+
+    tap_left, tap_right = 0.2, FIRST + PITCH + 0.45
+    ptap = (tap_left, NFET_BOTTOM - 0.27 - 0.30, tap_right, NFET_BOTTOM - 0.27)
+    ntap = (tap_left, pfet_top + 0.27, tap_right, pfet_top + 0.27 + 0.30)
+    for tap, implant, top_side in ((ptap, "psdm", False), (ntap, "nsdm", True)):
+        draw.box(cell, "tap", *tap)
+        draw.box(cell, implant, tap[0] - 0.125, tap[1] - 0.125, tap[2] + 0.125, tap[3] + 0.125)
+        yc = (tap[1] + tap[3]) / 2
+        for i in range(int((tap[2] - tap[0] - 0.24 + 0.17) / 0.34)):
+            x = tap[0] + 0.12 + i * 0.34
+            draw.box(cell, "licon", x, yc - 0.085, x + 0.17, yc + 0.085)
+        if top_side:
+            draw.box(cell, "li", tap[0], tap[1] - 0.02, tap[2], height)
+        else:
+            draw.box(cell, "li", tap[0], 0, tap[2], tap[3] + 0.02)
+
+    # supply stripes of the inverters
+    for name in ("M3", "M5"):
+        stripe = placed[name][1].left
+        draw.box(cell, "li", stripe.left / 1000, RAIL - 0.01, stripe.right / 1000, stripe.bottom / 1000 + 0.01)
+    for name in ("M2", "M4"):
+        stripe = placed[name][1].left
+        draw.box(cell, "li", stripe.left / 1000, stripe.top / 1000 - 0.01, stripe.right / 1000, height - RAIL + 0.01)
+
+    # gates of the two inverters joined across the gap
+    for nfet, pfet in (("M3", "M2"), ("M5", "M4")):
+        low = placed[nfet][1].gates[-1]
+        high = placed[pfet][1].gates[0]
+        draw.box(cell, "li", low.left / 1000, low.bottom / 1000, low.right / 1000, high.top / 1000)
+        draw.box(cell, "poly", low.left / 1000, low.bottom / 1000, low.right / 1000, high.top / 1000)
+
+    gap_low, gap_high = nfet_top + 0.19, pfet_bottom - 0.19
+    gap_mid = (nfet_top + pfet_bottom) / 2
+
+    # QB: drains of inverter A to the gate of inverter B
+    x_a = placed["M3"][0]
+    strap = (x_a + 0.335, x_a + 0.505)
+    for name, at_top in (("M3", True), ("M2", False)):
+        stripe = placed[name][1].right
+        if at_top:
+            draw.box(cell, "li", stripe.left / 1000, stripe.top / 1000 - 0.17, strap[1], stripe.top / 1000)
+        else:
+            draw.box(cell, "li", stripe.left / 1000, stripe.bottom / 1000, strap[1], stripe.bottom / 1000 + 0.17)
+    draw.box(cell, "li", strap[0], placed["M3"][1].right.top / 1000 - 0.17, strap[1],
+             placed["M2"][1].right.bottom / 1000 + 0.17)
+    gate_b = placed["M5"][1].gates[-1]
+    draw.box(cell, "li", strap[0], gap_mid - 0.12, gate_b.left / 1000 + 0.01, gap_mid + 0.12)
+
+    # QF: drains of inverter B to the left side of the transmission gate
+    for left, right in (("M5", "M6"), ("M4", "M7")):
+        a = placed[left][1].right
+        b = placed[right][1].left
+        low, high = max(a.bottom, b.bottom) / 1000, min(a.top, b.top) / 1000
+        draw.box(cell, "li", a.left / 1000, low, b.right / 1000, high)
+    m6_left, m7_left = placed["M6"][1].left, placed["M7"][1].left
+    draw.box(cell, "li", m6_left.left / 1000, m6_left.top / 1000 - 0.01, m6_left.right / 1000, m7_left.bottom / 1000 + 0.01)
+
+    # Q: transmission gate, access device and the gate of inverter A
+    m6_right, m7_right = placed["M6"][1].right, placed["M7"][1].right
+    draw.box(cell, "li", m6_right.left / 1000, m6_right.top / 1000 - 0.01, m6_right.right / 1000, m7_right.bottom / 1000 + 0.01)
+    m1 = placed["M1"][1]
+    draw.box(cell, "li", m6_right.left / 1000, m1.diff.bottom / 1000, m1.left.right / 1000, m1.diff.top / 1000)
+    gate_a = placed["M3"][1].gates[-1]
+    xq_a = (gate_a.left + gate_a.right) / 2000
+    xq_t = (m6_right.left + m6_right.right) / 2000
+    via_stack(cell, "li", "met1", (xq_a - 0.085, gap_mid - 0.085, xq_a + 0.085, gap_mid + 0.085))
+    via_stack(cell, "li", "met1", (xq_t - 0.085, gap_mid - 0.085, xq_t + 0.085, gap_mid + 0.085))
+    draw.box(cell, "met1", xq_a, gap_mid - 0.085, xq_t, gap_mid + 0.085)
+
+    # word lines on met3
+    lines = {}
+    for port, name, index in (("WL", "M1", -1), ("WB", "M6", 0), ("W", "M7", -1)):
+        pad = placed[name][1].gates[index]
+        xc, yc = (pad.left + pad.right) / 2000, (pad.bottom + pad.top) / 2000
+        via_stack(cell, "li", "met3", edges(pad))
+        lines[port] = (0, yc - LINE / 2, width, yc + LINE / 2)
+    for port in ("WL", "WB"):
+        draw.box(cell, "met3", *lines[port])
+        ports.label(cell, "met3", port, lines[port])
+    # The Write line is its own strap cell, so that one column's segment can be dropped.
+    strap_cell = layout.create_cell("bitcell7t_wstrap")
+    draw.box(strap_cell, "met3", *lines["W"])
+    cell.insert(db.CellInstArray(strap_cell.cell_index(), db.Trans()))
+    ports.label(cell, "met3", "W", lines["W"])
+
+    # bitline on met2
+    x_bl = width - 0.1 - 0.07 - BL_WIDTH / 2
+    y_bl = (m1.right.bottom + m1.right.top) / 2000
+    x_drain = (m1.right.left + m1.right.right) / 2000
+    via_stack(cell, "li", "met1", (x_drain - 0.085, y_bl - 0.085, x_drain + 0.085, y_bl + 0.085))
+    via_stack(cell, "met1", "met2", (x_bl - 0.075, y_bl - 0.075, x_bl + 0.075, y_bl + 0.075))
+    draw.box(cell, "met1", x_drain, y_bl - 0.16, x_bl, y_bl + 0.16)
+    bitline = (x_bl - BL_WIDTH / 2, 0, x_bl + BL_WIDTH / 2, height)
+    draw.box(cell, "met2", *bitline)
+    ports.label(cell, "met2", "BL", bitline)
+
+    # supplies
+    ports.label(cell, "met1", "VSS", (0, 0, width, RAIL))
+    ports.label(cell, "met1", "VDD", (0, height - RAIL, width, height))
+
+    # wells and implants
+    nwell_bottom = pfet_bottom - 0.5
+    draw.box(cell, "nwell", 0, nwell_bottom, width, height)
+    for layer_name in ("nsdm", "psdm", "lvtn", "hvtp"):
+        draw.close_gaps(cell, layer_name)
+
+    ports.check_labelled(cell, PORTS)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    draw.write_gds(layout, cell, path)
+    return width, height
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("output", type=Path)
+    args = parser.parse_args()
+    width, height = build(args.output)
+    print(f"bitcell7t: {width:.3f} x {height:.3f} um = {width * height:.2f} um2")
+
+
+if __name__ == "__main__":
+    main()
