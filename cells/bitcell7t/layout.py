@@ -106,7 +106,6 @@ def build(path):
         draw.box(cell, "li", low.left / 1000, low.bottom / 1000, low.right / 1000, high.top / 1000)
         draw.box(cell, "poly", low.left / 1000, low.bottom / 1000, low.right / 1000, high.top / 1000)
 
-    gap_low, gap_high = nfet_top + 0.19, pfet_bottom - 0.19
     gap_mid = (nfet_top + pfet_bottom) / 2
 
     # QB: drains of inverter A to the gate of inverter B

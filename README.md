@@ -1,0 +1,55 @@
+# alsike-arrays
+
+`sram16x8` is a 16-word by 8-bit SRAM macro for always-on retention memory in a sensor
+microcontroller, built on the SKY130 1.8 V devices. Its bitcell is a single-ended 7T cell: one
+access nfet to a single bitline, two inverters, and a transmission gate that the Write line opens
+so that a write does not fight the feedback. Low standby current and safe retention at a reduced
+supply matter more here than speed. The macro is drawn with `alsike`, our Python library of
+layout primitives, which places devices from Magic's sky130 generators with klayout.db and
+wires them.
+
+What exists today is the baseline bitcell `bitcell7t` with its schematic, layout and read SNM
+bench. The rest of the macro is listed in `signoff/pending`.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | builds every netlist and layout from source into `build/` |
+| `make test` | runs pytest, then `signoff run signoff/sram16x8.toml`, then prints `signoff/pending` |
+
+`.ci/run` installs the Python packages (and `make`, `patch` and `rsync` if they are missing),
+gives the run an empty HOME and calls `make test`.
+
+## Sign-off
+
+Sign-off is the machine's `signoff` command. Only a last line of `SIGNOFF PASS` means signed
+off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which the
+test command prints. The limits files under `signoff/` are copies of the locked ones and are
+renewed with `rsync -rl --exclude pending ../shared/lock/ .` from the project root.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| xschem 3.4 | schematics, symbols and their netlists |
+| Magic 8.3 | the sky130 device generators, and extraction inside `signoff` |
+| KLayout 0.30 (klayout.db in Python) | placement and wiring, DRC inside `signoff` |
+| netgen | LVS inside `signoff` |
+| ngspice 45 | benches, on `libs.tech/combined/sky130.lib.spice` of the PDK |
+| `signoff` | DRC, LVS, extraction, the specification table and the planted faults |
+| Python 3.11 | klayout, numpy, scipy, pandas, jinja2, pytest |
+
+The PDK is found through `PDK_ROOT`, which must hold `sky130A`. Every Python package that
+the requirements name is served, so none is replaced.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| `alsike/` | the library: layers and rules, Magic device cache, via stack, port labels, SNM arithmetic |
+| `cells/bitcell7t/` | schematic, symbol, netlist rule and layout script of the bitcell |
+| `benches/` | ngspice decks |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/` | design notes, the design review table and bench reports |
+| `tests/` | pytest; `tests/cases` holds our own inputs, `tests/faults` the planted faults |
