@@ -175,8 +175,12 @@ def build(path):
     ports.label(cell, "met1", "VDD", (0, height - RAIL, width, height))
 
     # wells and implants
-    nwell_bottom = pfet_bottom - 0.5
-    draw.box(cell, "nwell", 0, nwell_bottom, width, height)
+    # the well keeps its spacing from every nfet, however wide the nfets are drawn
+    nwell = db.Region(db.Box(0, um(pfet_bottom - 0.5), um(width), um(height)))
+    for name, (model, *_rest) in DEVICES.items():
+        if model.startswith("n"):
+            nwell -= db.Region(placed[name][1].diff).sized(um(tech.NWELL_SPACE_NDIFF))
+    cell.shapes(tech.layer(layout, "nwell")).insert(nwell)
     for layer_name in ("nsdm", "psdm", "lvtn", "hvtp"):
         draw.close_gaps(cell, layer_name)
 
