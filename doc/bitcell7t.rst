@@ -1,0 +1,225 @@
+bitcell7t
+=========
+
+``bitcell7t`` is the single-ended 7T cell of ``sram16x8``. The access nfet M1 connects the
+bitline BL to the storage node Q. Inverter A (M2, M3) drives QB from Q, inverter B (M4, M5)
+drives QF from QB, and a transmission gate (M6, M7) closes the loop from QF back to Q. In a
+write, W goes high and WB low, the gate opens, and BL drives Q through M1 without a fight
+with the feedback. When the cell is idle or read, the gate is closed and the loop holds the
+data. The device numbering follows Fig. 1 of "DOE-ILP Based Simultaneous Power and Read
+Stability Optimization in Nano-CMOS SRAM".
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Direction
+     - Meaning
+   * - BL
+     - met2, vertical
+     - inout
+     - bitline of the column
+   * - WL
+     - met3, horizontal
+     - input
+     - word line, high to read or write
+   * - W
+     - met3, horizontal
+     - input
+     - write line, high opens the transmission gate (pfet side); drawn as the strap cell ``bitcell7t_wstrap``
+   * - WB
+     - met3, horizontal
+     - input
+     - complement of W (nfet side)
+   * - VDD
+     - met1 rail at the top edge
+     - supply
+     - also the nwell, through the ntap under the rail
+   * - VSS
+     - met1 rail at the bottom edge
+     - supply
+     - also the substrate, through the ptap over the rail
+
+Devices
+-------
+
+This is the baseline cell of the flavour study, with every factor at 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Role
+     - Model
+     - W/L (um)
+   * - M1
+     - access, BL to Q
+     - nfet_01v8_lvt
+     - 0.42/0.15
+   * - M2
+     - load of inverter A
+     - pfet_01v8
+     - 0.42/0.15
+   * - M3
+     - driver of inverter A
+     - nfet_01v8_lvt
+     - 0.84/0.15
+   * - M4
+     - load of inverter B
+     - pfet_01v8
+     - 0.42/0.15
+   * - M5
+     - driver of inverter B
+     - nfet_01v8_lvt
+     - 0.84/0.15
+   * - M6
+     - transmission gate nfet, gate WB
+     - nfet_01v8_lvt
+     - 0.84/0.15
+   * - M7
+     - transmission gate pfet, gate W
+     - pfet_01v8
+     - 0.42/0.15
+
+Reading a 0 sets the read SNM, because M1 pulls Q up against M6, M7 and M5 in series. The
+write of a 1 goes through M1 alone and must lift Q past the trip point of inverter A within
+the 5 ns pulse. A wider M1 helps the write and hurts the read, so both were held together
+in the sizing. With these sizes both rows keep a margin of at least 70 mV at every corner
+(table below). With M1 four times wider the cell loses its 0 during a read.
+
+Layout
+------
+
+The layout script ``cells/bitcell7t/layout.py`` places seven devices from Magic's sky130
+generators with klayout.db. The nfets sit in a row over the VSS rail and the pfets in a row
+under the VDD rail, with the gates of each inverter stacked in one column so that their
+gate contacts meet in the gap between the rows. Local wiring is on li. Q crosses the
+inverters on met1, BL runs down the column on met2, and WL, W and WB run along the row on
+met3, so that alternate rows can be flipped about X and share their rails. The well keeps
+0.34 um from every nfet diffusion, and the implants of neighbouring devices are merged.
+
+The cell pitch is 4.325 um along the row and 4.05 um along the column. The well of the
+first pfet column reaches 0.045 um past the left edge, where it merges with the neighbour's
+well in an array, so sign-off takes 4.37 um by 4.05 um, or 17.70 um2, for the bounding box.
+That misses the 15 um2 stretch row.
+
+Results
+-------
+
+Figures from ``signoff run signoff/sram16x8.toml`` on commit ``6e5f819``, read from
+``build/signoff/sram16x8/spec/values.csv``. Every figure is simulated on the extracted
+netlist. Read SNM is the smaller lobe of the butterfly with WL high, BL at VDD, W low and
+WB high. Write margin is Q after a 5 ns write of 1 from Q = 0, minus the trip point of
+inverter A.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Read SNM at 1.8 V (mV)
+     - Write margin at 1.62 V (mV)
+     - Write margin at 1.8 V (mV)
+   * - tt
+     - 287.3
+     - 368.5
+     - 492.3
+   * - ss
+     - 344.0
+     - 278.6
+     - 396.9
+   * - ff
+     - 234.9
+     - 458.4
+     - 585.6
+   * - sf
+     - 195.5
+     - 566.8
+     - 687.8
+   * - fs
+     - 369.1
+     - 171.2
+     - 299.2
+
+Both rows ask for at least 100 mV. The worst read SNM is at sf, where the nfets are slow
+and the pull-down path is weakest against M1. The worst write margin is at fs and 1.62 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Condition
+     - Mean (mV)
+     - Sigma (mV)
+     - Mean - 3 sigma (mV)
+     - Limit (mV)
+   * - read_snm_mc
+     - tt, 1.8 V, 40 samples
+     - 288.3
+     - 15.4
+     - 242.2
+     - at least 50
+   * - write_margin_mc
+     - fs, 1.62 V, 40 samples
+     - 171.3
+     - 40.2
+     - 90.5
+     - at least 50
+
+The mean and sigma are worked out from the mean - 3 sigma and mean + 3 sigma pair that
+the same run prints.
+
+Second simulation
+-----------------
+
+The largest square is checked against Seevinck's noise-source method at tt and 1.8 V by
+``tests/test_seevinck.py``. The loop of a copy of the netlist is cut at the inputs of both
+inverters, two DC sources push the stored 0 towards a 1, and the largest source at which
+the 0 survives is the SNM. On commit ``6e5f819``, ``pytest -s tests/test_seevinck.py`` printed
+287.0 mV for the noise sources against 287.3 mV for the largest square, on the schematic
+netlist. The test holds the two within
+10 mV. The DC figures do not change with extraction, because the extracted netlist adds
+capacitance only.
+
+Planted faults
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Caught by
+   * - access_w4
+     - M1 four times wider in the schematic and the layout script
+     - read_snm, with SNM from -175.0 mV (sf) to +33.9 mV (fs) over the five corners
+   * - poly_spacing
+     - the poly bridge of inverter B slid 0.55 um towards inverter A's gate contact
+     - drc, poly.2 in both KLayout's deck and Magic
+
+Both figures are from the faults check of the same sign-off run. The access_w4 values are
+real SNM figures of the patched, extracted cell, not a void run.
+
+Run time
+--------
+
+Measured under ``taskset -c 0,1`` on commit ``6e5f819``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Wall time
+     - Core time
+   * - ``signoff run signoff/sram16x8.toml --only spec`` (read_snm bench, five corners, two supplies, 80 mismatch samples)
+     - 24.3 s
+     - 0.72 core-minutes (36.6 s user, 6.3 s system)
+   * - ``signoff run signoff/sram16x8.toml``, whole
+     - 34.4 s
+     - 1.04 core-minutes
+   * - ``.ci/run`` on a clean clone
+     - 42.1 s
+     -

@@ -1,0 +1,129 @@
+Design review
+=============
+
+The architecture of ``sram16x8`` was reviewed before any design work in three independent
+passes, one each for ordinary operation, limits and mode changes, and budgets. A second
+review of the plan later added three cases on the periphery. This table keeps every finding
+with its failing case, the fix, and the test or run that covers it. Where the block that
+a finding concerns does not exist yet, the last column says "not built yet" and the item
+stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The first CI plan ran the pattern and trim benches at five corners for 6 minutes
+       each and repeated the trim bench for its fault, about 90 core-minutes, so CI could
+       not finish in 60 minutes on two cores.
+     - high
+     - trim_monotonic comes from a short bench on the extracted trimdelay block, which
+       also carries its fault. Calibration and the pattern share one bench per corner.
+       Quiet decks set a maximum step. The budget is kept in core-minutes and measured
+       under ``taskset -c 0,1``.
+     - The bitcell's share is measured (``doc/bitcell7t.rst``, section "Run time").
+       The trimdelay and pattern benches are not built yet.
+   * - 2
+     - With a regular-Vt access device, a 1 written at fs and 1.62 V reaches only
+       0.815 V after 5 ns against a trip point of 0.78 V, and 33 of 200 mismatch
+       samples never flip.
+     - high
+     - Two rows of our own: write_margin at all five corners at 1.62 V and 1.8 V, and
+       write_margin_mc at fs and 1.62 V over 40 samples. The margin is taken after a
+       5 ns pulse, never at DC. The baseline cell uses nfet_01v8_lvt for M1.
+     - ``signoff run signoff/sram16x8.toml``: rows write_margin and write_margin_mc of
+       the read_snm bench on the extracted bitcell7t.
+   * - 3
+     - A sense latch that SAE opens closes on the precharged bitline and turns every
+       0 into a 1, and one that SAE closes shows FF in every precharge phase.
+     - high
+     - An output register clocked by the rising edge of SAE. The pattern bench checks
+       DOUT at the end of every cycle.
+     - Not built yet (sense block, pattern bench).
+   * - 4
+     - A precharge that starts 200 to 275 ps before WL, W and WB close flips a
+       freshly written 0.
+     - medium
+     - A fixed end-of-cycle order, with PCHB timed from a dummy WL at the far end of
+       the rows. The pattern bench prints the gap.
+     - Not built yet (ctrl, pattern bench, and the schematic test that brings PCHB
+       forward by 0, 100 and 200 ps).
+   * - 5
+     - A mirror-biased delay needs 16 to 42 ns after CE rises to settle, but the first
+       read after standby needs SAE about 1.5 ns after the edge.
+     - medium
+     - Binary-weighted starving devices that TRIM switches fully on or off, so no
+       analog bias exists.
+     - Not built yet (trimdelay, and the retention bench whose first read comes at the
+       edge that raises CE).
+   * - 6
+     - A predictor of the mean plus half-effect times x, with x in {0, 1}, predicts
+       the all-zero state of a linear response at 29.1 instead of 30.0.
+     - medium
+     - The predictor is the mean plus half-effect times (2x - 1), given to the solver
+       in 0/1 form.
+     - Not built yet (the DOE study and its tests).
+   * - 7
+     - The 41 regular pfet pull-ups of the periphery leak about 375 nA at ff and 85 C,
+       which no budget covered.
+     - medium
+     - A standby budget at ff and 85 C, hvt pull-ups wherever the access time allows,
+       and the hold leakage of each DOE candidate at ff and 85 C.
+     - Not built yet (standby bench, DOE report).
+   * - 8
+     - With M1 four times wider the butterfly crosses once. An unsigned largest square
+       reports 123 to 320 mV and lets the fault through.
+     - medium
+     - The SNM is the side of the smaller lobe's largest square and is negative when a
+       lobe is gone. A single-crossing sweep is valid input.
+     - ``tests/test_snm.py::test_single_crossing_sweep`` on a committed sweep, and the
+       access_w4 fault, caught by the read_snm row with -175 mV at sf
+       (``doc/bitcell7t.rst``, section "Planted faults").
+   * - 9
+     - With a first clean code of 7, clamping the margin code at 7 passes every trim
+       row with no margin left.
+     - medium
+     - trim_margin is 0 when the first clean code is 7 or the code above it fails. One
+       calibration read reads both words.
+     - Not built yet (calibration arithmetic and its unit tests).
+   * - 10
+     - Written at 1.0 V through the nfet, Q reaches only 0.32 to 0.42 V, so a bench
+       that writes at the hold supply loses every 1.
+     - medium
+     - The retention bench writes and reads at ``{vdd}`` and holds at ``{vret}``.
+     - Not built yet (retention bench and its negative control).
+   * - 11
+     - Inputs sampled at the rising edge may change right after it. If the input
+       latches open when CLK falls, a new ADDR reaches the row gates while WL is
+       still high, and writing 00 to word 0 also pulses WL15 with the bitlines at 0.
+       A new DIN can likewise reach word 0 before its WL falls, and no DIN latch is
+       listed at all.
+     - high
+     - ADDR, DIN, WE and CE are latched, and the latches stay closed until the row has
+       closed and the write drivers are released. The pattern bench changes every input
+       right after its hold time.
+     - Not built yet (rowdec16, pattern bench). The rule stands in the pending rows of
+       both.
+   * - 12
+     - At ss and 1.62 V an access bench left at TRIM = 0 reports about 4.6 ns where
+       the chip needs code 7 and about 8.5 ns. Timed on a read of 1, it also passes
+       when SAE fires too early to read a 0.
+     - high
+     - t_access is measured at TRIM = 7 for both DOUT edges, and the bench fails unless
+       the checkerboard reads clean at 1.62 V with the code calibrated at 1.8 V.
+     - Not built yet (access bench). The rule stands in its pending row.
+   * - 13
+     - A delay of 1/(8 - code) gives small steps at low codes (0.375, 0.43 and
+       0.50 ns). One code of margin can then add under 4% to the WL-to-SAE time,
+       less than the mismatch spread of one cell's bitline fall, and
+       trim_monotonic accepts a step of any size.
+     - medium
+     - Every code step is sized above the 3-sigma spread of the bitline fall time from
+       a mismatch run. The trimdelay bench prints its smallest step and holds it to
+       that figure at every corner.
+     - Not built yet (trimdelay bench). The rule stands in its pending row.
