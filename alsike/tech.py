@@ -25,24 +25,11 @@ LAYERS = {
     "met3": (70, 20),
     "via3": (70, 44),
     "met4": (71, 20),
-    "boundary": (235, 4),
 }
 
 # label and pin purposes of the routing layers
-LABELS = {
-    "li": (67, 5),
-    "met1": (68, 5),
-    "met2": (69, 5),
-    "met3": (70, 5),
-    "met4": (71, 5),
-}
-PINS = {
-    "li": (67, 16),
-    "met1": (68, 16),
-    "met2": (69, 16),
-    "met3": (70, 16),
-    "met4": (71, 16),
-}
+LABELS = {name: (LAYERS[name][0], 5) for name in ("li", "met1", "met2", "met3", "met4")}
+PINS = {name: (number, 16) for name, (number, _) in LABELS.items()}
 
 # minimum width and spacing of each layer, um
 WIDTH = {

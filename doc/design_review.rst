@@ -3,7 +3,7 @@ Design review
 
 The architecture of ``sram16x8`` was reviewed before any design work in three independent
 passes, one each for ordinary operation, limits and mode changes, and budgets. A second
-review of the plan later added three cases on the periphery. This table keeps every finding
+review of the architecture later added three cases on the periphery. This table keeps every finding
 with its failing case, the fix, and the test or run that covers it. Where the block that
 a finding concerns does not exist yet, the last column says "not built yet" and the item
 stands in ``signoff/pending``.
