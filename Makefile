@@ -19,7 +19,7 @@ layouts: $(LAYOUTS)
 
 include cells/bitcell7t/netlist.mk
 
-build/gds/bitcell7t.gds: cells/bitcell7t/layout.py $(LIBRARY)
+build/gds/bitcell7t.gds: cells/bitcell7t/layout.py cells/bitcell7t/cell.py $(LIBRARY)
 	$(PYTHON) cells/bitcell7t/layout.py $@
 
 test: all

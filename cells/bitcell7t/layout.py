@@ -7,23 +7,14 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from alsike import devices, draw, ports, tech  # noqa: E402
 from alsike.devices import Device  # noqa: E402
 from alsike.via_stack import via_stack  # noqa: E402
+from cell import LENGTH, devices as cell_devices  # noqa: E402
 
 PORTS = ["BL", "WL", "W", "WB", "VDD", "VSS"]
-
-# device table: name, model, W, gate contact side, column
-DEVICES = {
-    "M1": ("nfet_01v8_lvt", 0.42, "top", 3),
-    "M2": ("pfet_01v8", 0.42, "bottom", 0),
-    "M3": ("nfet_01v8_lvt", 0.84, "top", 0),
-    "M4": ("pfet_01v8", 0.42, "bottom", 1),
-    "M5": ("nfet_01v8_lvt", 0.84, "top", 1),
-    "M6": ("nfet_01v8_lvt", 0.84, "bottom", 2),
-    "M7": ("pfet_01v8", 0.42, "top", 2),
-}
 
 PITCH = 1.0          # column pitch
 FIRST = 0.5          # centre of column 0 from the left edge
@@ -34,7 +25,8 @@ LINE = 0.40          # WL, W and WB width on met3
 BL_WIDTH = 0.17
 
 
-def build(path):
+def build(path, flavours=None):
+    table = cell_devices() if flavours is None else cell_devices(flavours)
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell("bitcell7t")
@@ -42,11 +34,11 @@ def build(path):
 
     # devices
     placed = {}
-    devices.generate([Device(m, w, 0.15, g) for m, w, g, c in DEVICES.values()])
-    nfet_top = NFET_BOTTOM + max(w for m, w, g, c in DEVICES.values() if m.startswith("n"))
+    devices.generate([Device(m, w, LENGTH, g) for m, w, g, c in table.values()])
+    nfet_top = NFET_BOTTOM + max(w for m, w, g, c in table.values() if m.startswith("n"))
     pfet_bottom = nfet_top + GAP
-    for name, (model, width, gate, column) in DEVICES.items():
-        device = Device(model, width, 0.15, gate)
+    for name, (model, width, gate, column) in table.items():
+        device = Device(model, width, LENGTH, gate)
         sub = devices.place(layout, device)
         t = devices.terminals(layout, sub)
         x = FIRST + column * PITCH
@@ -60,7 +52,7 @@ def build(path):
     def edges(b):
         return b.left / 1000, b.bottom / 1000, b.right / 1000, b.top / 1000
 
-    pfet_top = pfet_bottom + max(w for m, w, g, c in DEVICES.values() if m.startswith("p"))
+    pfet_top = pfet_bottom + max(w for m, w, g, c in table.values() if m.startswith("p"))
     x_m1 = placed["M1"][0]
     width = x_m1 + 0.365 + 0.205 + BL_WIDTH / 2 + 0.07 + 0.1
     gate_w = placed["M7"][1].gates[-1]
@@ -177,7 +169,7 @@ def build(path):
     # wells and implants
     # the well keeps its spacing from every nfet, however wide the nfets are drawn
     nwell = db.Region(db.Box(0, um(pfet_bottom - 0.5), um(width), um(height)))
-    for name, (model, *_rest) in DEVICES.items():
+    for name, (model, *_rest) in table.items():
         if model.startswith("n"):
             nwell -= db.Region(placed[name][1].diff).sized(um(tech.NWELL_SPACE_NDIFF))
     cell.shapes(tech.layer(layout, "nwell")).insert(nwell)
@@ -193,8 +185,10 @@ def build(path):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("output", type=Path)
+    parser.add_argument("--flavours", help="seven 0/1 digits, x1 first, in place of cell.py's choice")
     args = parser.parse_args()
-    width, height = build(args.output)
+    flavours = None if args.flavours is None else tuple(int(c) for c in args.flavours)
+    width, height = build(args.output, flavours)
     print(f"bitcell7t: {width:.3f} x {height:.3f} um = {width * height:.2f} um2")
 
 

@@ -3,6 +3,12 @@
 BITCELL7T_DIR := cells/bitcell7t
 XSCHEM ?= xschem
 
+# The device models and widths of the drawing follow cell.py, the one place where
+# the flavours are chosen.
+$(BITCELL7T_DIR)/bitcell7t.sch: $(BITCELL7T_DIR)/cell.py $(BITCELL7T_DIR)/schematic.py
+	$(PYTHON) $(BITCELL7T_DIR)/schematic.py
+	@touch $@
+
 # We netlist in LVS mode. It writes the top level as a .subckt with no .end,
 # and uses the kit's short device lines (W, L, nf, m), so DC results match the
 # hand-sized reference cell. xschem can exit without a netlist when HOME has no
