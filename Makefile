@@ -12,7 +12,14 @@ LAYOUTS := $(CELLS:%=build/gds/%.gds)
 .PHONY: all netlists layouts test pytest signoff pending clean
 .DELETE_ON_ERROR:
 
-all: netlists layouts
+all: build/python.stamp netlists layouts
+
+# Python packages of the project, installed once if any is missing
+build/python.stamp: pyproject.toml
+	@mkdir -p $(@D)
+	$(PYTHON) -c "import klayout.db, numpy, scipy, pandas, jinja2, pytest" 2>/dev/null || \
+	  $(PYTHON) -m pip install -q --disable-pip-version-check -e ".[test]"
+	@touch $@
 
 netlists: $(NETLISTS)
 layouts: $(LAYOUTS)
