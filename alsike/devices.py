@@ -22,7 +22,7 @@ class Device:
     model: str
     w: float
     l: float = 0.15
-    gate: str = "top"  # "top", "bottom" or "both"
+    gate: str = "top"  # "top", "bottom", "both" or "none"
 
     def __post_init__(self):
         if self.model not in tech.MODEL_LIMITS:
@@ -35,8 +35,8 @@ class Device:
         if self.l < l_min - 1e-9:
             raise DeviceError(f"{self.model}: L = {self.l} um is below {l_min} um, "
                               f"the shortest device its model covers")
-        if self.gate not in ("top", "bottom", "both"):
-            raise DeviceError(f"{self.model}: gate contact '{self.gate}' is not top, bottom or both")
+        if self.gate not in ("top", "bottom", "both", "none"):
+            raise DeviceError(f"{self.model}: gate contact '{self.gate}' is not top, bottom, both or none")
 
     @property
     def name(self):
@@ -103,17 +103,24 @@ def generate(devices):
     return paths
 
 
-def place(layout, device):
-    """The device's cell inside layout, read from the cache on first use."""
-    cell = layout.cell(device.name)
+def place(layout, device, without=()):
+    """The device's cell inside layout, read from the cache on first use.
+
+    Layers named in `without` are left out, for a cell that draws them itself
+    (one well over a row of pfets, say).
+    """
+    name = device.name + "".join(f"_no{layer}" for layer in without)
+    cell = layout.cell(name)
     if cell is not None:
         return cell
     path = generate([device])[device.name]
     source = db.Layout()
     source.read(str(path))
     top = source.cell(device.name) or source.top_cell()
-    cell = layout.create_cell(device.name)
+    cell = layout.create_cell(name)
     cell.copy_tree(top)
+    for layer in without:
+        cell.shapes(tech.layer(layout, layer)).clear()
     return cell
 
 

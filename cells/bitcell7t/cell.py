@@ -4,11 +4,12 @@
 FLAVOURS = (0, 0, 0, 0, 0, 0, 0)
 
 # name: models for x = 0 and x = 1, W in um, gate contact side, layout column
+# The inverter pfets share the gate contact of their nfet.
 DEVICES = {
     "M1": (("nfet_01v8_lvt", "nfet_01v8"), 0.42, "top", 3),
-    "M2": (("pfet_01v8", "pfet_01v8_hvt"), 0.42, "bottom", 0),
+    "M2": (("pfet_01v8", "pfet_01v8_hvt"), 0.42, "none", 0),
     "M3": (("nfet_01v8_lvt", "nfet_01v8"), 0.84, "top", 0),
-    "M4": (("pfet_01v8", "pfet_01v8_hvt"), 0.42, "bottom", 1),
+    "M4": (("pfet_01v8", "pfet_01v8_hvt"), 0.42, "none", 1),
     "M5": (("nfet_01v8_lvt", "nfet_01v8"), 0.84, "top", 1),
     "M6": (("nfet_01v8_lvt", "nfet_01v8"), 0.84, "bottom", 2),
     "M7": (("pfet_01v8", "pfet_01v8_hvt"), 0.42, "top", 2),

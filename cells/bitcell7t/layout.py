@@ -17,10 +17,10 @@ from cell import LENGTH, devices as cell_devices  # noqa: E402
 PORTS = ["BL", "WL", "W", "WB", "VDD", "VSS"]
 
 PITCH = 1.0          # column pitch
-FIRST = 0.5          # centre of column 0 from the left edge
-NFET_BOTTOM = 0.90   # lower edge of the nfet diffusions
-GAP = 0.94           # nfet diffusion top to pfet diffusion bottom
-RAIL = 0.30          # VDD and VSS rail width
+FIRST = 0.545        # centre of column 0 from the left edge
+NFET_BOTTOM = 0.79   # lower edge of the nfet diffusions
+GAP = 0.60           # nfet diffusion top to pfet diffusion bottom
+RAIL = 0.23          # VDD and VSS rail width
 LINE = 0.40          # WL, W and WB width on met3
 BL_WIDTH = 0.17
 
@@ -39,7 +39,8 @@ def build(path, flavours=None):
     pfet_bottom = nfet_top + GAP
     for name, (model, width, gate, column) in table.items():
         device = Device(model, width, LENGTH, gate)
-        sub = devices.place(layout, device)
+        # the cell draws one well over every pfet
+        sub = devices.place(layout, device, without=("nwell",) if device.kind == "p" else ())
         t = devices.terminals(layout, sub)
         x = FIRST + column * PITCH
         y = NFET_BOTTOM if device.kind == "n" else pfet_bottom
@@ -54,9 +55,9 @@ def build(path, flavours=None):
 
     pfet_top = pfet_bottom + max(w for m, w, g, c in table.values() if m.startswith("p"))
     x_m1 = placed["M1"][0]
-    width = x_m1 + 0.365 + 0.205 + BL_WIDTH / 2 + 0.07 + 0.1
+    width = x_m1 + 0.365 + 0.205 + BL_WIDTH / 2 + 0.07
     gate_w = placed["M7"][1].gates[-1]
-    height = gate_w.top / 1000 + 0.085 + 0.14 + RAIL + 0.02
+    height = gate_w.top / 1000 + 0.06 + 0.14 + RAIL
 
     # rails with their taps
     draw.box(cell, "met1", 0, 0, width, RAIL)
@@ -91,14 +92,12 @@ def build(path, flavours=None):
         stripe = placed[name][1].left
         draw.box(cell, "li", stripe.left / 1000, stripe.top / 1000 - 0.01, stripe.right / 1000, height - RAIL + 0.01)
 
-    # gates of the two inverters joined across the gap
+    # each inverter's pfet gate hangs from its nfet's gate contact
     for nfet, pfet in (("M3", "M2"), ("M5", "M4")):
-        low = placed[nfet][1].gates[-1]
-        high = placed[pfet][1].gates[0]
-        draw.box(cell, "li", low.left / 1000, low.bottom / 1000, low.right / 1000, high.top / 1000)
-        draw.box(cell, "poly", low.left / 1000, low.bottom / 1000, low.right / 1000, high.top / 1000)
+        pad = placed[nfet][1].gates[-1]
+        x = placed[nfet][0]
+        draw.box(cell, "poly", x - LENGTH / 2, pad.bottom / 1000, x + LENGTH / 2, placed[pfet][1].diff.bottom / 1000)
 
-    gap_mid = (nfet_top + pfet_bottom) / 2
 
     # QB: drains of inverter A to the gate of inverter B
     x_a = placed["M3"][0]
@@ -112,7 +111,7 @@ def build(path, flavours=None):
     draw.box(cell, "li", strap[0], placed["M3"][1].right.top / 1000 - 0.17, strap[1],
              placed["M2"][1].right.bottom / 1000 + 0.17)
     gate_b = placed["M5"][1].gates[-1]
-    draw.box(cell, "li", strap[0], gap_mid - 0.12, gate_b.left / 1000 + 0.01, gap_mid + 0.12)
+    draw.box(cell, "li", strap[0], gate_b.bottom / 1000, gate_b.left / 1000 + 0.01, gate_b.top / 1000)
 
     # QF: drains of inverter B to the left side of the transmission gate
     for left, right in (("M5", "M6"), ("M4", "M7")):
@@ -131,9 +130,10 @@ def build(path, flavours=None):
     gate_a = placed["M3"][1].gates[-1]
     xq_a = (gate_a.left + gate_a.right) / 2000
     xq_t = (m6_right.left + m6_right.right) / 2000
-    via_stack(cell, "li", "met1", (xq_a - 0.085, gap_mid - 0.085, xq_a + 0.085, gap_mid + 0.085))
-    via_stack(cell, "li", "met1", (xq_t - 0.085, gap_mid - 0.085, xq_t + 0.085, gap_mid + 0.085))
-    draw.box(cell, "met1", xq_a, gap_mid - 0.085, xq_t, gap_mid + 0.085)
+    y_q = (gate_a.bottom + gate_a.top) / 2000
+    via_stack(cell, "li", "met1", edges(gate_a))
+    via_stack(cell, "li", "met1", (xq_t - 0.085, y_q - 0.085, xq_t + 0.085, y_q + 0.085))
+    draw.box(cell, "met1", xq_a, y_q - 0.085, xq_t, y_q + 0.085)
 
     # word lines on met3
     lines = {}
@@ -152,7 +152,7 @@ def build(path, flavours=None):
     ports.label(cell, "met3", "W", lines["W"])
 
     # bitline on met2
-    x_bl = width - 0.1 - 0.07 - BL_WIDTH / 2
+    x_bl = width - 0.07 - BL_WIDTH / 2
     y_bl = (m1.right.bottom + m1.right.top) / 2000
     x_drain = (m1.right.left + m1.right.right) / 2000
     via_stack(cell, "li", "met1", (x_drain - 0.085, y_bl - 0.085, x_drain + 0.085, y_bl + 0.085))
@@ -168,7 +168,7 @@ def build(path, flavours=None):
 
     # wells and implants
     # the well keeps its spacing from every nfet, however wide the nfets are drawn
-    nwell = db.Region(db.Box(0, um(pfet_bottom - 0.5), um(width), um(height)))
+    nwell = db.Region(db.Box(0, um(nfet_top + tech.NWELL_SPACE_NDIFF), um(width), um(height)))
     for name, (model, *_rest) in table.items():
         if model.startswith("n"):
             nwell -= db.Region(placed[name][1].diff).sized(um(tech.NWELL_SPACE_NDIFF))
