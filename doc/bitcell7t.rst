@@ -95,22 +95,26 @@ Layout
 ------
 
 The layout script ``cells/bitcell7t/layout.py`` places seven devices from Magic's sky130
-generators with klayout.db. The nfets sit in a row over the VSS rail and the pfets in a row
-under the VDD rail, with the gates of each inverter stacked in one column so that their
-gate contacts meet in the gap between the rows. Local wiring is on li. Q crosses the
-inverters on met1, BL runs down the column on met2, and WL, W and WB run along the row on
-met3, so that alternate rows can be flipped about X and share their rails. The well keeps
-0.34 um from every nfet diffusion, and the implants of neighbouring devices are merged.
+generators with klayout.db. The device table, with the flavour of every device, is
+``cells/bitcell7t/cell.py``. The layout reads it, and ``cells/bitcell7t/schematic.py``
+writes the models and widths of the schematic's devices from it, so a flavour change is
+one edit there. The nfets sit in a row over the VSS rail and the pfets in a row under the
+VDD rail. Each inverter's pfet stands over its nfet, and one poly strip carries the gate
+from the nfet's gate contact in the gap up to the pfet. Local wiring is on li. Q crosses
+the inverters on met1, BL runs down the column on met2, and WL, W and WB run along the row
+on met3, so that alternate rows can be flipped about X and share their rails. The cell
+draws one nwell over all pfets, 0.34 um clear of every nfet diffusion, in place of the
+generators' own wells, and the implants of neighbouring devices are merged.
 
-The cell pitch is 4.325 um along the row and 4.05 um along the column. The well of the
-first pfet column reaches 0.045 um past the left edge, where it merges with the neighbour's
-well in an array, so sign-off takes 4.37 um by 4.05 um, or 17.70 um2, for the bounding box.
-That misses the 15 um2 stretch row.
+The cell is 4.27 um along the row and 3.485 um along the column, and sign-off takes
+14.90 um2 for its bounding box, inside the 15 um2 stretch row. The height is set by the
+0.60 um gap between the device rows, which the spacing of a poly contact to p diffusion
+(0.235 um) fixes, and by the word line stacks next to the rails.
 
 Results
 -------
 
-Figures from ``signoff run signoff/sram16x8.toml`` on commit ``6e5f819``, read from
+Figures from ``signoff run signoff/sram16x8.toml`` on commit ``bb75f7d``, read from
 ``build/signoff/sram16x8/spec/values.csv``. Every figure is simulated on the extracted
 netlist. Read SNM is the smaller lobe of the butterfly with WL high, BL at VDD, W low and
 WB high. Write margin is Q after a 5 ns write of 1 from Q = 0, minus the trip point of
@@ -125,24 +129,24 @@ inverter A.
      - Write margin at 1.8 V (mV)
    * - tt
      - 287.3
-     - 368.5
-     - 492.3
+     - 369.8
+     - 493.5
    * - ss
      - 344.0
-     - 278.6
-     - 396.9
+     - 280.0
+     - 398.2
    * - ff
      - 234.9
-     - 458.4
-     - 585.6
+     - 459.8
+     - 587.0
    * - sf
      - 195.5
-     - 566.8
-     - 687.8
+     - 568.0
+     - 689.1
    * - fs
      - 369.1
-     - 171.2
-     - 299.2
+     - 173.0
+     - 300.6
 
 Both rows ask for at least 100 mV. The worst read SNM is at sf, where the nfets are slow
 and the pull-down path is weakest against M1. The worst write margin is at fs and 1.62 V.
@@ -158,15 +162,15 @@ and the pull-down path is weakest against M1. The worst write margin is at fs an
      - Limit (mV)
    * - read_snm_mc
      - tt, 1.8 V, 40 samples
-     - 288.3
-     - 15.4
-     - 242.2
+     - 289.3
+     - 13.4
+     - 249.1
      - at least 50
    * - write_margin_mc
      - fs, 1.62 V, 40 samples
-     - 171.3
-     - 40.2
-     - 90.5
+     - 172.7
+     - 23.6
+     - 101.9
      - at least 50
 
 The mean and sigma are worked out from the mean - 3 sigma and mean + 3 sigma pair that
@@ -197,8 +201,8 @@ Planted faults
      - M1 four times wider in the schematic and the layout script
      - read_snm, with SNM from -175.0 mV (sf) to +33.9 mV (fs) over the five corners
    * - poly_spacing
-     - the poly bridge of inverter B slid 0.55 um towards inverter A's gate contact
-     - drc, poly.2 in both KLayout's deck and Magic
+     - the gate poly of inverter B slid 0.64 um towards inverter A's gate contact
+     - drc, poly.2 (0.12 um where 0.21 um is the rule)
 
 Both figures are from the faults check of the same sign-off run. The access_w4 values are
 real SNM figures of the patched, extracted cell, not a void run.
@@ -206,7 +210,8 @@ real SNM figures of the patched, extracted cell, not a void run.
 Run time
 --------
 
-Measured under ``taskset -c 0,1`` on commit ``6e5f819``.
+Measured under ``taskset -c 0,1`` on commit ``bb75f7d``, except the ``.ci/run`` row, which
+was measured on commit ``6e5f819`` with the larger first layout.
 
 .. list-table::
    :header-rows: 1
@@ -215,11 +220,11 @@ Measured under ``taskset -c 0,1`` on commit ``6e5f819``.
      - Wall time
      - Core time
    * - ``signoff run signoff/sram16x8.toml --only spec`` (read_snm bench, five corners, two supplies, 80 mismatch samples)
-     - 24.3 s
-     - 0.72 core-minutes (36.6 s user, 6.3 s system)
+     - 22.7 s
+     - 0.65 core-minutes (33.7 s user, 5.5 s system)
    * - ``signoff run signoff/sram16x8.toml``, whole
-     - 34.4 s
-     - 1.04 core-minutes
+     - 29.1 s
+     - 0.87 core-minutes
    * - ``.ci/run`` on a clean clone
      - 42.1 s
      -
