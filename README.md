@@ -15,7 +15,7 @@ bench. The rest of the macro is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | builds every netlist and layout from source into `build/` |
+| `make` | installs the Python packages if one is missing, then builds every netlist and layout from source into `build/` |
 | `make test` | runs pytest, then `signoff run signoff/sram16x8.toml`, then prints `signoff/pending` |
 
 `.ci/run` installs the Python packages (and `make`, `patch` and `rsync` if they are missing),
@@ -48,7 +48,7 @@ the requirements name is served, so none is replaced.
 | Path | Contents |
 |---|---|
 | `alsike/` | the library: layers and rules, Magic device cache, via stack, port labels, SNM arithmetic |
-| `cells/bitcell7t/` | schematic, symbol, netlist rule and layout script of the bitcell |
+| `cells/bitcell7t/` | device table with the flavour choice (`cell.py`), schematic, symbol, netlist rule and layout script of the bitcell |
 | `benches/` | ngspice decks |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design notes, the design review table and bench reports |
