@@ -1,0 +1,386 @@
+"""L8 half-effects, linear predictors and the ILP choice of threshold flavours."""
+
+import itertools
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from alsike import doe
+from alsike.doe import (L8, STATES, Infeasible, Predictor, greatest_snm, half_effects, least_power, least_ratio,
+                        load_coefficients, load_results, predictor_errors, state_string)
+
+FIXTURES = Path(__file__).resolve().parent / "fixtures"
+PUBLISHED = FIXTURES / "doe_ilp_published.toml"
+
+
+@pytest.fixture(scope="module")
+def published():
+    return load_coefficients(PUBLISHED)
+
+
+def permuted(predictor, order):
+    return Predictor(predictor.intercept, predictor.coefficients[list(order)])
+
+
+def rearranged(state, order):
+    return tuple(state[factor] for factor in order)
+
+
+# arrays
+
+def test_l8_is_the_standard_array():
+    standard = ["1111111", "1112222", "1221122", "1222211", "2121212", "2122121", "2211221", "2212112"]
+    expected = np.array([[int(level) - 1 for level in row] for row in standard])
+    assert L8.shape == (8, 7)
+    assert np.array_equal(L8, expected)
+
+
+def test_l8_columns_balanced_and_orthogonal():
+    assert np.all(L8.sum(axis=0) == 4), "L8 column not balanced"
+    coded = 2 * L8 - 1
+    for first, second in itertools.combinations(range(7), 2):
+        assert coded[:, first] @ coded[:, second] == 0, f"L8 columns x{first + 1} and x{second + 1} not orthogonal"
+
+
+def test_states_in_binary_order():
+    assert STATES.shape == (128, 7)
+    assert len({state_string(state) for state in STATES}) == 128
+    assert state_string(STATES[0]) == "0000000"
+    assert state_string(STATES[1]) == "0000001"
+    assert state_string(STATES[64]) == "1000000"
+    assert state_string(STATES[62]) == "0111110"
+    assert state_string(STATES[127]) == "1111111"
+    assert doe.state_number((0, 1, 1, 1, 1, 1, 0)) == 62
+
+
+def test_state_strings_round_trip():
+    assert np.array_equal(doe.as_states("0111110"), [0, 1, 1, 1, 1, 1, 0])
+    assert np.array_equal(doe.as_states(["0000000", "1111111"]), [[0] * 7, [1] * 7])
+    for text in ["011111", "01111102", "0111 10"]:
+        with pytest.raises(ValueError, match="is not 7 digits of 0 or 1"):
+            doe.as_states(text)
+
+
+# half-effects and predictors
+
+SYNTHETIC = [
+    (30.0, [-3.0, 1.0, -2.0, 0.5, -1.5, 2.5, 0.7]),
+    (-4.2, [7.0, -0.25, 0.0, 11.0, 3.3, -6.0, -9.5]),
+]
+
+
+@pytest.mark.parametrize("intercept, slopes", SYNTHETIC)
+def test_synthetic_response_recovered_from_l8(intercept, slopes):
+    def truth(states):
+        return intercept + states @ np.array(slopes)
+
+    runs = truth(L8)
+    predictor = Predictor.from_half_effects(runs.mean(), half_effects(L8, runs))
+
+    error = np.abs(predictor.predict(STATES) - truth(STATES))
+    assert error.max() < 1e-9, \
+        f"synthetic response not recovered: off by {error.max():.3g} at {state_string(STATES[error.argmax()])}"
+    for state in ["0000000", "1111111"]:
+        assert predictor.predict(state) == pytest.approx(truth(doe.as_states(state)), abs=1e-9), \
+            f"synthetic response not recovered at {state}"
+
+
+def test_half_effect_of_one_factor():
+    runs = 5.0 + 4.0 * L8[:, 2]
+    effects = half_effects(L8, runs)
+    assert effects == pytest.approx([0, 0, 2.0, 0, 0, 0, 0], abs=1e-12), f"half-effect wrong: {effects}"
+
+
+def test_half_effects_need_both_levels():
+    states = L8.copy()
+    states[:, 4] = 1
+    with pytest.raises(ValueError, match="x5 is held at one level"):
+        half_effects(states, np.arange(8.0))
+    with pytest.raises(ValueError, match="8 runs but 7 responses"):
+        half_effects(L8, np.arange(7.0))
+
+
+def test_predictor_in_zero_one_form():
+    predictor = Predictor.from_half_effects(10.0, [1.0, -2.0, 0, 0, 0, 0, 0.5])
+    assert predictor.intercept == pytest.approx(10.5)
+    assert predictor.coefficients == pytest.approx([2.0, -4.0, 0, 0, 0, 0, 1.0])
+    assert str(predictor) == "10.5 + 2 x1 - 4 x2 + 0 x3 + 0 x4 + 0 x5 + 0 x6 + 1 x7"
+    with pytest.raises(ValueError, match="needs 7 coefficients, got 6"):
+        Predictor(0.0, [1.0] * 6)
+
+
+def test_published_predictors_print_as_typed(published):
+    assert str(published["power_nw"]) == \
+        "118.2075 - 5.975 x1 - 28.955 x2 - 23.1625 x3 - 10.995 x4 - 10.6375 x5 - 12.1425 x6 + 6.475 x7"
+    assert str(published["snm_mv"]) == \
+        "156.675 - 44.025 x1 + 58.725 x2 - 53.925 x3 - 6.425 x4 + 32.575 x5 + 19.375 x6 - 19.625 x7"
+
+
+# published predictors
+
+def test_least_power_unconstrained(published):
+    choice = least_power(published["power_nw"], published["snm_mv"])
+    assert choice.state == (1, 1, 1, 1, 1, 1, 0)
+    assert choice.power == pytest.approx(26.34, abs=1e-9)
+
+
+def test_least_power_with_snm_bound(published):
+    choice = least_power(published["power_nw"], published["snm_mv"], snm_at_least=170.0)
+    assert choice.state == (0, 1, 1, 1, 1, 1, 0)
+    assert choice.power == pytest.approx(32.315, abs=1e-9)
+    assert choice.snm == pytest.approx(207.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("bounded", [True, False])
+def test_greatest_snm(published, bounded):
+    power, snm = published["power_nw"], published["snm_mv"]
+    choice = greatest_snm(snm, power, power_at_most=power.intercept if bounded else None)
+    assert choice.state == (0, 1, 0, 0, 1, 1, 0)
+    assert choice.snm == pytest.approx(267.35, abs=1e-9)
+    assert choice.power == pytest.approx(66.4725, abs=1e-9)
+
+
+def test_least_ratio_normalised(published):
+    # The paper reports [0,1,0,0,1,1,1] for its approach 2. Enumerating all
+    # 128 states of (7) over (8) within both baseline bounds gives the state
+    # below, and the paper's state comes out at a ratio of about 0.44.
+    power, snm = published["power_normalised"], published["snm_normalised"]
+    choice = least_ratio(power, snm, power_below=power.intercept, snm_above=snm.intercept)
+    assert choice.state == (0, 1, 1, 1, 1, 1, 0)
+    assert choice.power == pytest.approx(0.17, abs=1e-9)
+    assert choice.snm == pytest.approx(0.68, abs=1e-9)
+    assert choice.power / choice.snm == pytest.approx(0.25, abs=1e-9)
+
+
+def test_milp_agrees_with_enumeration(published):
+    power, snm = published["power_nw"], published["snm_mv"]
+    powers, snms = power.predict(STATES), snm.predict(STATES)
+
+    # every bound sits exactly on some state's prediction
+    for bound in snms:
+        allowed = snms >= bound
+        choice = least_power(power, snm, snm_at_least=bound)
+        assert choice.power == pytest.approx(powers[allowed].min(), abs=1e-9), f"least power wrong at SNM >= {bound}"
+
+    for bound in powers:
+        allowed = powers <= bound
+        choice = greatest_snm(snm, power, power_at_most=bound)
+        assert choice.snm == pytest.approx(snms[allowed].max(), abs=1e-9), f"greatest SNM wrong at power <= {bound}"
+
+
+# bounds either side of a solution
+
+def test_snm_bound_either_side(published):
+    power, snm = published["power_nw"], published["snm_mv"]
+    below = least_power(power, snm, snm_at_least=206.99)
+    assert below.state == (0, 1, 1, 1, 1, 1, 0)
+
+    above = least_power(power, snm, snm_at_least=207.01)
+    assert above.state != below.state
+    assert above.snm >= 207.01
+    assert above.power > below.power
+
+
+def test_power_bound_either_side(published):
+    power, snm = published["power_nw"], published["snm_mv"]
+    above = greatest_snm(snm, power, power_at_most=66.48)
+    assert above.state == (0, 1, 0, 0, 1, 1, 0)
+
+    below = greatest_snm(snm, power, power_at_most=66.46)
+    assert below.state != above.state
+    assert below.power <= 66.46
+    assert below.snm < above.snm
+
+
+def test_ratio_bound_is_strict(published):
+    power, snm = published["power_normalised"], published["snm_normalised"]
+    choice = least_ratio(power, snm, power_below=0.1700001, snm_above=0.52)
+    assert choice.state == (0, 1, 1, 1, 1, 1, 0)
+    other = least_ratio(power, snm, power_below=0.1699999, snm_above=0.52)
+    assert other.state != choice.state
+    assert other.power < 0.1699999 and other.snm > 0.52
+
+
+# factor order
+
+ORDERS = [(6, 5, 4, 3, 2, 1, 0), (3, 0, 6, 1, 5, 2, 4), (1, 0, 2, 3, 4, 5, 6)]
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_factor_order_does_not_matter(published, order):
+    power, snm = published["power_nw"], published["snm_mv"]
+    power_swapped, snm_swapped = permuted(power, order), permuted(snm, order)
+
+    for bound in [None, 170.0, 230.0]:
+        expected = least_power(power, snm, bound).state
+        assert least_power(power_swapped, snm_swapped, bound).state == rearranged(expected, order)
+
+    expected = greatest_snm(snm, power, power.intercept).state
+    assert greatest_snm(snm_swapped, power_swapped, power.intercept).state == rearranged(expected, order)
+
+    power, snm = published["power_normalised"], published["snm_normalised"]
+    expected = least_ratio(power, snm, power.intercept, snm.intercept).state
+    chosen = least_ratio(permuted(power, order), permuted(snm, order), power.intercept, snm.intercept).state
+    assert chosen == rearranged(expected, order)
+
+
+def test_solver_follows_the_larger_coefficient():
+    # Only one of x1 and x2 can be set under the SNM bound, and x2 saves more
+    # power, so the answer has to move with it when the two are swapped.
+    power = Predictor(10.0, [-1.0, -2.0, 5, 5, 5, 5, 5])
+    snm = Predictor(10.0, [-1.0, -1.0, 0, 0, 0, 0, 0])
+    assert least_power(power, snm, snm_at_least=9.0).state == (0, 1, 0, 0, 0, 0, 0)
+    swap = (1, 0, 2, 3, 4, 5, 6)
+    assert least_power(permuted(power, swap), snm, snm_at_least=9.0).state == (1, 0, 0, 0, 0, 0, 0)
+
+    snm = Predictor(0.0, [3.0, 4.0, -5, -5, -5, -5, -5])
+    power = Predictor(0.0, [1.0, 1.0, 0, 0, 0, 0, 0])
+    assert greatest_snm(snm, power, power_at_most=1.0).state == (0, 1, 0, 0, 0, 0, 0)
+    assert greatest_snm(permuted(snm, swap), power, power_at_most=1.0).state == (1, 0, 0, 0, 0, 0, 0)
+
+
+def ratio_pair(first, second, start=10.0):
+    # Only 1000000 and 0100000 meet both bounds (power < start, SNM > 7),
+    # with ratios (start - first) / 8 and (start - second) / 8.
+    power = Predictor(start, [-first, -second, 100, 100, 100, 100, 100])
+    snm = Predictor(10.0, [-2.0, -2.0, 0, 0, 0, 0, 0])
+    return least_ratio(power, snm, power_below=start, snm_above=7.0)
+
+
+def test_ratio_picks_the_smaller_in_either_order():
+    assert ratio_pair(1.0, 2.0).state == (0, 1, 0, 0, 0, 0, 0)
+    assert ratio_pair(2.0, 1.0).state == (1, 0, 0, 0, 0, 0, 0)
+    assert ratio_pair(2.0, 1.0).power / ratio_pair(2.0, 1.0).snm == pytest.approx(1.0)
+
+
+def test_ratio_tie_goes_to_lowest_state_number():
+    assert ratio_pair(2.0, 2.0).state == (0, 1, 0, 0, 0, 0, 0)
+    # Equal on paper, but 1000000 comes out lower in the last bit.
+    assert ratio_pair(0.1 + 0.2, 0.3, start=0.5).state == (0, 1, 0, 0, 0, 0, 0)
+
+
+# infeasible bounds
+
+def test_infeasible_bounds_raise(published):
+    power, snm = published["power_nw"], published["snm_mv"]
+    with pytest.raises(Infeasible, match="no state meets predicted SNM >= 1000"):
+        least_power(power, snm, snm_at_least=1000.0)
+    with pytest.raises(Infeasible, match="no state meets predicted power <= 20"):
+        greatest_snm(snm, power, power_at_most=20.0)
+    with pytest.raises(Infeasible, match=r"no state meets predicted power < 0.1 and predicted SNM > 0.52"):
+        least_ratio(published["power_normalised"], published["snm_normalised"], 0.1, 0.52)
+    assert issubclass(Infeasible, ValueError)
+
+
+# coefficient files
+
+def test_published_fixture_loads(published):
+    assert set(published) == {"power_nw", "snm_mv", "power_normalised", "snm_normalised"}
+    assert published["power_nw"].intercept == 118.2075
+    assert published["snm_normalised"].coefficients.tolist() == [-0.15, 0.19, -0.18, -0.02, 0.11, 0.06, -0.06]
+
+
+GOOD_TABLE = "[power]\nintercept = 1.0\ncoefficients = [1, 2, 3, 4, 5, 6, 7]\n"
+
+BAD_COEFFICIENTS = [
+    ("[power\nintercept = 1.0\n", "not valid TOML"),
+    ("[power]\ncoefficients = [1, 2, 3, 4, 5, 6, 7]\n", "power has no intercept"),
+    ("[power]\nintercept = 1.0\n", "power has no coefficients"),
+    ("[power]\nintercept = 1.0\ncoefficients = [1, 2, 3, 4, 5, 6]\n", "must list 7 numbers, got 6"),
+    ("[power]\nintercept = 1.0\ncoefficients = [1, 2, 3, 4, 5, 6, 7, 8]\n", "must list 7 numbers, got 8"),
+    ("[power]\nintercept = 1.0\ncoefficients = [1, 2, 'x', 4, 5, 6, 7]\n", "coefficients x3 is not a finite number"),
+    ("[power]\nintercept = true\ncoefficients = [1, 2, 3, 4, 5, 6, 7]\n", "intercept is not a finite number"),
+    ("[power]\nintercept = nan\ncoefficients = [1, 2, 3, 4, 5, 6, 7]\n", "intercept is not a finite number"),
+    (GOOD_TABLE + "offset = 2\n", "unknown keys offset"),
+    ("power = 3\n", "power must be a table"),
+    ("", "no predictors"),
+]
+
+
+@pytest.mark.parametrize("text, message", BAD_COEFFICIENTS)
+def test_bad_coefficient_file(tmp_path, text, message):
+    path = tmp_path / "coefficients.toml"
+    path.write_text(text)
+    with pytest.raises(ValueError, match=f"coefficients.toml: .*{message}"):
+        load_coefficients(path)
+
+
+def test_missing_coefficient_file(tmp_path):
+    with pytest.raises(FileNotFoundError, match="absent.toml: coefficient file not found"):
+        load_coefficients(tmp_path / "absent.toml")
+
+
+# results files
+
+def test_results_load(tmp_path):
+    path = tmp_path / "results.csv"
+    path.write_text("state,power_nw,snm_mv\n0111110,32.5,205.1\n1111110, 26.0 ,160\n")
+    table = load_results(path)
+    assert table["state"].tolist() == ["0111110", "1111110"]
+    assert table["power_nw"].tolist() == [32.5, 26.0]
+    assert table["snm_mv"].tolist() == [205.1, 160.0]
+
+
+BAD_RESULTS = [
+    ("state,power_nw\n0111110,32.5\n011111,26.0\n", r"line 3: state '011111' is not 7 digits"),
+    ("state,power_nw\n0111110,32.5\n01111a0,26.0\n", r"line 3: state '01111a0' is not 7 digits"),
+    ("state,power_nw\n0111110,32.5\n0111110,26.0\n", "line 3: state 0111110 repeats line 2"),
+    ("state,power_nw\n0111110,32.5\n1111110,low\n", "line 3: power_nw is not a number: 'low'"),
+    ("state,power_nw\n0111110,inf\n", "line 2: power_nw is not a finite number"),
+    ("state,power_nw\n0111110,32.5,1\n", "line 2: 3 fields, the header has 2"),
+    ("name,power_nw\n0111110,32.5\n", "line 1: no state column"),
+    ("state\n0111110\n", "line 1: no result columns besides state"),
+    ("state,power_nw\n", "no results"),
+    ("", "no header"),
+]
+
+
+@pytest.mark.parametrize("text, message", BAD_RESULTS)
+def test_bad_results_file(tmp_path, text, message):
+    path = tmp_path / "results.csv"
+    path.write_text(text)
+    with pytest.raises(ValueError, match=f"results.csv.*{message}"):
+        load_results(path)
+
+
+def test_missing_results_file(tmp_path):
+    with pytest.raises(FileNotFoundError, match="absent.csv: results file not found"):
+        load_results(tmp_path / "absent.csv")
+
+
+# predictor errors
+
+def test_worst_error_when_negative():
+    predictor = Predictor(0.0, [1.0, 2.0, 4.0, 0, 0, 0, 0])
+    states = ["1000000", "0100000", "0010000"]
+    simulated = [0.0, 5.0, 2.5]
+
+    errors, worst, state = predictor_errors(predictor, states, simulated)
+    assert errors.tolist() == pytest.approx([1.0, -3.0, 1.5])
+    assert worst == pytest.approx(3.0)
+    assert state == "0100000"
+
+    errors, worst, state = predictor_errors(predictor, states[::-1], simulated[::-1])
+    assert errors.tolist() == pytest.approx([1.5, -3.0, 1.0])
+    assert worst == pytest.approx(3.0)
+    assert state == "0100000"
+
+
+def test_worst_error_when_positive():
+    predictor = Predictor(0.0, [1.0, 2.0, 4.0, 0, 0, 0, 0])
+    states = ["1000000", "0100000", "0010000"]
+    for order in [slice(None), slice(None, None, -1)]:
+        _, worst, state = predictor_errors(predictor, states[order], [0.0, 1.5, 0.5][order])
+        assert (worst, state) == (pytest.approx(3.5), "0010000")
+
+
+def test_errors_against_results_file(tmp_path, published):
+    power = published["power_nw"]
+    path = tmp_path / "results.csv"
+    path.write_text("state,power_nw\n1111110,27.34\n0111110,30.315\n0100110,66.4725\n")
+    table = load_results(path)
+    errors, worst, state = predictor_errors(power, table["state"], table["power_nw"])
+    assert errors == pytest.approx([-1.0, 2.0, 0.0], abs=1e-9)
+    assert worst == pytest.approx(2.0)
+    assert state == "0111110"
