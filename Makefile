@@ -9,7 +9,7 @@ CELLS := bitcell7t
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlists layouts test pytest signoff pending clean
+.PHONY: all netlists layouts test pytest signoff pending doe clean
 .DELETE_ON_ERROR:
 
 all: build/python.stamp netlists layouts
@@ -43,6 +43,11 @@ signoff:
 pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'
+
+# flavour DOE of bitcell7t over all 128 states, outside CI (about 35 core-minutes)
+doe: $(NETLISTS)
+	$(PYTHON) study/doe/variants.py
+	$(PYTHON) study/doe/run.py --states all --out study/doe/factorial.csv $(if $(JOBS),--jobs $(JOBS))
 
 clean:
 	rm -rf build

@@ -17,6 +17,7 @@ bench. The rest of the macro is listed in `signoff/pending`.
 |---|---|
 | `make` | installs the Python packages if one is missing, then builds every netlist and layout from source into `build/` |
 | `make test` | runs pytest, then `signoff run signoff/sram16x8.toml`, then prints `signoff/pending` |
+| `make doe` | reruns the full flavour factorial of the bitcell (outside CI, about 35 core-minutes) |
 
 `.ci/run` installs the Python packages (and `make`, `patch` and `rsync` if they are missing),
 gives the run an empty HOME and calls `make test`.
@@ -50,6 +51,7 @@ the requirements name is served, so none is replaced.
 | `alsike/` | the library: layers and rules, Magic device cache, via stack, port labels, SNM arithmetic |
 | `cells/bitcell7t/` | device table with the flavour choice (`cell.py`), schematic, symbol, netlist rule and layout script of the bitcell |
 | `benches/` | ngspice decks |
+| `study/doe/` | the flavour study: netlist variants, runner and the factorial table |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design notes, the design review table and bench reports |
 | `tests/` | pytest; `tests/cases` holds our own inputs, `tests/faults` the planted faults |
