@@ -150,10 +150,10 @@ class Predictor:
 
 # solvers
 
-def _solve(objective, constraint=None, bound=None):
+def _solve(objective, constraints=(), bound=None):
     """Minimise objective . x over the 0/1 states, and return the state as a tuple."""
     result = milp(objective, integrality=np.ones(FACTORS), bounds=Bounds(0, 1),
-                  constraints=[constraint] if constraint is not None else None)
+                  constraints=list(constraints) or None)
     if result.status == 2:
         raise Infeasible(f"no state meets {bound}")
     if result.status != 0 or result.x is None:
@@ -161,30 +161,92 @@ def _solve(objective, constraint=None, bound=None):
     return tuple(int(bit) for bit in np.round(result.x))
 
 
-def least_power(power, snm, snm_at_least=None):
+def _at_least(bounds):
+    """Constraints and their text for (predictor, least value, name) triples."""
+    constraints, words = [], []
+    for predictor, least, name in bounds:
+        constraints.append(LinearConstraint(predictor.coefficients, lb=least - predictor.intercept))
+        words.append(f"{name} >= {least:g}")
+    return constraints, words
+
+
+def least_power(power, snm, snm_at_least=None, also=()):
     """The state of least predicted power with predicted SNM >= snm_at_least.
 
-    With equal optima the solver returns one of them. None leaves SNM free.
+    `also` holds more (predictor, least value, name) bounds, each met as
+    prediction >= least value. With equal optima the solver returns one of
+    them. None leaves SNM free.
     """
-    if snm_at_least is None:
-        state = _solve(power.coefficients)
-    else:
-        constraint = LinearConstraint(snm.coefficients, lb=snm_at_least - snm.intercept)
-        state = _solve(power.coefficients, constraint, f"predicted SNM >= {snm_at_least:g}")
+    bounds = list(also)
+    if snm_at_least is not None:
+        bounds.insert(0, (snm, snm_at_least, "predicted SNM"))
+    constraints, words = _at_least(bounds)
+    state = _solve(power.coefficients, constraints, " and ".join(words))
     return Choice(state, power.predict(state), snm.predict(state))
 
 
-def greatest_snm(snm, power, power_at_most=None):
+def greatest_snm(snm, power, power_at_most=None, also=()):
     """The state of greatest predicted SNM with predicted power <= power_at_most.
 
-    With equal optima the solver returns one of them. None leaves power free.
+    `also` holds more (predictor, least value, name) bounds. With equal optima
+    the solver returns one of them. None leaves power free.
     """
-    if power_at_most is None:
-        state = _solve(-snm.coefficients)
-    else:
-        constraint = LinearConstraint(power.coefficients, ub=power_at_most - power.intercept)
-        state = _solve(-snm.coefficients, constraint, f"predicted power <= {power_at_most:g}")
+    constraints, words = _at_least(also)
+    if power_at_most is not None:
+        constraints.insert(0, LinearConstraint(power.coefficients, ub=power_at_most - power.intercept))
+        words.insert(0, f"predicted power <= {power_at_most:g}")
+    state = _solve(-snm.coefficients, constraints, " and ".join(words))
     return Choice(state, power.predict(state), snm.predict(state))
+
+
+def at_most(predictor, most, name):
+    """A (predictor, least value, name) bound that holds where the prediction is <= most."""
+    return Predictor(-predictor.intercept, -predictor.coefficients), -most, f"{name} <= {most:g}"
+
+
+def not_above(high, low, name):
+    """A bound x_high <= x_low on two factors, given by index from 0."""
+    if high == low or not (0 <= high < FACTORS and 0 <= low < FACTORS):
+        raise ValueError(f"not_above needs two different factors of 0 to {FACTORS - 1}, got {high} and {low}")
+    coefficients = np.zeros(FACTORS)
+    coefficients[low], coefficients[high] = 1, -1
+    return Predictor(0.0, coefficients), 0.0, f"x{high + 1} <= x{low + 1}"
+
+
+def other_than(state):
+    """A bound that every state but this one meets: at least one factor differs."""
+    state = as_states(state)
+    if state.ndim != 1:
+        raise ValueError("other_than takes one state")
+    # Hamming distance to the state: sum of x where it holds 0 and of 1 - x where it holds 1
+    return Predictor(float(state.sum()), np.where(state == 1, -1.0, 1.0)), 1.0, f"not {state_string(state)}"
+
+
+class Held(NamedTuple):
+    choice: Choice
+    misses: list      # (state, reason) of each state taken before it and missed
+
+
+def first_that_holds(solve, holds, tries):
+    """Solve, then hold the answer against simulated results; on a miss, exclude it and solve again.
+
+    solve(bounds) returns a Choice with the extra bounds met; holds(state)
+    returns None when the state holds and the reason when it misses. At most
+    `tries` states are taken; if none holds, Infeasible names each miss.
+    """
+    if tries < 1:
+        raise ValueError(f"tries must be at least 1, got {tries}")
+    bounds, misses = [], []
+    for _ in range(tries):
+        choice = solve(bounds)
+        state = state_string(choice.state)
+        reason = holds(state)
+        if reason is None:
+            return Held(choice, misses)
+        misses.append((state, reason))
+        bounds.append(other_than(choice.state))
+    taken = "; ".join(f"{state}: {reason}" for state, reason in misses)
+    raise Infeasible(f"none of the {tries} states taken holds: {taken}")
 
 
 def least_ratio(power, snm, power_below, snm_above):

@@ -7,7 +7,8 @@ import numpy as np
 import pytest
 
 from alsike import doe
-from alsike.doe import (L8, STATES, Infeasible, Predictor, greatest_snm, half_effects, least_power, least_ratio,
+from alsike.doe import (L8, STATES, Infeasible, Predictor, at_most, first_that_holds, greatest_snm, half_effects,
+                        least_power, least_ratio, not_above, other_than,
                         load_coefficients, load_results, predictor_errors, state_string)
 
 FIXTURES = Path(__file__).resolve().parent / "fixtures"
@@ -384,3 +385,121 @@ def test_errors_against_results_file(tmp_path, published):
     assert errors == pytest.approx([-1.0, 2.0, 0.0], abs=1e-9)
     assert worst == pytest.approx(2.0)
     assert state == "0111110"
+
+
+# further bounds alongside the SNM or power bound
+
+def only_regular_m1():
+    # x1 >= 1 as a predictor bound: intercept 0, coefficient 1 on x1
+    return Predictor(0.0, [1, 0, 0, 0, 0, 0, 0]), 1.0, "x1"
+
+
+def no_high_m1():
+    return Predictor(0.0, [-1, 0, 0, 0, 0, 0, 0]), 0.0, "-x1"
+
+
+def test_further_bound_moves_the_least_power_answer(published):
+    power, snm = published["power_nw"], published["snm_mv"]
+    choice = least_power(power, snm, also=[no_high_m1()])
+    assert choice.state == (0, 1, 1, 1, 1, 1, 0)
+    assert choice.power == pytest.approx(32.315, abs=1e-9)
+
+
+def test_further_bound_on_a_response_either_side_of_its_value(published):
+    power, snm = published["power_nw"], published["snm_mv"]
+    # the state of least power has SNM 162.975 mV, so a bound on SNM passed in `also` acts as snm_at_least
+    assert least_power(power, snm, also=[(snm, 162.97, "SNM")]).state == (1, 1, 1, 1, 1, 1, 0)
+    moved = least_power(power, snm, also=[(snm, 162.98, "SNM")])
+    assert moved.state != (1, 1, 1, 1, 1, 1, 0) and moved.snm >= 162.98
+
+
+def test_further_bound_on_greatest_snm(published):
+    power, snm = published["power_nw"], published["snm_mv"]
+    assert greatest_snm(snm, power, also=[only_regular_m1()]).state[0] == 1
+    assert greatest_snm(snm, power, also=[no_high_m1()]).state == (0, 1, 0, 0, 1, 1, 0)
+
+
+def test_bounds_that_contradict_are_infeasible(published):
+    power, snm = published["power_nw"], published["snm_mv"]
+    with pytest.raises(Infeasible, match="no state meets x1 >= 1 and -x1 >= 0"):
+        least_power(power, snm, also=[only_regular_m1(), no_high_m1()])
+    # with M1 regular the greatest predicted SNM is 223.325 mV
+    assert least_power(power, snm, 223.32, also=[only_regular_m1()]).snm == pytest.approx(223.325, abs=1e-9)
+    with pytest.raises(Infeasible, match="predicted SNM >= 223.33 and x1 >= 1"):
+        least_power(power, snm, 223.33, also=[only_regular_m1()])
+
+
+# bounds built for the choice: at most, one factor not above another, every state but one
+
+def holds(bound, state):
+    predictor, least, _ = bound
+    return predictor.predict(state) >= least
+
+
+def test_at_most_either_side_of_a_value(published):
+    power = published["power_nw"]
+    value = power.predict((0, 1, 1, 1, 1, 1, 0))                      # 32.315 nW
+    assert holds(at_most(power, value + 0.01, "power"), (0, 1, 1, 1, 1, 1, 0))
+    assert not holds(at_most(power, value - 0.01, "power"), (0, 1, 1, 1, 1, 1, 0))
+    assert at_most(power, 32.5, "power")[2] == "power <= 32.5"
+    # in the solver: greatest SNM under a power bound given through `also`
+    snm = published["snm_mv"]
+    free = greatest_snm(snm, power)
+    bounded = greatest_snm(snm, power, also=[at_most(power, free.power - 0.01, "power")])
+    assert bounded.state != free.state and bounded.power <= free.power - 0.01
+
+
+def test_not_above_holds_exactly_where_the_first_factor_is_not_above_the_second():
+    bound = not_above(1, 4, "x2 <= x5")
+    for state in STATES:
+        assert holds(bound, state) == (state[1] <= state[4]), state
+    reverse = not_above(4, 1, "x5 <= x2")
+    assert holds(bound, "0100000") is False and holds(reverse, "0100000") is True
+    assert holds(bound, "0000100") is True and holds(reverse, "0000100") is False
+
+
+@pytest.mark.parametrize("high, low", [(2, 2), (-1, 3), (0, 7)])
+def test_not_above_refuses_a_bad_pair(high, low):
+    with pytest.raises(ValueError, match="two different factors"):
+        not_above(high, low, "bad")
+
+
+@pytest.mark.parametrize("excluded", ["0000000", "1111111", "0111110", "1000001"])
+def test_other_than_excludes_one_state_only(excluded):
+    bound = other_than(excluded)
+    for state in STATES:
+        assert holds(bound, state) == (state_string(state) != excluded), state
+
+
+def test_other_than_moves_the_solver_to_the_next_state(published):
+    power, snm = published["power_nw"], published["snm_mv"]
+    first = least_power(power, snm)
+    second = least_power(power, snm, also=[other_than(first.state)])
+    assert first.state == (1, 1, 1, 1, 1, 1, 0)
+    assert second.state != first.state and second.power > first.power
+    with pytest.raises(ValueError):
+        other_than("011111")
+
+
+def test_first_that_holds_takes_the_next_state_after_a_miss(published):
+    power, snm = published["power_nw"], published["snm_mv"]
+    solve = lambda bounds: least_power(power, snm, also=bounds)  # noqa: E731
+    held = first_that_holds(solve, lambda state: None, tries=1)
+    assert held.choice.state == (1, 1, 1, 1, 1, 1, 0) and held.misses == []
+
+    refuse = {"1111110": "too leaky"}
+    held = first_that_holds(solve, refuse.get, tries=2)
+    assert held.misses == [("1111110", "too leaky")]
+    assert held.choice.state != (1, 1, 1, 1, 1, 1, 0)
+    # the same choice whichever order the refusals are listed in
+    again = first_that_holds(solve, {"0000001": "never taken", **refuse}.get, tries=2)
+    assert again.choice.state == held.choice.state
+
+
+def test_first_that_holds_fails_when_no_state_holds(published):
+    power, snm = published["power_nw"], published["snm_mv"]
+    solve = lambda bounds: least_power(power, snm, also=bounds)  # noqa: E731
+    with pytest.raises(Infeasible, match="none of the 3 states taken holds: 1111110: no;"):
+        first_that_holds(solve, lambda state: "no", tries=3)
+    with pytest.raises(ValueError, match="tries must be at least 1"):
+        first_that_holds(solve, lambda state: None, tries=0)

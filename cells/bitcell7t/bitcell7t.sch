@@ -77,44 +77,44 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} -200 -60 0 0 {name=M2
+C {sky130_fd_pr/pfet_01v8_hvt.sym} -200 -60 0 0 {name=M2
 W=0.42
 L=0.15
 nf=1
 mult=1
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 60 0 0 {name=M3
+C {sky130_fd_pr/nfet_01v8.sym} -200 60 0 0 {name=M3
 W=0.84
 L=0.15
 nf=1
 mult=1
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=M4
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -60 0 0 {name=M4
 W=0.42
 L=0.15
 nf=1
 mult=1
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 60 0 0 {name=M5
+C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=M5
 W=0.84
 L=0.15
 nf=1
 mult=1
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 500 1 1 {name=M6
+C {sky130_fd_pr/nfet_01v8.sym} -100 500 1 1 {name=M6
 W=0.84
 L=0.15
 nf=1
 mult=1
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} -100 240 3 1 {name=M7

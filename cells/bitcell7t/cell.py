@@ -1,7 +1,9 @@
 """Devices of bitcell7t: sizes, placement, and the threshold flavour of each device."""
 
 # Flavour of each device, x1 to x7 in the order M1 to M7. A 1 picks the higher-Vt model.
-FLAVOURS = (0, 0, 0, 0, 0, 0, 0)
+# The state is the choice of study/doe/choose.py (its report is study/doe/choice.md),
+# and tests/test_doe_choice.py holds the two equal.
+FLAVOURS = (0, 1, 1, 1, 1, 1, 0)
 
 # name: models for x = 0 and x = 1, W in um, gate contact side, layout column
 # The inverter pfets share the gate contact of their nfet.
@@ -29,3 +31,20 @@ def devices(flavours=FLAVOURS):
     chosen = models(flavours)
     return {name: (chosen[name], width, gate, column)
             for name, (_, width, gate, column) in DEVICES.items()}
+
+
+def implant_pairs():
+    """(pfet, nfet) names whose implants would clash if both were drawn.
+
+    An hvtp implant must stay 0.74 um from an lvtn implant, which the 0.60 um gap
+    between the device rows can't give within one column of each other.
+    """
+    columns = {name: (choice[0][0], column) for name, (choice, _, _, column) in DEVICES.items()}
+    return [(p, n) for p, (p_kind, p_column) in columns.items() if p_kind == "p"
+            for n, (n_kind, n_column) in columns.items() if n_kind == "n" and abs(p_column - n_column) <= 1]
+
+
+def implant_clash(flavours=FLAVOURS):
+    """True when an hvt pfet sits within one column of an lvt nfet."""
+    chosen = models(flavours)
+    return any(chosen[p].endswith("_hvt") and chosen[n].endswith("_lvt") for p, n in implant_pairs())

@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from alsike import devices, draw, ports, tech  # noqa: E402
 from alsike.devices import Device  # noqa: E402
 from alsike.via_stack import via_stack  # noqa: E402
-from cell import LENGTH, devices as cell_devices  # noqa: E402
+from cell import FLAVOURS, LENGTH, devices as cell_devices, implant_clash  # noqa: E402
 
 PORTS = ["BL", "WL", "W", "WB", "VDD", "VSS"]
 
@@ -20,13 +20,14 @@ PITCH = 1.0          # column pitch
 FIRST = 0.545        # centre of column 0 from the left edge
 NFET_BOTTOM = 0.79   # lower edge of the nfet diffusions
 GAP = 0.60           # nfet diffusion top to pfet diffusion bottom
+IMPLANT_GAP = 1.10   # the same where lvtn and hvtp meet: 0.74 um apart, each 0.18 um past its gates
 RAIL = 0.23          # VDD and VSS rail width
 LINE = 0.40          # WL, W and WB width on met3
 BL_WIDTH = 0.17
 
 
-def build(path, flavours=None):
-    table = cell_devices() if flavours is None else cell_devices(flavours)
+def build(path, flavours=FLAVOURS):
+    table = cell_devices(flavours)
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell("bitcell7t")
@@ -36,7 +37,7 @@ def build(path, flavours=None):
     placed = {}
     devices.generate([Device(m, w, LENGTH, g) for m, w, g, c in table.values()])
     nfet_top = NFET_BOTTOM + max(w for m, w, g, c in table.values() if m.startswith("n"))
-    pfet_bottom = nfet_top + GAP
+    pfet_bottom = nfet_top + (IMPLANT_GAP if implant_clash(flavours) else GAP)
     for name, (model, width, gate, column) in table.items():
         device = Device(model, width, LENGTH, gate)
         # the cell draws one well over every pfet
@@ -187,7 +188,7 @@ def main():
     parser.add_argument("output", type=Path)
     parser.add_argument("--flavours", help="seven 0/1 digits, x1 first, in place of cell.py's choice")
     args = parser.parse_args()
-    flavours = None if args.flavours is None else tuple(int(c) for c in args.flavours)
+    flavours = FLAVOURS if args.flavours is None else tuple(int(c) for c in args.flavours)
     width, height = build(args.output, flavours)
     print(f"bitcell7t: {width:.3f} x {height:.3f} um = {width * height:.2f} um2")
 
