@@ -109,6 +109,42 @@ def half_effects(states, responses):
     return effects
 
 
+def interaction(states, responses, first, second):
+    """Half of avg(same) - avg(differ) for two factors, given by index from 0.
+
+    "same" are the runs where the two factors sit at equal levels. This is the
+    two-factor interaction in the same half-effect units as half_effects; in
+    the L8, the interaction of x1 and x2 falls on the column of x3 with the
+    opposite sign, so a strong one biases that half-effect.
+    """
+    states, _ = _rows(states)
+    responses = np.asarray(responses, dtype=float)
+    if first == second or not (0 <= first < FACTORS and 0 <= second < FACTORS):
+        raise ValueError(f"an interaction needs two different factors of 0 to {FACTORS - 1}, got {first} and {second}")
+    if responses.shape != (len(states),):
+        raise ValueError(f"{len(states)} runs but {responses.size} responses")
+    if not np.all(np.isfinite(responses)):
+        raise ValueError("responses contain NaN or infinite values")
+    same = states[:, first] == states[:, second]
+    if same.all() or not same.any():
+        raise ValueError(f"x{first + 1} and x{second + 1} never differ, or never agree, in these runs")
+    return float((responses[same].mean() - responses[~same].mean()) / 2)
+
+
+def largest_interaction(states, responses):
+    """((first, second), value) of the two-factor interaction of largest magnitude.
+
+    Factors are given by index from 0; a tie goes to the first pair in order.
+    """
+    best = None
+    for first in range(FACTORS):
+        for second in range(first + 1, FACTORS):
+            value = interaction(states, responses, first, second)
+            if best is None or abs(value) > abs(best[1]):
+                best = ((first, second), value)
+    return best
+
+
 class Predictor:
     """A linear predictor in 0/1 form: intercept + sum(coefficient_n * x_n)."""
 

@@ -8,7 +8,7 @@ import pytest
 
 from alsike import doe
 from alsike.doe import (L8, STATES, Infeasible, Predictor, at_most, first_that_holds, greatest_snm, half_effects,
-                        least_power, least_ratio, not_above, other_than,
+                        interaction, largest_interaction, least_power, least_ratio, not_above, other_than,
                         load_coefficients, load_results, predictor_errors, state_string)
 
 FIXTURES = Path(__file__).resolve().parent / "fixtures"
@@ -503,3 +503,50 @@ def test_first_that_holds_fails_when_no_state_holds(published):
         first_that_holds(solve, lambda state: "no", tries=3)
     with pytest.raises(ValueError, match="tries must be at least 1"):
         first_that_holds(solve, lambda state: None, tries=0)
+
+
+# two-factor interactions
+
+def test_interaction_recovers_a_synthetic_product():
+    coded = 2 * STATES - 1
+    response = 5.0 + 3.0 * coded[:, 0] * coded[:, 1] - 2.0 * coded[:, 2]
+    assert interaction(STATES, response, 0, 1) == pytest.approx(3.0, abs=1e-12)
+    assert interaction(STATES, response, 1, 0) == pytest.approx(3.0, abs=1e-12)
+    assert interaction(STATES, response, 0, 2) == pytest.approx(0.0, abs=1e-12)
+    # negative in the other sense
+    assert interaction(STATES, -response, 0, 1) == pytest.approx(-3.0, abs=1e-12)
+
+
+def test_l8_puts_the_x1_x2_interaction_on_x3():
+    coded = 2 * STATES - 1
+    response = 1.5 * coded[:, 2] + 4.0 * coded[:, 0] * coded[:, 1]
+    l8_rows = [int(state_string(row), 2) for row in L8]
+    effects = half_effects(L8, response[l8_rows])
+    # the L8 sees x3 as its own 1.5 minus the interaction 4.0; the full factorial separates them
+    assert effects[2] == pytest.approx(1.5 - 4.0, abs=1e-12)
+    assert half_effects(STATES, response)[2] == pytest.approx(1.5, abs=1e-12)
+
+
+@pytest.mark.parametrize("first, second", [(3, 3), (0, 7), (-1, 2)])
+def test_interaction_refuses_a_bad_pair(first, second):
+    with pytest.raises(ValueError, match="two different factors"):
+        interaction(STATES, np.zeros(len(STATES)), first, second)
+
+
+def test_interaction_refuses_bad_responses():
+    with pytest.raises(ValueError, match="128 runs but 3 responses"):
+        interaction(STATES, [1.0, 2.0, 3.0], 0, 1)
+    with pytest.raises(ValueError, match="NaN"):
+        interaction(STATES, np.full(len(STATES), np.nan), 0, 1)
+    with pytest.raises(ValueError, match="never differ"):
+        interaction(["0000000", "1100000"], [1.0, 2.0], 0, 1)
+
+
+def test_largest_interaction_picks_the_greatest_magnitude_in_either_order():
+    coded = 2 * STATES - 1
+    small, large = 1.0 * coded[:, 1] * coded[:, 4], -2.5 * coded[:, 2] * coded[:, 6]
+    assert largest_interaction(STATES, small + large) == ((2, 6), pytest.approx(-2.5, abs=1e-12))
+    swapped = -1.0 * coded[:, 2] * coded[:, 6] + 2.5 * coded[:, 1] * coded[:, 4]
+    assert largest_interaction(STATES, swapped) == ((1, 4), pytest.approx(2.5, abs=1e-12))
+    with pytest.raises(ValueError):
+        largest_interaction(STATES, [1.0])

@@ -20,8 +20,8 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "cells" / "bitcell7t"))
 
-from alsike.doe import (L8, STATES, Infeasible, Predictor, at_most, first_that_holds, half_effects,  # noqa: E402
-                        least_power, greatest_snm, least_ratio, load_results, not_above, predictor_errors,
+from alsike.doe import (L8, STATES, Choice, Predictor, at_most, first_that_holds, half_effects,  # noqa: E402
+                        largest_interaction, least_power, greatest_snm, least_ratio, load_results, not_above, predictor_errors,
                         state_string)
 from cell import DEVICES, implant_pairs  # noqa: E402
 
@@ -34,7 +34,9 @@ COLUMNS = ("power_nw", "snm_mv", "write_margin_mv", "leak_tt_pa", "leak_ff85_pa"
 # 50 mV of mean - 3 sigma after extraction. The baseline's extracted run gave
 # sigma 23.6 mV and a mean 20.1 mV under its schematic figure (192.8 against
 # 172.7 mV), so the schematic mean must reach 50 + 3 * 23.6 + 20.1 = 141 mV;
-# the bound rounds that up to 150 mV.
+# the bound rounds that up to 150 mV. The chosen state's own extracted run (commit
+# c069b27) gave sigma 29.3 mV and a mean 15.8 mV under its schematic figure,
+# which would ask 50 + 88 + 16 = 154 mV; its schematic 171.4 mV meets that too.
 WRITE_AT_LEAST = 150.0
 
 # Hold leakage budget of the array: under 5 nA at tt and under 100 nA at ff,
@@ -132,13 +134,18 @@ def paper_answers(study):
     top_snm = study.table.loc[l8, "snm_mv"].max()
     power_n = Predictor(power.intercept / top_power, power.coefficients / top_power)
     snm_n = Predictor(snm.intercept / top_snm, snm.coefficients / top_snm)
+    s_pwr = least_power(power, snm, baseline.snm_mv)
+    s_snm = greatest_snm(snm, power, baseline.power_nw)
+    # approach 1 takes the devices that are high-Vt in both S_PWR and S_SNM
+    both = tuple(a & b for a, b in zip(s_pwr.state, s_snm.state))
     return {
         "least power, SNM free": least_power(power, snm),
-        "least power, predicted SNM >= baseline": least_power(power, snm, baseline.snm_mv),
+        "S_PWR: least power, predicted SNM >= baseline": s_pwr,
         "greatest SNM, power free": greatest_snm(snm, power),
-        "greatest SNM, predicted power <= baseline": greatest_snm(snm, power, baseline.power_nw),
-        "least ratio, both baseline bounds": least_ratio(power_n, snm_n, baseline.power_nw / top_power,
-                                                         baseline.snm_mv / top_snm),
+        "S_SNM: greatest SNM, predicted power <= baseline": s_snm,
+        "approach 1: high-Vt in both S_PWR and S_SNM": Choice(both, power.predict(both), snm.predict(both)),
+        "approach 2: least normalised ratio, both baseline bounds": least_ratio(
+            power_n, snm_n, baseline.power_nw / top_power, baseline.snm_mv / top_snm),
     }
 
 
@@ -170,6 +177,18 @@ def report(study, answers, held, source):
     for factor, name in enumerate(DEVICES):
         lines.append(f"| x{factor + 1} | {name} | " + " | ".join(
             f"{study.effects[column][factor]:+.2f}" for column in ("power_nw", "snm_mv", "write_margin_mv")) + " |")
+    lines += ["", "## Half-effects from all 128 states, and the largest two-factor interaction", "",
+              "The L8 is saturated, so each of its columns also carries interactions: the column of x3 holds",
+              "x1 and x2 at different levels exactly where x3 is 1, so it reads x3's half-effect minus the",
+              "x1-x2 interaction. The full factorial separates them.", "",
+              "| response | " + " | ".join(f"x{factor}" for factor in range(1, 8)) + " | largest interaction |",
+              "|---|" + "---|" * 8]
+    for column in ("power_nw", "snm_mv", "write_margin_mv"):
+        values = table.loc[states, column].to_numpy(dtype=float)
+        full = half_effects(STATES, values)
+        (i, j), largest = largest_interaction(STATES, values)
+        lines.append(f"| {column} | " + " | ".join(f"{value:+.2f}" for value in full)
+                     + f" | x{i + 1}-x{j + 1} {largest:+.2f} |")
     lines += ["", "## Predictors (0/1 form)", ""]
     for name, predictor in study.predictors.items():
         lines.append(f"- {name}: {predictor.intercept:.2f} " + " ".join(

@@ -21,6 +21,18 @@ Predictors are fitted on the eight L8 rows of the table; every simulated figure 
 | x6 | M6 | +1.12 | -4.12 | -0.57 |
 | x7 | M7 | +0.18 | -1.44 | -0.06 |
 
+## Half-effects from all 128 states, and the largest two-factor interaction
+
+The L8 is saturated, so each of its columns also carries interactions: the column of x3 holds
+x1 and x2 at different levels exactly where x3 is 1, so it reads x3's half-effect minus the
+x1-x2 interaction. The full factorial separates them.
+
+| response | x1 | x2 | x3 | x4 | x5 | x6 | x7 | largest interaction |
+|---|---|---|---|---|---|---|---|---|
+| power_nw | +29.51 | -34.80 | +1.22 | -0.53 | +1.29 | +1.08 | +0.05 | x1-x2 -20.86 |
+| snm_mv | +27.19 | -9.34 | +30.84 | +0.02 | -13.77 | -4.77 | -0.00 | x1-x6 +0.75 |
+| write_margin_mv | -64.25 | +19.46 | -31.69 | -0.03 | +0.01 | -0.38 | -0.11 | x1-x3 -1.46 |
+
 ## Predictors (0/1 form)
 
 - power_nw: 138.10 +59.24 x1 -70.94 x2 +44.14 x3 -0.47 x4 +2.93 x5 +2.24 x6 +0.35 x7
@@ -44,10 +56,11 @@ Predictors are fitted on the eight L8 rows of the table; every simulated figure 
 | objective | state | predicted power (nW) | predicted SNM (mV) | power (nW) | SNM (mV) | power change | SNM change | write margin (mV) | leakage ff 85 C (pA) |
 |---|---|---|---|---|---|---|---|---|---|
 | least power, SNM free | 0101000 | 66.7 | 267.9 | 109.7 | 269.0 | -20.6 % | -6.4 % | 228.0 | 341.9 |
-| least power, predicted SNM >= baseline | 0111000 | 110.8 | 329.2 | 110.9 | 330.4 | -19.7 % | +15.0 % | 172.4 | 221.6 |
+| S_PWR: least power, predicted SNM >= baseline | 0111000 | 110.8 | 329.2 | 110.9 | 330.4 | -19.7 % | +15.0 % | 172.4 | 221.6 |
 | greatest SNM, power free | 1010000 | 241.5 | 404.1 | 242.6 | 403.4 | +75.7 % | +40.4 % | 2.8 | 3303.3 |
-| greatest SNM, predicted power <= baseline | 0110000 | 111.3 | 329.7 | 112.3 | 330.3 | -18.6 % | +15.0 % | 172.4 | 1782.5 |
-| least ratio, both baseline bounds | 0111000 | 110.8 | 329.2 | 110.9 | 330.4 | -19.7 % | +15.0 % | 172.4 | 221.6 |
+| S_SNM: greatest SNM, predicted power <= baseline | 0110000 | 111.3 | 329.7 | 112.3 | 330.3 | -18.6 % | +15.0 % | 172.4 | 1782.5 |
+| approach 1: high-Vt in both S_PWR and S_SNM | 0110000 | 111.3 | 329.7 | 112.3 | 330.3 | -18.6 % | +15.0 % | 172.4 | 1782.5 |
+| approach 2: least normalised ratio, both baseline bounds | 0111000 | 110.8 | 329.2 | 110.9 | 330.4 | -19.7 % | +15.0 % | 172.4 | 221.6 |
 
 ## The choice
 
