@@ -47,7 +47,9 @@ Ports
 Devices
 -------
 
-This is the baseline cell of the flavour study, with every factor at 0.
+The flavours are the choice of the flavour study, state ``0111110`` (``doc/doe.rst``): M1
+and M7 keep the lower-Vt models, and M2 to M6 take the higher-Vt ones. The baseline of the
+study had every device at the lower-Vt model; its figures are kept below for comparison.
 
 .. list-table::
    :header-rows: 1
@@ -55,41 +57,50 @@ This is the baseline cell of the flavour study, with every factor at 0.
    * - Device
      - Role
      - Model
+     - Baseline model
      - W/L (um)
    * - M1
      - access, BL to Q
      - nfet_01v8_lvt
+     - nfet_01v8_lvt
      - 0.42/0.15
    * - M2
      - load of inverter A
+     - pfet_01v8_hvt
      - pfet_01v8
      - 0.42/0.15
    * - M3
      - driver of inverter A
+     - nfet_01v8
      - nfet_01v8_lvt
      - 0.84/0.15
    * - M4
      - load of inverter B
+     - pfet_01v8_hvt
      - pfet_01v8
      - 0.42/0.15
    * - M5
      - driver of inverter B
+     - nfet_01v8
      - nfet_01v8_lvt
      - 0.84/0.15
    * - M6
      - transmission gate nfet, gate WB
+     - nfet_01v8
      - nfet_01v8_lvt
      - 0.84/0.15
    * - M7
      - transmission gate pfet, gate W
+     - pfet_01v8
      - pfet_01v8
      - 0.42/0.15
 
 Reading a 0 sets the read SNM, because M1 pulls Q up against M6, M7 and M5 in series. The
 write of a 1 goes through M1 alone and must lift Q past the trip point of inverter A within
 the 5 ns pulse. A wider M1 helps the write and hurts the read, so both were held together
-in the sizing. With these sizes both rows keep a margin of at least 70 mV at every corner
-(table below). With M1 four times wider the cell loses its 0 during a read.
+in the sizing, and again in the flavour choice. With the chosen flavours both rows keep a
+margin of at least 53 mV at every corner (table below), and write_margin_mc is the tightest
+row. With M1 four times wider the cell loses its 0 during a read.
 
 Layout
 ------
@@ -106,6 +117,13 @@ on met3, so that alternate rows can be flipped about X and share their rails. Th
 draws one nwell over all pfets, 0.34 um clear of every nfet diffusion, in place of the
 generators' own wells, and the implants of neighbouring devices are merged.
 
+An hvtp implant must stay 0.74 um from an lvtn implant. The 0.60 um gap between the
+device rows is too small for that, so when a state puts a pfet_01v8_hvt within one column
+of an nfet_01v8_lvt, the layout script widens the gap to 1.10 um and the cell grows to
+3.985 um along the column (17.02 um2). The chosen state has no such pair: its hvt pfets
+M2 and M4 sit over regular nfets, and the lvt M1 is next to the regular pfet M7. The
+flavour study takes that as one of its bounds (``doc/doe.rst``).
+
 The cell is 4.27 um along the row and 3.485 um along the column, and sign-off takes
 14.90 um2 for its bounding box, inside the 15 um2 stretch row. The height is set by the
 0.60 um gap between the device rows, which the spacing of a poly contact to p diffusion
@@ -114,11 +132,12 @@ The cell is 4.27 um along the row and 3.485 um along the column, and sign-off ta
 Results
 -------
 
-Figures from ``signoff run signoff/sram16x8.toml`` on commit ``bb75f7d``, read from
-``build/signoff/sram16x8/spec/values.csv``. Every figure is simulated on the extracted
-netlist. Read SNM is the smaller lobe of the butterfly with WL high, BL at VDD, W low and
-WB high. Write margin is Q after a 5 ns write of 1 from Q = 0, minus the trip point of
-inverter A.
+Figures of the chosen cell from ``signoff run signoff/sram16x8.toml`` on commit
+``c069b27``, in brackets those of the baseline cell from the same command on commit
+``bb75f7d``, each read from ``build/signoff/sram16x8/spec/values.csv``. Every figure is
+simulated on the extracted netlist. Read SNM is the smaller lobe of the butterfly with WL
+high, BL at VDD, W low and WB high. Write margin is Q after a 5 ns write of 1 from Q = 0,
+minus the trip point of inverter A.
 
 .. list-table::
    :header-rows: 1
@@ -128,25 +147,25 @@ inverter A.
      - Write margin at 1.62 V (mV)
      - Write margin at 1.8 V (mV)
    * - tt
-     - 287.3
-     - 369.8
-     - 493.5
+     - 290.9 (287.3)
+     - 356.6 (369.8)
+     - 465.9 (493.5)
    * - ss
-     - 344.0
-     - 280.0
-     - 398.2
+     - 323.8 (344.0)
+     - 305.5 (280.0)
+     - 405.9 (398.2)
    * - ff
-     - 234.9
-     - 459.8
-     - 587.0
+     - 262.1 (234.9)
+     - 409.4 (459.8)
+     - 528.0 (587.0)
    * - sf
-     - 195.5
-     - 568.0
-     - 689.1
+     - 206.6 (195.5)
+     - 552.5 (568.0)
+     - 657.4 (689.1)
    * - fs
-     - 369.1
-     - 173.0
-     - 300.6
+     - 366.1 (369.1)
+     - 153.2 (173.0)
+     - 271.3 (300.6)
 
 Both rows ask for at least 100 mV. The worst read SNM is at sf, where the nfets are slow
 and the pull-down path is weakest against M1. The worst write margin is at fs and 1.62 V.
@@ -162,19 +181,20 @@ and the pull-down path is weakest against M1. The worst write margin is at fs an
      - Limit (mV)
    * - read_snm_mc
      - tt, 1.8 V, 40 samples
-     - 289.3
-     - 13.4
-     - 249.1
+     - 289.5 (289.3)
+     - 20.2 (13.4)
+     - 229.0 (249.1)
      - at least 50
    * - write_margin_mc
      - fs, 1.62 V, 40 samples
-     - 172.7
-     - 23.6
-     - 101.9
+     - 155.5 (172.7)
+     - 29.3 (23.6)
+     - 67.7 (101.9)
      - at least 50
 
 The mean and sigma are worked out from the mean - 3 sigma and mean + 3 sigma pair that
-the same run prints.
+the same run prints. The higher-Vt devices of inverter A, whose trip point sets the write
+margin, widen its spread; write_margin_mc keeps 17.7 mV over its limit.
 
 Second simulation
 -----------------
@@ -182,11 +202,12 @@ Second simulation
 The largest square is checked against Seevinck's noise-source method at tt and 1.8 V by
 ``tests/test_seevinck.py``. The loop of a copy of the netlist is cut at the inputs of both
 inverters, two DC sources push the stored 0 towards a 1, and the largest source at which
-the 0 survives is the SNM. On commit ``6e5f819``, ``pytest -s tests/test_seevinck.py`` printed
-287.0 mV for the noise sources against 287.3 mV for the largest square, on the schematic
-netlist. The test holds the two within
-10 mV. The DC figures do not change with extraction, because the extracted netlist adds
-capacitance only.
+the 0 survives is the SNM. On commit ``eb0d251``, with the chosen flavours,
+``pytest -s tests/test_seevinck.py`` printed 290.5 mV for the noise sources against
+291.0 mV for the largest square, on the schematic netlist (on commit ``6e5f819``, with the
+baseline flavours, 287.0 against 287.3 mV). The test holds the two within 10 mV. The DC
+figures do not change with extraction, because the extracted netlist adds capacitance
+only.
 
 Planted faults
 --------------
@@ -199,12 +220,12 @@ Planted faults
      - Caught by
    * - access_w4
      - M1 four times wider in the schematic and the layout script
-     - read_snm, with SNM from -175.0 mV (sf) to +33.9 mV (fs) over the five corners
+     - read_snm, with SNM from -171.9 mV (sf) to +37.8 mV over the five corners
    * - poly_spacing
      - the gate poly of inverter B slid 0.64 um towards inverter A's gate contact
-     - drc, poly.2 (0.12 um where 0.21 um is the rule)
+     - drc, poly.2, two markers
 
-Both figures are from the faults check of the same sign-off run. The access_w4 values are
+Both are from the faults check of the sign-off run on commit ``c069b27``. The access_w4 values are
 real SNM figures of the patched, extracted cell, not a void run.
 
 Run time

@@ -37,7 +37,9 @@ stands in ``signoff/pending``.
        write_margin_mc at fs and 1.62 V over 40 samples. The margin is taken after a
        5 ns pulse, never at DC. The baseline cell uses nfet_01v8_lvt for M1.
      - ``signoff run signoff/sram16x8.toml``: rows write_margin and write_margin_mc of
-       the read_snm bench on the extracted bitcell7t.
+       the read_snm bench on the extracted bitcell7t. The flavour study bounds the
+       write margin, which keeps M1 on nfet_01v8_lvt in the chosen state
+       (``doc/doe.rst``).
    * - 3
      - A sense latch that SAE opens closes on the precharged bitline and turns every
        0 into a 1, and one that SAE closes shows FF in every precharge phase.
@@ -67,14 +69,18 @@ stands in ``signoff/pending``.
      - medium
      - The predictor is the mean plus half-effect times (2x - 1), given to the solver
        in 0/1 form.
-     - Not built yet (the DOE study and its tests).
+     - ``tests/test_doe.py``: synthetic linear responses recovered to 1e-9 at all 128
+       states, the all-zero state included, and the published-coefficient answers; the
+       planted fault half_effect_sign must fail these tests.
    * - 7
      - The 41 regular pfet pull-ups of the periphery leak about 375 nA at ff and 85 C,
        which no budget covered.
      - medium
      - A standby budget at ff and 85 C, hvt pull-ups wherever the access time allows,
        and the hold leakage of each DOE candidate at ff and 85 C.
-     - Not built yet (standby bench, DOE report).
+     - The flavour study gives the ff 85 C hold leakage of every candidate and bounds
+       the cell to its share of the array budget (``doc/doe.rst``). The standby bench
+       and the periphery are not built yet.
    * - 8
      - With M1 four times wider the butterfly crosses once. An unsigned largest square
        reports 123 to 320 mV and lets the fault through.

@@ -8,8 +8,9 @@ supply matter more here than speed. The macro is drawn with `alsike`, our Python
 layout primitives, which places devices from Magic's sky130 generators with klayout.db and
 wires them.
 
-What exists today is the baseline bitcell `bitcell7t` with its schematic, layout and read SNM
-bench. The rest of the macro is listed in `signoff/pending`.
+What exists today is the bitcell `bitcell7t`, with the threshold flavours that the DOE-ILP
+study of `study/doe/` chose (`doc/doe.rst`), its schematic, layout and read SNM bench. The
+rest of the macro is listed in `signoff/pending`.
 
 ## Commands
 
@@ -17,7 +18,7 @@ bench. The rest of the macro is listed in `signoff/pending`.
 |---|---|
 | `make` | installs the Python packages if one is missing, then builds every netlist and layout from source into `build/` |
 | `make test` | runs pytest, then `signoff run signoff/sram16x8.toml`, then prints `signoff/pending` |
-| `make doe` | reruns the full flavour factorial of the bitcell (outside CI, about 35 core-minutes) |
+| `make doe` | reruns the full flavour factorial of the bitcell (outside CI, about 35 core-minutes), then the flavour choice |
 
 `.ci/run` installs the Python packages (and `make`, `patch` and `rsync` if they are missing),
 gives the run an empty HOME and calls `make test`.
@@ -48,10 +49,10 @@ the requirements name is served, so none is replaced.
 
 | Path | Contents |
 |---|---|
-| `alsike/` | the library: layers and rules, Magic device cache, via stack, port labels, SNM arithmetic |
+| `alsike/` | the library: layers and rules, Magic device cache, via stack, port labels, SNM arithmetic, DOE-ILP code and the study runner |
 | `cells/bitcell7t/` | device table with the flavour choice (`cell.py`), schematic, symbol, netlist rule and layout script of the bitcell |
 | `benches/` | ngspice decks |
-| `study/doe/` | the flavour study: netlist variants, runner and the factorial table |
+| `study/doe/` | the flavour study: netlist variants, runner, the factorial table, and the choice with its report |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design notes, the design review table and bench reports |
 | `tests/` | pytest; `tests/cases` holds our own inputs, `tests/faults` the planted faults |
