@@ -231,8 +231,9 @@ real SNM figures of the patched, extracted cell, not a void run.
 Run time
 --------
 
-Measured under ``taskset -c 0,1`` on commit ``bb75f7d``, except the ``.ci/run`` row, which
-was measured on commit ``6e5f819`` with the larger first layout.
+Measured under ``taskset -c 0,1`` with the chosen flavours: the sign-off runs on commit
+``c069b27``, the L8 runs on commit ``eb0d251``, and ``.ci/run`` on a clean clone of commit
+``733fc5b``. Core time is user plus system time.
 
 .. list-table::
    :header-rows: 1
@@ -241,11 +242,17 @@ was measured on commit ``6e5f819`` with the larger first layout.
      - Wall time
      - Core time
    * - ``signoff run signoff/sram16x8.toml --only spec`` (read_snm bench, five corners, two supplies, 80 mismatch samples)
-     - 22.7 s
-     - 0.65 core-minutes (33.7 s user, 5.5 s system)
+     - 34.2 s
+     - 1.04 core-minutes (53.8 s user, 8.7 s system)
    * - ``signoff run signoff/sram16x8.toml``, whole
-     - 29.1 s
-     - 0.87 core-minutes
-   * - ``.ci/run`` on a clean clone
-     - 42.1 s
-     -
+     - 43.2 s
+     - 1.28 core-minutes (66.2 s user, 10.6 s system)
+   * - the L8 runs of ``tests/test_doe_runs.py`` (eight states, two responses each, five for two of them)
+     - 56.5 s
+     - 1.86 core-minutes
+   * - ``.ci/run`` on a clean clone (install, ``make``, pytest, sign-off)
+     - 134.9 s
+     - 3.83 core-minutes (211.4 s user, 18.1 s system)
+
+With the baseline flavours on commit ``bb75f7d``, the spec-only run took 22.7 s and
+0.65 core-minutes; why the chosen cell takes longer was not studied.
