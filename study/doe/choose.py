@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Pick the flavour state of bitcell7t from the factorial table, and write the study's figures.
-
-The predictors are fitted on the eight L8 states of the table, as the DOE-ILP
-paper fits them on its L8 runs. The paper's three answers are solved as it
-poses them. Our own choice then adds the bounds a chip team needs, holds each
-answer against the simulated table, and takes the next predicted state when
-one misses. Writes choice.md and errors.csv beside the table.
-"""
+"""Pick the flavour state of bitcell7t from the factorial table, and write choice.md and errors.csv."""
 
 import argparse
 import math
@@ -20,9 +13,9 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "cells" / "bitcell7t"))
 
-from alsike.doe import (L8, STATES, Choice, Predictor, at_most, first_that_holds, half_effects,  # noqa: E402
-                        largest_interaction, least_power, greatest_snm, least_ratio, load_results, not_above, predictor_errors,
-                        state_string)
+from alsike.doe import (L8, STATES, Choice, Predictor, at_most, first_that_holds, greatest_snm,  # noqa: E402
+                        half_effects, largest_interaction, least_power, least_ratio, load_results, not_above,
+                        predictor_errors, state_string)
 from cell import DEVICES, implant_pairs  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
@@ -264,7 +257,7 @@ def load(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--table", type=Path, default=TABLE, help="factorial table (default: %(default)s)")
     parser.add_argument("--out", type=Path, default=HERE, help="folder for choice.md and errors.csv")
     arguments = parser.parse_args(argv)
