@@ -91,14 +91,25 @@ def as_states(states):
     return array[0] if single else array
 
 
-def half_effects(states, responses):
-    """Half of avg(1) - avg(0) for each factor, each average taken over the runs at that level."""
+def _runs(states, responses):
+    """States as rows and responses as floats, one finite response a run."""
     states, _ = _rows(states)
     responses = np.asarray(responses, dtype=float)
     if responses.shape != (len(states),):
         raise ValueError(f"{len(states)} runs but {responses.size} responses")
     if not np.all(np.isfinite(responses)):
         raise ValueError("responses contain NaN or infinite values")
+    return states, responses
+
+
+def _pair(first, second, what):
+    if first == second or not (0 <= first < FACTORS and 0 <= second < FACTORS):
+        raise ValueError(f"{what} needs two different factors of 0 to {FACTORS - 1}, got {first} and {second}")
+
+
+def half_effects(states, responses):
+    """Half of avg(1) - avg(0) for each factor, each average taken over the runs at that level."""
+    states, responses = _runs(states, responses)
 
     effects = np.empty(FACTORS)
     for factor in range(FACTORS):
@@ -117,14 +128,8 @@ def interaction(states, responses, first, second):
     the L8, the interaction of x1 and x2 falls on the column of x3 with the
     opposite sign, so a strong one biases that half-effect.
     """
-    states, _ = _rows(states)
-    responses = np.asarray(responses, dtype=float)
-    if first == second or not (0 <= first < FACTORS and 0 <= second < FACTORS):
-        raise ValueError(f"an interaction needs two different factors of 0 to {FACTORS - 1}, got {first} and {second}")
-    if responses.shape != (len(states),):
-        raise ValueError(f"{len(states)} runs but {responses.size} responses")
-    if not np.all(np.isfinite(responses)):
-        raise ValueError("responses contain NaN or infinite values")
+    _pair(first, second, "an interaction")
+    states, responses = _runs(states, responses)
     same = states[:, first] == states[:, second]
     if same.all() or not same.any():
         raise ValueError(f"x{first + 1} and x{second + 1} never differ, or never agree, in these runs")
@@ -242,8 +247,7 @@ def at_most(predictor, most, name):
 
 def not_above(high, low, name):
     """A bound x_high <= x_low on two factors, given by index from 0."""
-    if high == low or not (0 <= high < FACTORS and 0 <= low < FACTORS):
-        raise ValueError(f"not_above needs two different factors of 0 to {FACTORS - 1}, got {high} and {low}")
+    _pair(high, low, "not_above")
     coefficients = np.zeros(FACTORS)
     coefficients[low], coefficients[high] = 1, -1
     return Predictor(0.0, coefficients), 0.0, f"x{high + 1} <= x{low + 1}"
