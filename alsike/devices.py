@@ -95,7 +95,7 @@ def generate(devices):
         script.write_text("\n".join(lines) + "\n")
         run = subprocess.run(
             ["magic", "-dnull", "-noconsole", "-rcfile", str(_magicrc()), str(script)],
-            cwd=work, capture_output=True, text=True, timeout=300, stdin=subprocess.DEVNULL)
+            cwd=work, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     absent = [n for n in missing if not paths[n].is_file()]
     if run.returncode != 0 or absent:
         raise DeviceError(f"Magic did not write {', '.join(absent) or 'its devices'} "

@@ -174,8 +174,13 @@ class Predictor:
         return cls(mean - half_effects.sum(), 2 * half_effects)
 
     def predict(self, states):
+        # Terms are added one factor at a time, so a state's prediction is the
+        # same to the last bit whichever array it comes in, and a bound set to
+        # one state's prediction holds exactly on that state.
         states, single = _rows(states)
-        values = self.intercept + states @ self.coefficients
+        values = np.full(len(states), self.intercept)
+        for factor in range(FACTORS):
+            values = values + states[:, factor] * self.coefficients[factor]
         return float(values[0]) if single else values
 
     def __str__(self):
@@ -191,58 +196,74 @@ class Predictor:
 
 # solvers
 
-def _solve(objective, constraints=(), bound=None):
-    """Minimise objective . x over the 0/1 states, and return the state as a tuple."""
-    result = milp(objective, integrality=np.ones(FACTORS), bounds=Bounds(0, 1),
-                  constraints=list(constraints) or None)
-    if result.status == 2:
-        raise Infeasible(f"no state meets {bound}")
-    if result.status != 0 or result.x is None:
-        raise RuntimeError(f"milp did not finish ({result.status}): {result.message}")
-    return tuple(int(bit) for bit in np.round(result.x))
+def _holds(bound, state):
+    predictor, least, _ = bound
+    return predictor.predict(state) >= least
 
 
-def _at_least(bounds):
-    """Constraints and their text for (predictor, least value, name) triples."""
-    constraints, words = [], []
-    for predictor, least, name in bounds:
-        constraints.append(LinearConstraint(predictor.coefficients, lb=least - predictor.intercept))
-        words.append(f"{name} >= {least:g}")
-    return constraints, words
+def _constraint(bound):
+    predictor, least, _ = bound
+    return LinearConstraint(predictor.coefficients, lb=least - predictor.intercept)
+
+
+def _solve(objective, bounds=()):
+    """Minimise objective . x over the 0/1 states whose predictions meet every bound exactly.
+
+    bounds are (predictor, least value, text) triples. The solver accepts a
+    state that breaks a bound by up to its feasibility tolerance, so each
+    answer is checked on its own predictions, and one that breaks a bound is
+    excluded and the problem solved again. There are only 128 states, so this
+    ends within 129 solves.
+    """
+    bounds = list(bounds)
+    constraints = [_constraint(bound) for bound in bounds]
+    words = " and ".join(name for _, _, name in bounds)
+    for _ in range(len(STATES) + 1):
+        result = milp(objective, integrality=np.ones(FACTORS), bounds=Bounds(0, 1),
+                      constraints=constraints or None, options={"mip_rel_gap": 0})
+        if result.status == 2:
+            raise Infeasible(f"no state meets {words}")
+        if result.status != 0 or result.x is None:
+            raise RuntimeError(f"milp did not finish ({result.status}): {result.message}")
+        state = tuple(int(bit) for bit in np.round(result.x))
+        if all(_holds(bound, state) for bound in bounds):
+            return state
+        constraints.append(_constraint(other_than(state)))
+    raise RuntimeError(f"milp kept returning states that break {words}")
 
 
 def least_power(power, snm, snm_at_least=None, also=()):
     """The state of least predicted power with predicted SNM >= snm_at_least.
 
-    `also` holds more (predictor, least value, name) bounds, each met as
-    prediction >= least value. With equal optima the solver returns one of
-    them. None leaves SNM free.
+    `also` holds more (predictor, least value, text) bounds, each met as
+    prediction >= least value. Every bound holds exactly on the answer's own
+    predictions. With equal optima the solver returns one of them. None
+    leaves SNM free.
     """
     bounds = list(also)
     if snm_at_least is not None:
-        bounds.insert(0, (snm, snm_at_least, "predicted SNM"))
-    constraints, words = _at_least(bounds)
-    state = _solve(power.coefficients, constraints, " and ".join(words))
+        bounds.insert(0, (snm, snm_at_least, f"predicted SNM >= {snm_at_least:.12g}"))
+    state = _solve(power.coefficients, bounds)
     return Choice(state, power.predict(state), snm.predict(state))
 
 
 def greatest_snm(snm, power, power_at_most=None, also=()):
     """The state of greatest predicted SNM with predicted power <= power_at_most.
 
-    `also` holds more (predictor, least value, name) bounds. With equal optima
-    the solver returns one of them. None leaves power free.
+    `also` holds more (predictor, least value, text) bounds. Every bound holds
+    exactly on the answer's own predictions. With equal optima the solver
+    returns one of them. None leaves power free.
     """
-    constraints, words = _at_least(also)
+    bounds = list(also)
     if power_at_most is not None:
-        constraints.insert(0, LinearConstraint(power.coefficients, ub=power_at_most - power.intercept))
-        words.insert(0, f"predicted power <= {power_at_most:g}")
-    state = _solve(-snm.coefficients, constraints, " and ".join(words))
+        bounds.insert(0, at_most(power, power_at_most, "predicted power"))
+    state = _solve(-snm.coefficients, bounds)
     return Choice(state, power.predict(state), snm.predict(state))
 
 
 def at_most(predictor, most, name):
-    """A (predictor, least value, name) bound that holds where the prediction is <= most."""
-    return Predictor(-predictor.intercept, -predictor.coefficients), -most, f"{name} <= {most:g}"
+    """A (predictor, least value, text) bound that holds where the prediction is <= most."""
+    return Predictor(-predictor.intercept, -predictor.coefficients), -most, f"{name} <= {most:.12g}"
 
 
 def not_above(high, low, name):
@@ -373,30 +394,40 @@ def load_coefficients(path):
 
 
 def load_results(path):
-    """Simulated states from a CSV table with a state column, as a pandas DataFrame."""
+    """Simulated states from a CSV table with a state column, as a pandas DataFrame.
+
+    Lines that start with # ahead of the header are skipped.
+    """
     path = Path(path)
     try:
         text = path.read_text()
     except FileNotFoundError:
         raise FileNotFoundError(f"{path}: results file not found") from None
 
-    reader = csv.reader(text.splitlines())
+    # lines that start with # ahead of the header, such as the one naming the generator
+    lines = text.splitlines()
+    skipped = 0
+    while skipped < len(lines) and lines[skipped].startswith("#"):
+        skipped += 1
+
+    reader = csv.reader(lines[skipped:])
     header = next(reader, None)
     if not header:
         raise ValueError(f"{path}: no header")
     header = [name.strip() for name in header]
+    first = skipped + 1
     if "state" not in header:
-        raise ValueError(f"{path}, line 1: no state column")
+        raise ValueError(f"{path}, line {first}: no state column")
     if "" in header or len(set(header)) != len(header):
-        raise ValueError(f"{path}, line 1: column names must be present and distinct")
+        raise ValueError(f"{path}, line {first}: column names must be present and distinct")
     if len(header) < 2:
-        raise ValueError(f"{path}, line 1: no result columns besides state")
+        raise ValueError(f"{path}, line {first}: no result columns besides state")
     state_column = header.index("state")
 
     columns = {name: [] for name in header}
     seen = {}
     for fields in reader:
-        line = reader.line_num
+        line = reader.line_num + skipped
         if not any(field.strip() for field in fields):
             continue
         if len(fields) != len(header):

@@ -90,7 +90,7 @@ def run_ngspice(deck, folder):
     folder = Path(folder)
     if "PDK_ROOT" not in os.environ:
         raise RuntimeError("PDK_ROOT is not set, so the sky130A models can't be found")
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=300)
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / (Path(deck).stem + ".log")).write_text(log)
     errors = [line for line in log.splitlines() if re.match(r"\s*(error|fatal)\b", line, re.I)]

@@ -8,7 +8,11 @@ MIN_POINTS = 10
 
 
 def load_sweep(path):
-    """Read an ngspice wrdata file of two columns, and return them as two arrays."""
+    """Read an ngspice wrdata file of two columns, and return them as two arrays.
+
+    Lines that start with # ahead of the data, such as the line that names
+    the script that made a committed sweep, are skipped.
+    """
     path = Path(path)
     try:
         text = path.read_text()
@@ -17,7 +21,7 @@ def load_sweep(path):
 
     rows = []
     for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip():
+        if not line.strip() or (not rows and line.startswith("#")):
             continue
         words = line.split()
         if len(words) != 2:

@@ -10,6 +10,10 @@ CURVE_A = "snm_curve_a.txt"
 CURVE_B = "snm_curve_b.txt"
 WRITE = "snm_write.txt"
 
+# stop time of the deck's write transient, WL high from 0.1 ns
+WRITE_END = 5.1e-9
+TIME_TOLERANCE = 1e-13
+
 
 def measure(folder):
     """(snm, write margin) in volts from the files in folder."""
@@ -20,6 +24,9 @@ def measure(folder):
 
     if len(time) < 2 or any(later <= earlier for earlier, later in zip(time, time[1:])):
         raise ValueError(f"{folder / WRITE}: time column is not a transient (not strictly increasing)")
+    if time[0] != 0 or abs(time[-1] - WRITE_END) > TIME_TOLERANCE:
+        raise ValueError(f"{folder / WRITE}: the transient runs from {time[0]:.4g} to {time[-1]:.4g} s, "
+                         f"not from 0 to the end of the write at {WRITE_END:.4g} s")
 
     try:
         snm = read_snm(q, qb_of_q, qb, q_of_qb)

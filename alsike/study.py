@@ -84,8 +84,8 @@ def _substitute(text, pattern, line, deck):
     return changed
 
 
-def deck_text(bench, netlist, library):
-    """The bench deck with its corner, cell netlist, supply and temperature set."""
+def deck_text(bench, netlist, library, gmin=None):
+    """The bench deck with its corner, cell netlist, supply and temperature set, and gmin if given."""
     path = BENCHES / bench.deck
     text = path.read_text()
     text = _substitute(text, r"^\.lib .*$", f".lib {library} {bench.corner}", path)
@@ -93,7 +93,21 @@ def deck_text(bench, netlist, library):
     text = _substitute(text, r"^\.param vdd = .*$", f".param vdd = {bench.vdd:g}", path)
     if bench.temp is not None:
         text = _substitute(text, r"^\.temp .*$", f".temp {bench.temp:g}", path)
+    if gmin is not None:
+        text = _substitute(text, r"^\.option gmin=\S+$", f".option gmin={gmin:g}", path)
     return text
+
+
+def deck_gmin(bench):
+    """The gmin that a bench deck sets, in S."""
+    path = BENCHES / RUNS[bench].deck
+    found = re.findall(r"^\.option gmin=(\S+)$", path.read_text(), flags=re.MULTILINE)
+    if len(found) != 1:
+        raise StudyError(f"{path}: expected one .option gmin= line, found {len(found)}")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise StudyError(f"{path}: gmin is not a number: {found[0]!r}") from None
 
 
 # results files
@@ -182,14 +196,14 @@ MEASURES = {
 
 # runs
 
-def _run(state, name, folder, netlist, library):
+def _run(state, name, folder, netlist, library, gmin=None):
     """One ngspice run in a fresh folder, and the value it measures."""
     bench = RUNS[name]
     try:
         if folder.exists():
             shutil.rmtree(folder)
         folder.mkdir(parents=True)
-        (folder / DECK).write_text(deck_text(bench, netlist, library))
+        (folder / DECK).write_text(deck_text(bench, netlist, library, gmin))
 
         # An OpenMP ngspice takes num_threads from spinit or .spiceinit, before
         # the deck is read, so the environment holds each run to one thread.
@@ -254,6 +268,14 @@ def run_states(states, root, jobs=None, responses=tuple(RESPONSES), netlists=Non
     root = Path(root)
     plan = _plan(states, {state: root / state for state in states}, responses, netlists or {})
     return _execute(plan, jobs)
+
+
+def run_bench(state, bench, folder, gmin=None, netlist=None):
+    """One bench of one state in folder, with the deck's gmin replaced if gmin is given."""
+    state = state_string(as_states(state))
+    if shutil.which("ngspice") is None:
+        raise StudyError("ngspice is not on PATH")
+    return _run(state, bench, Path(folder), Path(netlist or netlist_of(state)), pdk_library(), gmin)
 
 
 def run_state(state, folder, jobs=None, responses=tuple(RESPONSES), netlist=None):

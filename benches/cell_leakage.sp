@@ -4,6 +4,11 @@ bitcell7t hold leakage with 0 and with 1 stored
 .param vdd = 1.8
 .temp 27
 
+* The default gmin of 1e-12 S puts about 1.8 pA across every reversed
+* junction at 1.8 V, several times the cell's own leakage at tt, so gmin is
+* set far below the current measured.
+.option gmin=1e-16
+
 * two cells in hold
 * One cell holds 0 and the other 1, and each has its own VSS source, so a
 * single operating point gives both leakage currents. Every leakage path of

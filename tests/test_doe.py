@@ -203,6 +203,79 @@ def test_ratio_bound_is_strict(published):
     assert other.power < 0.1699999 and other.snm > 0.52
 
 
+# bounds hold exactly on the answer
+
+# The solver accepts a state that breaks a bound by its feasibility tolerance,
+# about 1e-6, so each published answer's bound is moved by that much.
+NUDGE = 1e-6
+GREATEST_SNM = (0, 1, 0, 0, 1, 1, 0)
+LEAST_POWER_170 = (0, 1, 1, 1, 1, 1, 0)
+
+
+def test_power_bound_just_under_the_greatest_snm_answer(published):
+    power, snm = published["power_nw"], published["snm_mv"]
+    bound = 66.4725 - NUDGE
+    choice = greatest_snm(snm, power, power_at_most=bound)
+    assert choice.state != GREATEST_SNM
+    assert choice.power <= bound and power.predict(choice.state) <= bound
+
+
+def test_snm_bound_just_over_the_greatest_snm_answer(published):
+    # 267.35 mV is the greatest predicted SNM of any state
+    power, snm = published["power_nw"], published["snm_mv"]
+    with pytest.raises(Infeasible, match="no state meets predicted SNM >= 267.350001"):
+        least_power(power, snm, snm_at_least=267.350001)
+
+
+@pytest.mark.parametrize("side", [-1, 1])
+def test_greatest_snm_power_bound_either_side_by_the_tolerance(published, side):
+    power, snm = published["power_nw"], published["snm_mv"]
+    bound = 66.4725 + side * NUDGE
+    choice = greatest_snm(snm, power, power_at_most=bound)
+    assert choice.power <= bound
+    assert (choice.state == GREATEST_SNM) is (side > 0)
+
+
+@pytest.mark.parametrize("side", [-1, 1])
+def test_least_power_snm_bound_either_side_by_the_tolerance(published, side):
+    power, snm = published["power_nw"], published["snm_mv"]
+    bound = 207.0 + side * NUDGE
+    choice = least_power(power, snm, snm_at_least=bound)
+    assert choice.snm >= bound
+    assert (choice.state == LEAST_POWER_170) is (side < 0)
+
+
+@pytest.mark.parametrize("side", [-1, 1])
+def test_unconstrained_least_power_either_side_by_the_tolerance(published, side):
+    # the unconstrained answer 1111110 has a predicted SNM of 162.975 mV
+    power, snm = published["power_nw"], published["snm_mv"]
+    bound = 162.975 + side * NUDGE
+    choice = least_power(power, snm, snm_at_least=bound)
+    assert choice.snm >= bound
+    assert (choice.state == (1, 1, 1, 1, 1, 1, 0)) is (side < 0)
+
+
+@pytest.mark.parametrize("power_below, snm_above, same", [
+    (0.17 + NUDGE, 0.52, True), (0.17 - NUDGE, 0.52, False),
+    (0.58, 0.68 - NUDGE, True), (0.58, 0.68 + NUDGE, False),
+])
+def test_ratio_bounds_either_side_by_the_tolerance(published, power_below, snm_above, same):
+    # one bound at the answer's value, the other at the baseline's
+    power, snm = published["power_normalised"], published["snm_normalised"]
+    choice = least_ratio(power, snm, power_below=power_below, snm_above=snm_above)
+    assert choice.power < power_below and choice.snm > snm_above
+    assert (choice.state == LEAST_POWER_170) is same
+
+
+def test_a_bound_that_only_the_tolerance_meets_is_infeasible(published):
+    power, snm = published["power_nw"], published["snm_mv"]
+    with pytest.raises(Infeasible, match="no state meets predicted power <= 26.339999"):
+        greatest_snm(snm, power, power_at_most=26.34 - NUDGE)
+    # with M1 regular the greatest predicted SNM is 223.325 mV
+    with pytest.raises(Infeasible, match="no state meets predicted SNM >= 223.325001 and x1 >= 1"):
+        least_power(power, snm, snm_at_least=223.325 + NUDGE, also=[only_regular_m1()])
+
+
 # factor order
 
 ORDERS = [(6, 5, 4, 3, 2, 1, 0), (3, 0, 6, 1, 5, 2, 4), (1, 0, 2, 3, 4, 5, 6)]
@@ -259,6 +332,26 @@ def test_ratio_tie_goes_to_lowest_state_number():
     assert ratio_pair(2.0, 2.0).state == (0, 1, 0, 0, 0, 0, 0)
     # Equal on paper, but 1000000 comes out lower in the last bit.
     assert ratio_pair(0.1 + 0.2, 0.3, start=0.5).state == (0, 1, 0, 0, 0, 0, 0)
+
+
+def test_ratio_skips_a_negative_predicted_power():
+    # 1000000 is predicted at -1 nW, so its ratio of -1/8 would be the least
+    power = Predictor(10.0, [-11.0, -2.0, 100, 100, 100, 100, 100])
+    snm = Predictor(10.0, [-2.0, -2.0, 0, 0, 0, 0, 0])
+    assert power.predict("1000000") == -1.0
+    choice = least_ratio(power, snm, power_below=10.0, snm_above=7.0)
+    assert choice.state == (0, 1, 0, 0, 0, 0, 0)
+    assert (choice.power, choice.snm) == (8.0, 8.0)
+
+
+def test_ratio_skips_a_negative_predicted_snm():
+    # 0100000 is predicted at -1 mV, so its ratio of -9 would be the least
+    power = Predictor(10.0, [-2.0, -1.0, 100, 100, 100, 100, 100])
+    snm = Predictor(-1.0, [2.0, 0, 0, 0, 0, 0, 0])
+    assert snm.predict("0100000") == -1.0
+    choice = least_ratio(power, snm, power_below=10.0, snm_above=-5.0)
+    assert choice.state == (1, 1, 0, 0, 0, 0, 0)
+    assert (choice.power, choice.snm) == (7.0, 1.0)
 
 
 # infeasible bounds
@@ -391,11 +484,11 @@ def test_errors_against_results_file(tmp_path, published):
 
 def only_regular_m1():
     # x1 >= 1 as a predictor bound: intercept 0, coefficient 1 on x1
-    return Predictor(0.0, [1, 0, 0, 0, 0, 0, 0]), 1.0, "x1"
+    return Predictor(0.0, [1, 0, 0, 0, 0, 0, 0]), 1.0, "x1 >= 1"
 
 
 def no_high_m1():
-    return Predictor(0.0, [-1, 0, 0, 0, 0, 0, 0]), 0.0, "-x1"
+    return Predictor(0.0, [-1, 0, 0, 0, 0, 0, 0]), 0.0, "-x1 >= 0"
 
 
 def test_further_bound_moves_the_least_power_answer(published):
@@ -408,8 +501,8 @@ def test_further_bound_moves_the_least_power_answer(published):
 def test_further_bound_on_a_response_either_side_of_its_value(published):
     power, snm = published["power_nw"], published["snm_mv"]
     # the state of least power has SNM 162.975 mV, so a bound on SNM passed in `also` acts as snm_at_least
-    assert least_power(power, snm, also=[(snm, 162.97, "SNM")]).state == (1, 1, 1, 1, 1, 1, 0)
-    moved = least_power(power, snm, also=[(snm, 162.98, "SNM")])
+    assert least_power(power, snm, also=[(snm, 162.97, "SNM >= 162.97")]).state == (1, 1, 1, 1, 1, 1, 0)
+    moved = least_power(power, snm, also=[(snm, 162.98, "SNM >= 162.98")])
     assert moved.state != (1, 1, 1, 1, 1, 1, 0) and moved.snm >= 162.98
 
 

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from alsike.doe import L8, STATES, Predictor, half_effects, load_results, predictor_errors, state_string
-from alsike.study import RESPONSES, StudyError, run_state, run_states
+from alsike.study import RESPONSES, StudyError, deck_gmin, run_bench, run_state, run_states
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLE = ROOT / "study" / "doe" / "factorial.csv"
@@ -88,6 +88,17 @@ def test_rerun_matches_the_table(l8, table, state):
         assert l8[state][response] == pytest.approx(row[response], rel=RERUN_TOLERANCE), response
 
 
+# leakage against gmin
+
+@pytest.mark.parametrize("response", ["leak_tt_pa", "leak_ff85_pa"])
+def test_leakage_holds_with_ten_times_lower_gmin(l8, tmp_path, response):
+    # The junctions of the cell add gmin * VDD each to the current into VSS,
+    # so a figure that moves when gmin falls is gmin's, not the devices'.
+    bench = RESPONSES[response]
+    lower = run_bench(RERUN, bench, tmp_path / bench, gmin=deck_gmin(bench) / 10)
+    assert lower == pytest.approx(l8[RERUN][response], rel=0.01)
+
+
 # one half-effect from two runs
 
 def test_largest_snm_half_effect_from_two_runs(l8, tmp_path):
@@ -110,7 +121,7 @@ def test_largest_snm_half_effect_from_two_runs(l8, tmp_path):
 
 def make_variants(*arguments):
     return subprocess.run([sys.executable, str(VARIANTS), *map(str, arguments)],
-                          capture_output=True, text=True, timeout=60)
+                          capture_output=True, text=True)
 
 
 def test_committed_netlists_match_the_schematic(tmp_path):

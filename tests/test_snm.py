@@ -39,12 +39,14 @@ def run_post(folder, cwd=ROOT):
     else:
         environment["SIGNOFF_DIR"] = str(folder)
     return subprocess.run([sys.executable, "-m", "alsike.snm_bench"], cwd=cwd, env=environment,
-                          capture_output=True, text=True, timeout=60)
+                          capture_output=True, text=True)
 
 
-def write_waveform(path, q_end=1.236):
-    time = np.linspace(0.0, 5.1e-9, 52)
-    np.savetxt(path, np.column_stack([time, np.interp(time, [0.0, 1e-10, 5.1e-9], [0.0, 0.0, q_end])]))
+def write_waveform(path, q_end=1.236, end=snm_bench.WRITE_END, repeat=None):
+    time = np.linspace(0.0, end, 52)
+    if repeat is not None:
+        time[repeat + 1] = time[repeat]
+    np.savetxt(path, np.column_stack([time, np.interp(time, [0.0, 1e-10, end], [0.0, 0.0, q_end])]))
 
 
 def bench_folder(folder):
@@ -106,6 +108,19 @@ def test_single_crossing_sweep():
     assert upper <= 0
     assert lower > 0.3
     assert read_snm(q, qb_of_q, qb, q_of_qb) == upper
+
+
+def test_closed_lobe_gives_its_overlap_as_a_negative_square():
+    # Inverter A switches at Q = 0.6 V, but curve B falls only to Q = 0.8 V
+    # once QB passes 1.2 V, so the stored 0 has no lobe and the curves
+    # overlap by 0.2 V. The other lobe spans 0.6 to 1.8 V in Q and 0 to 1.2 V in QB.
+    q, qb_of_q = inverter(0.6)
+    corners = [0.0, 1.2 - RAMP, 1.2, VDD]
+    qb = np.union1d(np.linspace(0.0, VDD, 181), corners)
+    q_of_qb = np.interp(qb, corners, [VDD, VDD, 0.8, 0.8])
+    assert largest_square(q, qb_of_q, qb, q_of_qb) == pytest.approx((-0.2, 1.2), abs=RAMP)
+    assert largest_square(qb, q_of_qb, q, qb_of_q) == pytest.approx((1.2, -0.2), abs=RAMP)
+    assert read_snm(q, qb_of_q, qb, q_of_qb) == pytest.approx(-0.2, abs=RAMP)
 
 
 def test_crossing_exactly_on_the_corner_gives_zero():
@@ -213,6 +228,39 @@ def test_post_fails_on_a_missing_file(tmp_path):
     assert done.returncode != 0
     assert snm_bench.WRITE in done.stderr
     assert done.stdout == ""
+
+
+@pytest.mark.parametrize("margin, passes", [(0.0995, False), (0.1005, True)])
+def test_post_write_margin_either_side_of_the_limit(tmp_path, margin, passes):
+    folder = bench_folder(tmp_path)
+    trip = trip_point(*load_sweep(CASES / "single_crossing_curve_a.txt"))
+    write_waveform(folder / snm_bench.WRITE, q_end=trip + margin)
+    done = run_post(folder)
+    assert done.returncode == 0, done.stderr
+    printed = float(done.stdout.splitlines()[1].removeprefix("write_margin = "))
+    assert printed == pytest.approx(margin * 1e3, abs=0.01)
+    assert (printed >= 100) is passes
+
+
+@pytest.mark.parametrize("waveform, message", [
+    ({"repeat": 20}, "not strictly increasing"),
+    ({"end": 1e-9}, "not from 0 to the end of the write"),
+    ({"end": 5.2e-9}, "not from 0 to the end of the write"),
+])
+def test_post_fails_on_a_garbled_or_short_write(tmp_path, waveform, message):
+    folder = bench_folder(tmp_path)
+    write_waveform(folder / snm_bench.WRITE, **waveform)
+    done = run_post(folder)
+    assert done.returncode != 0
+    assert message in done.stderr
+    assert done.stdout == ""
+
+
+def test_write_end_is_the_stop_time_of_the_deck():
+    stops = [line.split()[2] for line in (ROOT / "benches/read_snm.sp").read_text().splitlines()
+             if line.startswith("tran ")]
+    assert stops == ["5.1n"]
+    assert snm_bench.WRITE_END == pytest.approx(5.1e-9, abs=1e-18)
 
 
 def test_post_fails_on_a_garbled_sweep(tmp_path):

@@ -84,7 +84,7 @@ def implant_bounds():
 def chip_bounds(study):
     """Bounds beyond the paper's: write margin, hold leakage at tt and ff 85 C, and the implants."""
     return [
-        (study.predictors["write_margin_mv"], WRITE_AT_LEAST, "predicted write margin"),
+        (study.predictors["write_margin_mv"], WRITE_AT_LEAST, f"predicted write margin >= {WRITE_AT_LEAST:g}"),
         at_most(study.log_leak["leak_tt_pa"], math.log(LEAK_TT_AT_MOST), "predicted ln(tt leakage / pA)"),
         at_most(study.log_leak["leak_ff85_pa"], math.log(LEAK_FF85_AT_MOST), "predicted ln(ff 85 C leakage / pA)"),
         *implant_bounds(),
