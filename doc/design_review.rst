@@ -2,9 +2,12 @@ Design review
 =============
 
 The architecture of ``sram16x8`` was reviewed before any design work in three independent
-passes, one each for ordinary operation, limits and mode changes, and budgets. A second
-review of the architecture later added three cases on the periphery. This table keeps every finding
-with its failing case, the fix, and the test or run that covers it. Where the block that
+passes, one each for ordinary operation, limits and mode changes, and budgets (rows 1 to
+10). A second review of the plan added three cases on the periphery (rows 11 to 13), and a
+second review of the architecture, once the array, replica column, dummy row, gate
+primitives, input registers and trim step row were planned, added five more (rows R2-1 to
+R2-5). This table keeps every finding with its failing case, the fix, and the test or run
+that covers it. Where the block that
 a finding concerns does not exist yet, the last column says "not built yet" and the item
 stands in ``signoff/pending``.
 
@@ -59,8 +62,8 @@ stands in ``signoff/pending``.
      - A mirror-biased delay needs 16 to 42 ns after CE rises to settle, but the first
        read after standby needs SAE about 1.5 ns after the edge.
      - medium
-     - Binary-weighted starving devices that TRIM switches fully on or off, so no
-       analog bias exists.
+     - Starved stages that TRIM switches fully between their starved and full-current
+       state, so no analog bias exists.
      - Not built yet (trimdelay, and the retention bench whose first read comes at the
        edge that raises CE).
    * - 6
@@ -87,9 +90,11 @@ stands in ``signoff/pending``.
      - medium
      - The SNM is the side of the smaller lobe's largest square and is negative when a
        lobe is gone. A single-crossing sweep is valid input.
-     - ``tests/test_snm.py::test_single_crossing_sweep`` on a committed sweep, and the
-       access_w4 fault, caught by the read_snm row with -175 mV at sf
-       (``doc/bitcell7t.rst``, section "Planted faults").
+     - ``tests/test_snm.py``: a synthetic butterfly whose lobe is closed by 0.2 V must
+       give -0.2 V, and the committed single-crossing sweep of the cell with M1 four
+       times wider must give its own negative value. The access_w4 fault is caught by
+       the read_snm row with -171.9 mV at sf on the chosen cell (sign-off on commit
+       ``c069b27``, ``doc/bitcell7t.rst``, section "Planted faults").
    * - 9
      - With a first clean code of 7, clamping the margin code at 7 passes every trim
        row with no margin left.
@@ -110,11 +115,12 @@ stands in ``signoff/pending``.
        A new DIN can likewise reach word 0 before its WL falls, and no DIN latch is
        listed at all.
      - high
-     - ADDR, DIN, WE and CE are latched, and the latches stay closed until the row has
-       closed and the write drivers are released. The pattern bench changes every input
-       right after its hold time.
-     - Not built yet (rowdec16, pattern bench). The rule stands in the pending rows of
-       both.
+     - ADDR, DIN, WE and CE are held in edge-triggered registers for the whole cycle,
+       so an input that changes after its hold time never reaches the decoder or the
+       write drivers while a row is open. The pattern bench changes every input right
+       after its hold time.
+     - Not built yet (rowdec16, ctrl, pattern bench). The rule stands in the pending
+       row of the pattern bench.
    * - 12
      - At ss and 1.62 V an access bench left at TRIM = 0 reports about 4.6 ns where
        the chip needs code 7 and about 8.5 ns. Timed on a read of 1, it also passes
@@ -129,7 +135,51 @@ stands in ``signoff/pending``.
        less than the mismatch spread of one cell's bitline fall, and
        trim_monotonic accepts a step of any size.
      - medium
-     - Every code step is sized above the 3-sigma spread of the bitline fall time from
-       a mismatch run. The trimdelay bench prints its smallest step and holds it to
-       that figure at every corner.
-     - Not built yet (trimdelay bench). The rule stands in its pending row.
+     - A delay linear in the code, and the trim_step row: the smallest step minus three
+       sigma of the bitline times of at least 128 cells, both from one mismatch run at
+       each corner, must be at least 0 ps.
+     - Not built yet (trimdelay, trimstep bench). The row trim_step stands in
+       ``signoff/pending``.
+   * - R2-1
+     - In cycle 11 of the pattern (read w0 after writing w15 = AA), an enable taken
+       from the buffered clock is high about 0.15 ns after the edge, but the registered
+       WE and DIN change only one clock-to-Q later. The write drivers pull BL0, 2, 4
+       and 6 down with precharge off, and the 1s of w0 flip when WL0 rises.
+     - high
+     - An internal access clock from a replica of the slowest register and predecode
+       path, with one gate of margin, ends precharge and enables the row gates, RWL,
+       DWL and the write drivers.
+     - Not built yet (ctrl, rowdec16, the pattern bench that prints the slack, and the
+       schematic test that moves the enable 0, 100 and 200 ps earlier).
+   * - R2-2
+     - With parallel binary-weighted starving devices the delay goes as 1/(a + 7 -
+       code), so with 3 ns at code 7 the smallest step at ff is 52 to 64 ps.
+     - high
+     - TRIM bit b switches 2\ :sup:`b` unit starved stages, so every step is equal.
+     - Not built yet (trimdelay, its bench, and the trim_bits_reversed fault).
+   * - R2-3
+     - A sigma taken once at tt on a bare array bitline lacks the load of precharge,
+       write driver and sense inverter, holds the ss step against the tt spread, and
+       goes stale when the cell changes.
+     - medium
+     - The trimstep bench measures the steps and the spread in one mismatch run at its
+       own corner, from at least 128 cells with their real bitline load.
+     - Not built yet (trimstep bench).
+   * - R2-4
+     - A macro of about 2,100 transistors over 840 ns a corner takes about 230 s before
+       parasitics and 6 to 8 minutes with them, against the 4 minutes budgeted.
+     - medium
+     - CI calibration reads codes only up to the one above the first clean code, the
+       retention bench writes only the corner words, and the budget is taken from a
+       timed extracted transient once the write side exists.
+     - Not built yet (pattern and retention benches).
+   * - R2-5
+     - At about 3.1 nA for each off pfet_01v8 at ff and 85 C, regular-Vt periphery
+       logic leaks about 1 uA, and 16 lvt replica access devices with Q at VSS add 25%
+       to the array's leakage.
+     - medium (stretch row)
+     - Gate primitives that take threshold flavours, hvt pfets off the read path,
+       stacked or lengthened nfets where they are off in standby, load-only replica
+       cells with Q at VDD, and a periphery budget by device count before layout.
+     - Not built yet (gate primitives, the standby table of the periphery, the standby
+       bench).
