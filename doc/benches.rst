@@ -28,8 +28,26 @@ current it measures. ``benches/cell_leakage.sp`` sets ``.option gmin=1e-16``.
 
 The setting is held by a second simulation. A test reruns the deck with gmin ten times lower
 and requires the same figure within 1% (``tests/test_doe_runs.py``, for the tt and the
-ff, 85 C leakage). On state ``0111100`` at tt the deck gives 2.975 pA with gmin at 1e-16 S,
-2.974 pA at 1e-17 S and 12.87 pA at the default 1e-12 S (run on commit ``10b4b0f``).
+ff, 85 C leakage). On commit ``8aaf861``, ``alsike.study.run_bench`` on state ``0111100``
+gave these hold currents (the mean of a stored 0 and a stored 1):
+
+.. list-table::
+   :header-rows: 1
+
+   * - gmin (S)
+     - tt (pA)
+     - ff, 85 C (pA)
+   * - 1e-12, the default
+     - 12.87
+     - 101.29
+   * - 1e-16, the deck's
+     - 2.975
+     - 91.395
+   * - 1e-17
+     - 2.974
+     - 91.394
+
+With the default, three quarters of the tt figure is gmin.
 
 The standby bench of the macro measures a current of the same kind and will follow the same
 rule, with its own rerun at a lower gmin.

@@ -30,9 +30,9 @@ def test_the_choice_is_the_state_the_cell_is_drawn_with(study):
     held = choose.choose(study)
     assert held.choice.state == cell.FLAVOURS
     assert held.choice.state == (0, 1, 1, 1, 1, 1, 0)
-    # the first answer, 0110100, meets every predicted bound but leaks 1662 pA at ff 85 C
+    # the first answer, 0110100, meets every predicted bound but leaks 1652 pA at ff 85 C
     assert [state for state, _ in held.misses] == ["0110100"]
-    assert "ff 85 C leakage 1662.2 pA" in held.misses[0][1]
+    assert "ff 85 C leakage 1652.3 pA" in held.misses[0][1]
 
 
 def test_committed_report_is_what_the_generator_writes(tmp_path):
@@ -103,7 +103,7 @@ def test_table_without_a_state_fails(tmp_path, capsys):
 def test_table_without_a_column_fails(tmp_path, capsys):
     lines = TABLE.read_text().splitlines()
     cut = tmp_path / "cut.csv"
-    cut.write_text("\n".join(",".join(line.split(",")[:-1]) for line in lines) + "\n")
+    cut.write_text("\n".join(line if line.startswith("#") else ",".join(line.split(",")[:-1]) for line in lines) + "\n")
     assert choose.main(["--table", str(cut), "--out", str(tmp_path)]) == 1
     assert "no column leak_ff85_pa" in capsys.readouterr().err
 
@@ -117,10 +117,12 @@ def test_garbled_table_fails(tmp_path, capsys):
 
 
 def test_negative_leakage_fails(tmp_path, capsys):
+    # the generator line, the header, then the baseline
     lines = TABLE.read_text().splitlines()
-    fields = lines[1].split(",")
+    fields = lines[2].split(",")
+    assert fields[0] == "0000000"
     fields[-1] = "-1"
     bad = tmp_path / "bad.csv"
-    bad.write_text("\n".join([lines[0], ",".join(fields), *lines[2:]]) + "\n")
+    bad.write_text("\n".join([*lines[:2], ",".join(fields), *lines[3:]]) + "\n")
     assert choose.main(["--table", str(bad), "--out", str(tmp_path)]) == 1
     assert "must be positive" in capsys.readouterr().err

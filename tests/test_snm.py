@@ -101,12 +101,12 @@ def test_either_side_of_the_limit(threshold, passes):
 
 def test_single_crossing_sweep():
     # The committed butterfly of the cell with M1 four times wider, tt and
-    # 1.8 V, where the read destroys the stored 0.
+    # 1.8 V, where the read destroys the stored 0 and the curves cross once.
     q, qb_of_q = load_sweep(CASES / "single_crossing_curve_a.txt")
     qb, q_of_qb = load_sweep(CASES / "single_crossing_curve_b.txt")
     upper, lower = largest_square(q, qb_of_q, qb, q_of_qb)
-    assert upper <= 0
-    assert lower > 0.3
+    assert upper == pytest.approx(-0.065298, abs=1e-6)
+    assert lower == pytest.approx(0.696262, abs=1e-6)
     assert read_snm(q, qb_of_q, qb, q_of_qb) == upper
 
 

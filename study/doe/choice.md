@@ -7,7 +7,7 @@ Predictors are fitted on the eight L8 rows of the table; every simulated figure 
 
 | power (nW) | SNM (mV) | write margin, fs 1.62 V (mV) | leakage tt (pA) | leakage ff 85 C (pA) |
 |---|---|---|---|---|
-| 138.10 | 287.32 | 192.79 | 27.57 | 3463.85 |
+| 138.10 | 287.32 | 192.79 | 17.67 | 3453.95 |
 
 ## Half-effects from the L8 rows
 
@@ -38,8 +38,8 @@ x1-x2 interaction. The full factorial separates them.
 - power_nw: 138.10 +59.24 x1 -70.94 x2 +44.14 x3 -0.47 x4 +2.93 x5 +2.24 x6 +0.35 x7
 - snm_mv: 287.32 +55.48 x1 -18.94 x2 +61.30 x3 -0.49 x4 -27.79 x5 -8.24 x6 -2.88 x7
 - write_margin_mv: 192.79 -127.03 x1 +41.76 x2 -62.13 x3 -0.19 x4 +0.11 x5 -1.14 x6 -0.12 x7
-- ln(leak_tt_pa): 3.317 -0.003 x1 -0.317 x2 -0.063 x3 -0.317 x4 -0.063 x5 +0.051 x6 +0.019 x7
-- ln(leak_ff85_pa): 8.150 +0.240 x1 -1.472 x2 -0.294 x3 -1.472 x4 -0.294 x5 +0.839 x6 +0.263 x7
+- ln(leak_tt_pa): 2.872 +0.060 x1 -0.719 x2 -0.172 x3 -0.719 x4 -0.172 x5 +0.248 x6 +0.105 x7
+- ln(leak_ff85_pa): 8.147 +0.258 x1 -1.505 x2 -0.311 x3 -1.505 x4 -0.311 x5 +0.868 x6 +0.281 x7
 
 ## Predictor error over the 128 states (predicted minus simulated; errors.csv lists each)
 
@@ -48,29 +48,29 @@ x1-x2 interaction. The full factorial separates them.
 | power_nw | 43.62 | 0011011 | 21.07 |
 | snm_mv | 5.87 | 0011001 | 1.79 |
 | write_margin_mv | 12.45 | 1110100 | 3.26 |
-| ln(leak_tt_pa) | 0.103 (a factor of 1.11) | 1111111 | 0.032 |
-| ln(leak_ff85_pa) | 1.847 (a factor of 6.34) | 1111111 | 0.528 |
+| ln(leak_tt_pa) | 0.579 (a factor of 1.78) | 1111111 | 0.162 |
+| ln(leak_ff85_pa) | 1.985 (a factor of 7.28) | 1111111 | 0.552 |
 
 ## The paper's answers on our predictors
 
 | objective | state | predicted power (nW) | predicted SNM (mV) | power (nW) | SNM (mV) | power change | SNM change | write margin (mV) | leakage ff 85 C (pA) |
 |---|---|---|---|---|---|---|---|---|---|
-| least power, SNM free | 0101000 | 66.7 | 267.9 | 109.7 | 269.0 | -20.6 % | -6.4 % | 228.0 | 341.9 |
-| S_PWR: least power, predicted SNM >= baseline | 0111000 | 110.8 | 329.2 | 110.9 | 330.4 | -19.7 % | +15.0 % | 172.4 | 221.6 |
-| greatest SNM, power free | 1010000 | 241.5 | 404.1 | 242.6 | 403.4 | +75.7 % | +40.4 % | 2.8 | 3303.3 |
-| S_SNM: greatest SNM, predicted power <= baseline | 0110000 | 111.3 | 329.7 | 112.3 | 330.3 | -18.6 % | +15.0 % | 172.4 | 1782.5 |
-| approach 1: high-Vt in both S_PWR and S_SNM | 0110000 | 111.3 | 329.7 | 112.3 | 330.3 | -18.6 % | +15.0 % | 172.4 | 1782.5 |
-| approach 2: least normalised ratio, both baseline bounds | 0111000 | 110.8 | 329.2 | 110.9 | 330.4 | -19.7 % | +15.0 % | 172.4 | 221.6 |
+| least power, SNM free | 0101000 | 66.7 | 267.9 | 109.7 | 269.0 | -20.6 % | -6.4 % | 228.0 | 332.0 |
+| S_PWR: least power, predicted SNM >= baseline | 0111000 | 110.8 | 329.2 | 110.9 | 330.4 | -19.7 % | +15.0 % | 172.4 | 211.7 |
+| greatest SNM, power free | 1010000 | 241.5 | 404.1 | 242.6 | 403.4 | +75.7 % | +40.4 % | 2.8 | 3293.4 |
+| S_SNM: greatest SNM, predicted power <= baseline | 0110000 | 111.3 | 329.7 | 112.3 | 330.3 | -18.6 % | +15.0 % | 172.4 | 1772.6 |
+| approach 1: high-Vt in both S_PWR and S_SNM | 0110000 | 111.3 | 329.7 | 112.3 | 330.3 | -18.6 % | +15.0 % | 172.4 | 1772.6 |
+| approach 2: least normalised ratio, both baseline bounds | 0111000 | 110.8 | 329.2 | 110.9 | 330.4 | -19.7 % | +15.0 % | 172.4 | 211.7 |
 
 ## The choice
 
 Least predicted power with predicted SNM >= the baseline's 287.32 mV, predicted write margin >= 150 mV, predicted leakage <= 34.7 pA at tt and <= 694.4 pA at ff 85 C, and no hvt pfet within one column of an lvt nfet (M2 over M3, M2 over M5, M4 over M3, M4 over M5, M4 over M6, M7 over M1, M7 over M5, M7 over M6). Each answer is held against the simulated table, and a state that misses is excluded and the problem solved again.
 
-- 0110100 taken and excluded: ff 85 C leakage 1662.2 pA over 694.4 pA
+- 0110100 taken and excluded: ff 85 C leakage 1652.3 pA over 694.4 pA
 - 0111110 holds
 
 | state | power (nW) | SNM (mV) | write margin (mV) | leakage tt (pA) | leakage ff 85 C (pA) |
 |---|---|---|---|---|---|
-| 0000000 | 138.10 | 287.32 | 192.79 | 27.57 | 3463.85 |
-| 0111110 | 115.44 | 291.01 | 171.36 | 12.87 | 101.29 |
-| change | -16.4 % | +1.3 % | -11.1 % | -53.3 % | -97.1 % |
+| 0000000 | 138.10 | 287.32 | 192.79 | 17.67 | 3453.95 |
+| 0111110 | 115.44 | 291.01 | 171.36 | 2.97 | 91.39 |
+| change | -16.4 % | +1.3 % | -11.1 % | -83.2 % | -97.4 % |
