@@ -44,7 +44,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'
 
-# flavour DOE of bitcell7t over all 128 states, outside CI (about 35 core-minutes), then the choice
+# flavour DOE of bitcell7t over all 128 states, outside CI (about 42 core-minutes), then the choice
 doe: $(NETLISTS)
 	$(PYTHON) study/doe/variants.py
 	$(PYTHON) study/doe/run.py --states all --out study/doe/factorial.csv $(if $(JOBS),--jobs $(JOBS))

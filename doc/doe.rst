@@ -24,13 +24,13 @@ Every figure below names one of these runs.
      - What it gives
    * - F
      - ``python3 study/doe/run.py --states all --out study/doe/factorial.csv --jobs 6`` on
-       commit ``e485cce`` (``make doe`` runs the same); 35.1 core-minutes, 5.9 minutes of
+       commit ``8aaf861`` (``make doe`` runs the same); 42.1 core-minutes, 7.1 minutes of
        wall time
      - ``study/doe/factorial.csv``: all 128 states on the schematic netlist, tt, 1.8 V,
        27 C for power and SNM, fs and 1.62 V for write margin, tt and ff at 85 C for
-       hold leakage
+       hold leakage, with gmin at 1e-16 S in the leakage deck
    * - C
-     - ``python3 study/doe/choose.py`` on commit ``eb0d251``, reading run F
+     - ``python3 study/doe/choose.py`` on commit ``e6636f1``, reading run F
      - ``study/doe/choice.md`` and ``study/doe/errors.csv`` (generated; the tests hold
        them equal to a fresh run)
    * - S0
@@ -58,7 +58,7 @@ Baseline
 --------
 
 From run F, state ``0000000``: power 138.10 nW, read SNM 287.32 mV, write margin at fs
-and 1.62 V 192.79 mV, hold leakage 27.57 pA at tt and 3463.85 pA at ff and 85 C.
+and 1.62 V 192.79 mV, hold leakage 17.67 pA at tt and 3453.95 pA at ff and 85 C.
 
 Half-effects
 ------------
@@ -188,8 +188,8 @@ each half-effect times x. From run C:
 Hold leakage grows exponentially with threshold, so its predictors are fitted to the
 natural logarithm of the leakage in pA:
 
-- ln(tt leakage) = 3.317 - 0.003 x1 - 0.317 x2 - 0.063 x3 - 0.317 x4 - 0.063 x5 + 0.051 x6 + 0.019 x7
-- ln(ff 85 C leakage) = 8.150 + 0.240 x1 - 1.472 x2 - 0.294 x3 - 1.472 x4 - 0.294 x5 + 0.839 x6 + 0.263 x7
+- ln(tt leakage) = 2.872 + 0.060 x1 - 0.719 x2 - 0.172 x3 - 0.719 x4 - 0.172 x5 + 0.248 x6 + 0.105 x7
+- ln(ff 85 C leakage) = 8.147 + 0.258 x1 - 1.505 x2 - 0.311 x3 - 1.505 x4 - 0.311 x5 + 0.868 x6 + 0.281 x7
 
 The paper's equation (3) adds each half-effect times x to the mean with x in {0, 1}. That
 form meets the response only at the all-ones state, and it is off by the sum of the
@@ -223,18 +223,18 @@ lists every state):
      - ``1110100``
      - 3.26 mV
    * - ln(tt leakage)
-     - 0.103 (a factor of 1.11)
+     - 0.579 (a factor of 1.78)
      - ``1111111``
-     - 0.032
+     - 0.162
    * - ln(ff 85 C leakage)
-     - 1.847 (a factor of 6.3)
+     - 1.985 (a factor of 7.3)
      - ``1111111``
-     - 0.528
+     - 0.552
 
 The power error is close to 0 at half the states and close to 42 nW at the other half, and
 the sign follows x1, x2 and x3 together: it is twice the x1-x2 interaction that the L8
-puts on x3. The SNM predictor is good to 6 mV everywhere. The ff 85 C leakage predictor
-misses most at the all-ones state, by a factor of 6.3. Because of these errors, the
+puts on x3. The SNM predictor is good to 6 mV everywhere. Both leakage predictors miss
+most at the all-ones state, by a factor of 1.8 at tt and 7.3 at ff and 85 C. Because of these errors, the
 choice below is held against the simulated table, not against the predictors alone.
 
 The paper's answers on our cell
@@ -264,7 +264,7 @@ table's (run C reading run F).
      - 330.4
      - +15.0 %
      - 172.4
-     - 221.6
+     - 211.7
    * - S_SNM: greatest SNM, predicted power below the baseline
      - ``0110000``
      - 112.3
@@ -272,7 +272,7 @@ table's (run C reading run F).
      - 330.3
      - +15.0 %
      - 172.4
-     - 1782.5
+     - 1772.6
    * - Approach 1: devices high-Vt in both S_PWR and S_SNM
      - ``0110000``
      - 112.3
@@ -280,7 +280,7 @@ table's (run C reading run F).
      - 330.3
      - +15.0 %
      - 172.4
-     - 1782.5
+     - 1772.6
    * - Approach 2: least normalised ratio, both baseline bounds
      - ``0111000``
      - 110.9
@@ -288,7 +288,7 @@ table's (run C reading run F).
      - 330.4
      - +15.0 %
      - 172.4
-     - 221.6
+     - 211.7
    * - Least power, SNM free
      - ``0101000``
      - 109.7
@@ -296,7 +296,7 @@ table's (run C reading run F).
      - 269.0
      - -6.4 %
      - 228.0
-     - 341.9
+     - 332.0
    * - Greatest SNM, power free
      - ``1010000``
      - 242.6
@@ -304,7 +304,7 @@ table's (run C reading run F).
      - 403.4
      - +40.4 %
      - 2.8
-     - 3303.3
+     - 3293.4
 
 Against the paper's Table III: the paper reports S_PWR at -87.1 % power and +26.7 % SNM,
 S_SNM and approach 1 at -44.2 % and +43.9 %, and approach 2 at -50.6 % and +43.9 %. On our
@@ -343,13 +343,13 @@ chip team using the macro needs, all solved together with ``milp``:
 Each answer is then held against the simulated table. A state that misses any bound there
 is excluded and the problem solved again (run C):
 
-1. ``0110100`` meets every predicted bound, but leaks 1662.2 pA at ff and 85 C in run F,
+1. ``0110100`` meets every predicted bound, but leaks 1652.3 pA at ff and 85 C in run F,
    over the 694.4 pA budget; the leakage predictor had it under. Excluded.
 2. ``0111110`` meets every bound in run F. Chosen.
 
 S_PWR and approach 2, ``0111000``, would have been cheaper by 4.5 nW, but they put
 nfet_01v8_lvt M5 and M6 next to the hvt pfets and miss the area row. S_SNM and approach 1,
-``0110000``, leak 1782.5 pA at ff and 85 C.
+``0110000``, leak 1772.6 pA at ff and 85 C.
 
 .. list-table::
    :header-rows: 1
@@ -364,26 +364,44 @@ nfet_01v8_lvt M5 and M6 next to the hvt pfets and miss the area row. S_SNM and a
      - 138.10
      - 287.32
      - 192.79
-     - 27.57
-     - 3463.85
+     - 17.67
+     - 3453.95
    * - ``0111110``, chosen
      - 115.44
      - 291.01
      - 171.36
-     - 12.87
-     - 101.29
+     - 2.97
+     - 91.39
    * - change
      - -16.4 %
      - +1.3 %
      - -11.1 %
-     - -53.3 %
-     - -97.1 %
+     - -83.2 %
+     - -97.4 %
 
 The chosen state is [0,1,1,1,1,1,0]: M1 and M7 keep the low-Vt models, and M2, M3, M4,
 M5 and M6 take the higher-Vt ones. It is also the state that the paper's published
 coefficients give for least power with SNM above 170 mV, and the ratio minimum of its
-equations (7) and (8). Over 144 cells its hold leakage is 14.6 nA at ff and 85 C against
-the 100 nA array budget (the baseline's would be 499 nA), and 1.9 nA at tt against 5 nA.
+equations (7) and (8). Over 144 cells its hold leakage is 13.2 nA at ff and 85 C against
+the 100 nA array budget (the baseline's would be 497 nA), and 0.43 nA at tt against 5 nA.
+
+Leakage and gmin
+~~~~~~~~~~~~~~~~
+
+The first factorial table was made with ngspice's default gmin of 1e-12 S in the leakage
+deck. That put 9.90 pA on the hold leakage of every one of the 128 states, at tt and at ff
+and 85 C alike, because every state has the same junctions at the same voltages. At tt this
+was most of the figure (12.87 pA for the chosen state against 2.97 pA now). The deck now
+sets gmin to 1e-16 S (``doc/benches.rst``), and run F is the rerun of all 128 states with
+it. The power, SNM and write margin columns came out equal to the first table to all seven
+printed digits, so only the two leakage columns changed.
+
+The choice still stands at ``0111110``, for three reasons. The tt bound of 34.7 pA never
+bound any state, since even the baseline leaked 27.57 pA with the old gmin and 17.67 pA
+now. The shift of 9.90 pA at ff and 85 C moved no state across the 694.4 pA bound, because
+no state lay within 10 pA of it in either table. Finally, the refitted leakage predictors
+lead the solver through the same answers as before, ``0110100`` first (excluded at
+1652.3 pA) and then ``0111110``, so the cell keeps its drawing and its signed-off rows.
 
 The chosen cell after extraction
 --------------------------------

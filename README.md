@@ -18,7 +18,7 @@ rest of the macro is listed in `signoff/pending`.
 |---|---|
 | `make` | installs the Python packages if one is missing, then builds every netlist and layout from source into `build/` |
 | `make test` | runs pytest, then `signoff run signoff/sram16x8.toml`, then prints `signoff/pending` |
-| `make doe` | reruns the full flavour factorial of the bitcell (outside CI, about 35 core-minutes), then the flavour choice |
+| `make doe` | reruns the full flavour factorial of the bitcell (outside CI, about 42 core-minutes), then the flavour choice |
 
 `.ci/run` installs the Python packages (and `make`, `patch` and `rsync` if they are missing),
 gives the run an empty HOME and calls `make test`.

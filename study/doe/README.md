@@ -20,11 +20,12 @@ and the two generated files equal to a fresh run.
 
 ## How the table was made
 
-The table was made on 2026-12-25 on commit `e485cce`, before the study files themselves were
-committed, with
+The table was made on commit `8aaf861` with
 
     python3 study/doe/run.py --states all --out study/doe/factorial.csv --jobs 6
 
-It took 35.1 core-minutes of ngspice time and 5.9 minutes of wall time, which is about
-16.5 core-seconds for the five runs of a state. `tests/test_doe_runs.py` reruns two states and
-compares them with the table, so the table must be remade whenever a bench or the cell changes.
+and its first line names the script and that commit. It took 42.1 core-minutes of ngspice
+time and 7.1 minutes of wall time, about 19.7 core-seconds for the five runs of a state. The
+leakage deck sets gmin to 1e-16 S, far below the picoamperes it measures (`doc/benches.rst`).
+`tests/test_doe_runs.py` reruns two states and compares them with the table, so the table
+must be remade whenever a bench or the cell changes.
