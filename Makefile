@@ -3,7 +3,7 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-LIBRARY := $(wildcard alsike/*.py)
+LIBRARY := $(wildcard alsike/*.py alsike/*/*.py)
 CELLS := bitcell7t
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)

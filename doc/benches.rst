@@ -5,7 +5,7 @@ Every bench is a plain ngspice deck with a title line. It instantiates cells by 
 its supply from ``{vdd}``, and prints its figures as ``name = number``. Under ``signoff``
 the command supplies the models, corner, temperature, seed and cells, and drops the deck's
 own ``.lib`` and ``.include``. The decks of the flavour study (``benches/cell_power.sp`` and
-``benches/cell_leakage.sp``) are run by ``alsike.study``, which sets the same lines itself.
+``benches/cell_leakage.sp``) are run by ``alsike.doe.study``, which sets the same lines itself.
 
 Simulator settings
 ------------------
@@ -28,7 +28,7 @@ current it measures. ``benches/cell_leakage.sp`` sets ``.option gmin=1e-16``.
 
 The setting is held by a second simulation. A test reruns the deck with gmin ten times lower
 and requires the same figure within 1% (``tests/test_doe_runs.py``, for the tt and the
-ff, 85 C leakage). On commit ``8aaf861``, ``alsike.study.run_bench`` on state ``0111100``
+ff, 85 C leakage). On commit ``8aaf861``, ``alsike.doe.study.run_bench`` on state ``0111100``
 gave these hold currents (the mean of a stored 0 and a stored 1):
 
 .. list-table::

@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from alsike import doe
-from alsike.doe import (L8, STATES, Infeasible, Predictor, at_most, first_that_holds, greatest_snm, half_effects,
+from alsike.doe import ilp
+from alsike.doe.ilp import (L8, STATES, Infeasible, Predictor, at_most, first_that_holds, greatest_snm, half_effects,
                         interaction, largest_interaction, least_power, least_ratio, not_above, other_than,
                         load_coefficients, load_results, predictor_errors, state_string)
 
@@ -52,15 +52,15 @@ def test_states_in_binary_order():
     assert state_string(STATES[64]) == "1000000"
     assert state_string(STATES[62]) == "0111110"
     assert state_string(STATES[127]) == "1111111"
-    assert doe.state_number((0, 1, 1, 1, 1, 1, 0)) == 62
+    assert ilp.state_number((0, 1, 1, 1, 1, 1, 0)) == 62
 
 
 def test_state_strings_round_trip():
-    assert np.array_equal(doe.as_states("0111110"), [0, 1, 1, 1, 1, 1, 0])
-    assert np.array_equal(doe.as_states(["0000000", "1111111"]), [[0] * 7, [1] * 7])
+    assert np.array_equal(ilp.as_states("0111110"), [0, 1, 1, 1, 1, 1, 0])
+    assert np.array_equal(ilp.as_states(["0000000", "1111111"]), [[0] * 7, [1] * 7])
     for text in ["011111", "01111102", "0111 10"]:
         with pytest.raises(ValueError, match="is not 7 digits of 0 or 1"):
-            doe.as_states(text)
+            ilp.as_states(text)
 
 
 # half-effects and predictors
@@ -83,7 +83,7 @@ def test_synthetic_response_recovered_from_l8(intercept, slopes):
     assert error.max() < 1e-9, \
         f"synthetic response not recovered: off by {error.max():.3g} at {state_string(STATES[error.argmax()])}"
     for state in ["0000000", "1111111"]:
-        assert predictor.predict(state) == pytest.approx(truth(doe.as_states(state)), abs=1e-9), \
+        assert predictor.predict(state) == pytest.approx(truth(ilp.as_states(state)), abs=1e-9), \
             f"synthetic response not recovered at {state}"
 
 

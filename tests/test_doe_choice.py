@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from alsike.doe import STATES, state_string
+from alsike.doe.ilp import STATES, state_string
 
 ROOT = Path(__file__).resolve().parents[1]
 DOE = ROOT / "study" / "doe"

@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from alsike.doe import L8, STATES, Predictor, half_effects, load_results, predictor_errors, state_string
-from alsike.study import RESPONSES, StudyError, deck_gmin, run_bench, run_state, run_states
+from alsike.doe.ilp import L8, STATES, Predictor, half_effects, load_results, predictor_errors, state_string
+from alsike.doe.study import RESPONSES, StudyError, deck_gmin, run_bench, run_state, run_states
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLE = ROOT / "study" / "doe" / "factorial.csv"

@@ -3,9 +3,9 @@ import os
 import klayout.db as db
 import pytest
 
-from alsike import devices, ports, tech
-from alsike.devices import Device, DeviceError
-from alsike.via_stack import via_stack
+from alsike.layout import devices, ports, tech
+from alsike.layout.devices import Device, DeviceError
+from alsike.layout.via_stack import via_stack
 
 
 # device requests the kit can't model

@@ -6,9 +6,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from alsike import snm_bench
-from alsike.seevinck import GATE_A, GATE_B, cut_loop, noise_margin, run_ngspice, surviving_noise
-from alsike.snm import largest_square, load_sweep
+from alsike.measure import snm_bench
+from alsike.measure.seevinck import GATE_A, GATE_B, cut_loop, noise_margin, run_ngspice, surviving_noise
+from alsike.measure.snm import largest_square, load_sweep
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build/netlist/bitcell7t.spice"

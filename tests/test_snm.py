@@ -9,8 +9,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from alsike import snm_bench
-from alsike.snm import largest_square, load_sweep, read_snm, trip_point, write_margin
+from alsike.measure import snm_bench
+from alsike.measure.snm import largest_square, load_sweep, read_snm, trip_point, write_margin
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -38,7 +38,7 @@ def run_post(folder, cwd=ROOT):
         environment.pop("SIGNOFF_DIR", None)
     else:
         environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, "-m", "alsike.snm_bench"], cwd=cwd, env=environment,
+    return subprocess.run([sys.executable, "-m", "alsike.measure.snm_bench"], cwd=cwd, env=environment,
                           capture_output=True, text=True)
 
 

@@ -9,9 +9,9 @@ import klayout.db as db
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from alsike import devices, draw, ports, tech  # noqa: E402
-from alsike.devices import Device  # noqa: E402
-from alsike.via_stack import via_stack  # noqa: E402
+from alsike.layout import devices, draw, ports, tech  # noqa: E402
+from alsike.layout.devices import Device  # noqa: E402
+from alsike.layout.via_stack import via_stack  # noqa: E402
 from cell import FLAVOURS, LENGTH, devices as cell_devices, implant_clash  # noqa: E402
 
 PORTS = ["BL", "WL", "W", "WB", "VDD", "VSS"]

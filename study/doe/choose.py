@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "cells" / "bitcell7t"))
 
-from alsike.doe import (L8, STATES, Choice, Predictor, at_most, first_that_holds, greatest_snm,  # noqa: E402
+from alsike.doe.ilp import (L8, STATES, Choice, Predictor, at_most, first_that_holds, greatest_snm,  # noqa: E402
                         half_effects, largest_interaction, least_power, least_ratio, load_results, not_above,
                         predictor_errors, state_string)
 from cell import DEVICES, implant_pairs  # noqa: E402

@@ -9,9 +9,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from alsike.doe import L8, STATES, as_states, state_string  # noqa: E402
+from alsike.doe.ilp import L8, STATES, as_states, state_string  # noqa: E402
 from alsike.source import commit  # noqa: E402
-from alsike.study import RESPONSES, StudyError, run_states  # noqa: E402
+from alsike.doe.study import RESPONSES, StudyError, run_states  # noqa: E402
 
 SETS = {"all": STATES, "l8": L8}
 

@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from alsike.snm import load_sweep, read_snm, trip_point, write_margin
+from alsike.measure.snm import load_sweep, read_snm, trip_point, write_margin
 
 CURVE_A = "snm_curve_a.txt"
 CURVE_B = "snm_curve_b.txt"

@@ -11,10 +11,10 @@ from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from pathlib import Path
 from typing import NamedTuple
 
-from alsike import snm_bench
-from alsike.doe import as_states, state_string
+from alsike.measure import snm_bench
+from alsike.doe.ilp import as_states, state_string
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches"
 NETLISTS = ROOT / "study" / "doe" / "netlists"
 LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from alsike.snm import load_sweep
+from alsike.measure.snm import load_sweep
 
 CELL = "bitcell7t"
 GATE_A = "QIN"

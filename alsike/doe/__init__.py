@@ -1,0 +1,1 @@
+"""The DOE-ILP method and the flavour study runner."""

@@ -1,0 +1,1 @@
+"""Static noise margin, write margin and the noise-source comparison."""

@@ -49,7 +49,9 @@ the requirements name is served, so none is replaced.
 
 | Path | Contents |
 |---|---|
-| `alsike/` | the library: layers and rules, Magic device cache, via stack, port labels, SNM arithmetic, DOE-ILP code and the study runner |
+| `alsike/layout/` | kit layers and rules, the Magic device cache, drawing helpers, via stack, port labels and the layout primitives |
+| `alsike/measure/` | SNM and write margin from the bench's sweeps, and the noise-source comparison |
+| `alsike/doe/` | the DOE-ILP method and the flavour study runner |
 | `cells/bitcell7t/` | device table with the flavour choice (`cell.py`), schematic, symbol, netlist rule and layout script of the bitcell |
 | `benches/` | ngspice decks |
 | `study/doe/` | the flavour study: netlist variants, runner, the factorial table, and the choice with its report |

@@ -4,7 +4,7 @@
 `bitcell7t`. A state is written x1 to x7 for M1 to M7, and a 1 picks the higher-Vt model of
 that device in `cells/bitcell7t/cell.py` (so `0000000` is the baseline cell). The netlist of
 each state is in `netlists/`, written by `variants.py` from the schematic netlist, and
-`run.py` simulates the states through `alsike.study`. `choose.py` fits the predictors on the
+`run.py` simulates the states through `alsike.doe.study`. `choose.py` fits the predictors on the
 table's L8 rows, solves the paper's objectives and our own choice, holds the choice against
 the table, and writes `choice.md` and `errors.csv` (both generated; `make doe` reruns it).
 `tests/test_doe_choice.py` holds the choice equal to the flavours of `cells/bitcell7t/cell.py`
