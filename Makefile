@@ -4,7 +4,7 @@ PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 LIBRARY := $(wildcard alsike/*.py alsike/*/*.py)
-CELLS := bitcell7t
+CELLS := bitcell7t bitcell7t_replica bitcell7t_replica_load bitcell7t_dummy
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
@@ -26,8 +26,8 @@ layouts: $(LAYOUTS)
 
 include cells/bitcell7t/netlist.mk
 
-build/gds/bitcell7t.gds: cells/bitcell7t/layout.py cells/bitcell7t/cell.py $(LIBRARY)
-	$(PYTHON) cells/bitcell7t/layout.py $@
+$(BITCELL7T_VARIANTS:%=build/gds/%.gds): build/gds/%.gds: cells/bitcell7t/layout.py cells/bitcell7t/cell.py $(LIBRARY)
+	$(PYTHON) cells/bitcell7t/layout.py $@ --variant $*
 
 test: all
 	$(MAKE) pytest

@@ -1,8 +1,9 @@
-"""Layout of bitcell7t: Magic devices placed with klayout.db and wired on li, met1, met2 and met3."""
+"""Layout of bitcell7t and its replica and dummy variants: Magic devices placed with klayout.db, wired on li to met3."""
 
 import argparse
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import klayout.db as db
 
@@ -14,7 +15,13 @@ from alsike.layout.devices import Device  # noqa: E402
 from alsike.layout.via_stack import via_stack  # noqa: E402
 from cell import FLAVOURS, LENGTH, devices as cell_devices, implant_clash  # noqa: E402
 
-PORTS = ["BL", "WL", "W", "WB", "VDD", "VSS"]
+# variant: its ports, in the order of its schematic
+VARIANTS = {
+    "bitcell7t": ["BL", "WL", "W", "WB", "VDD", "VSS"],
+    "bitcell7t_replica": ["BL", "RWL", "W", "WB", "VDD", "VSS"],
+    "bitcell7t_replica_load": ["BL", "W", "WB", "VDD", "VSS"],
+    "bitcell7t_dummy": ["DWL", "W", "WB", "VDD", "VSS"],
+}
 
 PITCH = 1.0          # column pitch
 FIRST = 0.545        # centre of column 0 from the left edge
@@ -24,21 +31,49 @@ IMPLANT_GAP = 1.10   # the same where lvtn and hvtp meet: 0.74 um apart, each 0.
 RAIL = 0.23          # VDD and VSS rail width
 LINE = 0.40          # WL, W and WB width on met3
 BL_WIDTH = 0.17
+RWL_X = 3.045        # replica word line on met2, between the write gate stacks and the access gate
+RWL_WIDTH = 0.17
+TIE_X = 2.93         # left edge of the li ties of Q to a rail, clear of the write gate pads
 
 
-def build(path, flavours=FLAVOURS):
+class Drawn(NamedTuple):
+    cell: db.Cell
+    width: float
+    height: float
+    ports: dict          # port: [(layer, (left, bottom, right, top))] in um
+    write_strap: db.Cell
+
+
+def _edges(box):
+    return box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000
+
+
+def draw_cell(layout, variant="bitcell7t", flavours=FLAVOURS, labels=True, write_strap=True, name=None):
+    """Draw one variant into layout and return it.
+
+    With labels off the cell carries no port labels, so that an array of it
+    has only the array's own. With write_strap off the Write line's strap
+    cell is returned but not placed, for an array that places one strap a
+    column and row.
+    """
+    if variant not in VARIANTS:
+        raise ValueError(f"no bitcell variant {variant!r}; the variants are {', '.join(VARIANTS)}")
     table = cell_devices(flavours)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell("bitcell7t")
+    cell = layout.create_cell(name or variant)
     um = tech.um
+    found = {}
+
+    def port(layer, text, box):
+        found.setdefault(text, []).append((layer, box))
+        if labels:
+            ports.label(cell, layer, text, box)
 
     # devices
     placed = {}
     devices.generate([Device(m, w, LENGTH, g) for m, w, g, c in table.values()])
     nfet_top = NFET_BOTTOM + max(w for m, w, g, c in table.values() if m.startswith("n"))
     pfet_bottom = nfet_top + (IMPLANT_GAP if implant_clash(flavours) else GAP)
-    for name, (model, width, gate, column) in table.items():
+    for device_name, (model, width, gate, column) in table.items():
         device = Device(model, width, LENGTH, gate)
         # the cell draws one well over every pfet
         sub = devices.place(layout, device, without=("nwell",) if device.kind == "p" else ())
@@ -47,12 +82,9 @@ def build(path, flavours=FLAVOURS):
         y = NFET_BOTTOM if device.kind == "n" else pfet_bottom
         shift = db.Trans(um(x) - t.diff.center().x, um(y) - t.diff.bottom)
         cell.insert(db.CellInstArray(sub.cell_index(), shift))
-        placed[name] = (x, devices.Terminals(t.diff.transformed(shift), t.left.transformed(shift),
-                                             t.right.transformed(shift),
-                                             [p.transformed(shift) for p in t.gates]))
-
-    def edges(b):
-        return b.left / 1000, b.bottom / 1000, b.right / 1000, b.top / 1000
+        placed[device_name] = (x, devices.Terminals(t.diff.transformed(shift), t.left.transformed(shift),
+                                                    t.right.transformed(shift),
+                                                    [p.transformed(shift) for p in t.gates]))
 
     pfet_top = pfet_bottom + max(w for m, w, g, c in table.values() if m.startswith("p"))
     x_m1 = placed["M1"][0]
@@ -86,11 +118,11 @@ def build(path, flavours=FLAVOURS):
             draw.box(cell, "li", tap[0], 0, tap[2], tap[3] + 0.02)
 
     # supply stripes of the inverters
-    for name in ("M3", "M5"):
-        stripe = placed[name][1].left
+    for device_name in ("M3", "M5"):
+        stripe = placed[device_name][1].left
         draw.box(cell, "li", stripe.left / 1000, RAIL - 0.01, stripe.right / 1000, stripe.bottom / 1000 + 0.01)
-    for name in ("M2", "M4"):
-        stripe = placed[name][1].left
+    for device_name in ("M2", "M4"):
+        stripe = placed[device_name][1].left
         draw.box(cell, "li", stripe.left / 1000, stripe.top / 1000 - 0.01, stripe.right / 1000, height - RAIL + 0.01)
 
     # each inverter's pfet gate hangs from its nfet's gate contact
@@ -99,12 +131,11 @@ def build(path, flavours=FLAVOURS):
         x = placed[nfet][0]
         draw.box(cell, "poly", x - LENGTH / 2, pad.bottom / 1000, x + LENGTH / 2, placed[pfet][1].diff.bottom / 1000)
 
-
     # QB: drains of inverter A to the gate of inverter B
     x_a = placed["M3"][0]
     strap = (x_a + 0.335, x_a + 0.505)
-    for name, at_top in (("M3", True), ("M2", False)):
-        stripe = placed[name][1].right
+    for device_name, at_top in (("M3", True), ("M2", False)):
+        stripe = placed[device_name][1].right
         if at_top:
             draw.box(cell, "li", stripe.left / 1000, stripe.top / 1000 - 0.17, strap[1], stripe.top / 1000)
         else:
@@ -132,65 +163,111 @@ def build(path, flavours=FLAVOURS):
     xq_a = (gate_a.left + gate_a.right) / 2000
     xq_t = (m6_right.left + m6_right.right) / 2000
     y_q = (gate_a.bottom + gate_a.top) / 2000
-    via_stack(cell, "li", "met1", edges(gate_a))
+    via_stack(cell, "li", "met1", _edges(gate_a))
     via_stack(cell, "li", "met1", (xq_t - 0.085, y_q - 0.085, xq_t + 0.085, y_q + 0.085))
     draw.box(cell, "met1", xq_a, y_q - 0.085, xq_t, y_q + 0.085)
 
+    # Q held at a rail in the replica cells
+    if variant == "bitcell7t_replica":
+        # level with the stripe ends, so that the tie leaves no notch beside them
+        stripes_bottom = min(m6_right.bottom, m1.left.bottom) / 1000
+        draw.box(cell, "li", m6_right.left / 1000, stripes_bottom, m1.left.right / 1000, m1.diff.bottom / 1000 + 0.17)
+        draw.box(cell, "li", TIE_X, RAIL - 0.01, TIE_X + 0.2, stripes_bottom + 0.01)
+    elif variant == "bitcell7t_replica_load":
+        top = m7_right.top / 1000
+        draw.box(cell, "li", m7_right.left / 1000, top - 0.2, TIE_X + 0.2, top)
+        draw.box(cell, "li", TIE_X, top - 0.2, TIE_X + 0.2, height - RAIL + 0.01)
+
     # word lines on met3
     lines = {}
-    for port, name, index in (("WL", "M1", -1), ("WB", "M6", 0), ("W", "M7", -1)):
-        pad = placed[name][1].gates[index]
-        xc, yc = (pad.left + pad.right) / 2000, (pad.bottom + pad.top) / 2000
-        via_stack(cell, "li", "met3", edges(pad))
-        lines[port] = (0, yc - LINE / 2, width, yc + LINE / 2)
-    for port in ("WL", "WB"):
-        draw.box(cell, "met3", *lines[port])
-        ports.label(cell, "met3", port, lines[port])
+    for line, device_name, index in (("WL", "M1", -1), ("WB", "M6", 0), ("W", "M7", -1)):
+        pad = placed[device_name][1].gates[index]
+        yc = (pad.bottom + pad.top) / 2000
+        lines[line] = (0, yc - LINE / 2, width, yc + LINE / 2)
+        if line != "WL":
+            via_stack(cell, "li", "met3", _edges(pad))
+    access_pad = placed["M1"][1].gates[-1]
+    if variant in ("bitcell7t", "bitcell7t_dummy"):
+        via_stack(cell, "li", "met3", _edges(access_pad))
+        draw.box(cell, "met3", *lines["WL"])
+        port("met3", "WL" if variant == "bitcell7t" else "DWL", lines["WL"])
+    elif variant == "bitcell7t_replica":
+        # the access gate goes to a vertical RWL on met2 in place of the row's WL
+        pads = via_stack(cell, "li", "met2", _edges(access_pad))
+        draw.box(cell, "met2", RWL_X - RWL_WIDTH / 2, pads["met2"][1], pads["met2"][0], pads["met2"][3])
+        replica_line = (RWL_X - RWL_WIDTH / 2, 0, RWL_X + RWL_WIDTH / 2, height)
+        draw.box(cell, "met2", *replica_line)
+        port("met2", "RWL", replica_line)
+    else:
+        # the load-only replica's access gate goes round the bitline stripe to VSS
+        right = width - 0.07
+        draw.box(cell, "li", access_pad.left / 1000, access_pad.bottom / 1000, right, access_pad.top / 1000)
+        draw.box(cell, "li", right - 0.17, RAIL - 0.01, right, access_pad.top / 1000)
+    draw.box(cell, "met3", *lines["WB"])
+    port("met3", "WB", lines["WB"])
     # The Write line is its own strap cell, so that one column's segment can be dropped.
-    strap_cell = layout.create_cell("bitcell7t_wstrap")
+    strap_cell = layout.create_cell(f"{cell.name}_wstrap")
     draw.box(strap_cell, "met3", *lines["W"])
-    cell.insert(db.CellInstArray(strap_cell.cell_index(), db.Trans()))
-    ports.label(cell, "met3", "W", lines["W"])
+    if write_strap:
+        cell.insert(db.CellInstArray(strap_cell.cell_index(), db.Trans()))
+    port("met3", "W", lines["W"])
 
-    # bitline on met2
+    # bitline on met2, tied to VDD in the dummy
     x_bl = width - 0.07 - BL_WIDTH / 2
     y_bl = (m1.right.bottom + m1.right.top) / 2000
     x_drain = (m1.right.left + m1.right.right) / 2000
     via_stack(cell, "li", "met1", (x_drain - 0.085, y_bl - 0.085, x_drain + 0.085, y_bl + 0.085))
-    via_stack(cell, "met1", "met2", (x_bl - 0.075, y_bl - 0.075, x_bl + 0.075, y_bl + 0.075))
+    # a via taller than wide puts the wider enclosure along the line, inside the cell
+    via_stack(cell, "met1", "met2", (x_bl - 0.075, y_bl - 0.09, x_bl + 0.075, y_bl + 0.09))
     draw.box(cell, "met1", x_drain, y_bl - 0.16, x_bl, y_bl + 0.16)
-    bitline = (x_bl - BL_WIDTH / 2, 0, x_bl + BL_WIDTH / 2, height)
-    draw.box(cell, "met2", *bitline)
-    ports.label(cell, "met2", "BL", bitline)
+    if variant == "bitcell7t_dummy":
+        y_tie = height - 0.165
+        via_stack(cell, "met1", "met2", (x_bl - 0.075, y_tie - 0.09, x_bl + 0.075, y_tie + 0.09))
+        draw.box(cell, "met2", x_bl - BL_WIDTH / 2, y_bl - 0.16, x_bl + BL_WIDTH / 2, y_tie)
+    else:
+        bitline = (x_bl - BL_WIDTH / 2, 0, x_bl + BL_WIDTH / 2, height)
+        draw.box(cell, "met2", *bitline)
+        port("met2", "BL", bitline)
 
     # supplies
-    ports.label(cell, "met1", "VSS", (0, 0, width, RAIL))
-    ports.label(cell, "met1", "VDD", (0, height - RAIL, width, height))
+    port("met1", "VSS", (0, 0, width, RAIL))
+    port("met1", "VDD", (0, height - RAIL, width, height))
 
     # wells and implants
     # the well keeps its spacing from every nfet, however wide the nfets are drawn
     nwell = db.Region(db.Box(0, um(nfet_top + tech.NWELL_SPACE_NDIFF), um(width), um(height)))
-    for name, (model, *_rest) in table.items():
+    for device_name, (model, *_rest) in table.items():
         if model.startswith("n"):
-            nwell -= db.Region(placed[name][1].diff).sized(um(tech.NWELL_SPACE_NDIFF))
+            nwell -= db.Region(placed[device_name][1].diff).sized(um(tech.NWELL_SPACE_NDIFF))
     cell.shapes(tech.layer(layout, "nwell")).insert(nwell)
     for layer_name in ("nsdm", "psdm", "lvtn", "hvtp"):
         draw.close_gaps(cell, layer_name)
 
-    ports.check_labelled(cell, PORTS)
+    if labels:
+        ports.check_labelled(cell, VARIANTS[variant])
+    if sorted(found) != sorted(VARIANTS[variant]):
+        raise ValueError(f"{cell.name}: drew ports {', '.join(sorted(found))}, expected {', '.join(VARIANTS[variant])}")
+    return Drawn(cell, width, height, found, strap_cell)
+
+
+def build(path, flavours=FLAVOURS, variant="bitcell7t"):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    drawn = draw_cell(layout, variant, flavours)
     path.parent.mkdir(parents=True, exist_ok=True)
-    draw.write_gds(layout, cell, path)
-    return width, height
+    draw.write_gds(layout, drawn.cell, path)
+    return drawn.width, drawn.height
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("output", type=Path)
+    parser.add_argument("--variant", default="bitcell7t", choices=list(VARIANTS))
     parser.add_argument("--flavours", help="seven 0/1 digits, x1 first, in place of cell.py's choice")
     args = parser.parse_args()
     flavours = FLAVOURS if args.flavours is None else tuple(int(c) for c in args.flavours)
-    width, height = build(args.output, flavours)
-    print(f"bitcell7t: {width:.3f} x {height:.3f} um = {width * height:.2f} um2")
+    width, height = build(args.output, flavours, args.variant)
+    print(f"{args.variant}: {width:.3f} x {height:.3f} um = {width * height:.2f} um2")
 
 
 if __name__ == "__main__":
