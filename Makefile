@@ -7,7 +7,7 @@ LIBRARY := $(wildcard alsike/*.py alsike/*/*.py)
 CELLS := bitcell7t bitcell7t_replica bitcell7t_replica_load bitcell7t_dummy
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-LAYOUTS := $(CELLS:%=build/gds/%.gds)
+LAYOUTS := $(CELLS:%=build/gds/%.gds) build/gds/array16x8.gds
 
 .PHONY: all netlists layouts test pytest signoff pending doe clean
 .DELETE_ON_ERROR:
@@ -28,6 +28,10 @@ include cells/bitcell7t/netlist.mk
 
 $(BITCELL7T_VARIANTS:%=build/gds/%.gds): build/gds/%.gds: cells/bitcell7t/layout.py cells/bitcell7t/cell.py $(LIBRARY)
 	$(PYTHON) cells/bitcell7t/layout.py $@ --variant $*
+
+# The array's netlist is typed out by its script and committed; sign-off reads the committed file.
+build/gds/array16x8.gds: cells/array16x8/layout.py cells/array16x8/floorplan.py cells/bitcell7t/layout.py cells/bitcell7t/cell.py $(LIBRARY)
+	$(PYTHON) cells/array16x8/layout.py $@
 
 test: all
 	$(MAKE) pytest

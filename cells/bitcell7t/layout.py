@@ -97,25 +97,34 @@ def draw_cell(layout, variant="bitcell7t", flavours=FLAVOURS, labels=True, write
     draw.box(cell, "li", 0, 0, width, RAIL)
     draw.box(cell, "met1", 0, height - RAIL, width, height)
     draw.box(cell, "li", 0, height - RAIL, width, height)
-    for i in range(int(width / 0.36)):
-        x = 0.1 + i * 0.36
-        draw.box(cell, "mcon", x, RAIL / 2 - 0.085, x + 0.17, RAIL / 2 + 0.085)
-        draw.box(cell, "mcon", x, height - RAIL / 2 - 0.085, x + 0.17, height - RAIL / 2 + 0.085)
 
+    # Rows mirrored about X put their rails back to back, so contacts on a rail
+    # would face the neighbour's 0.06 um away. The rails meet li over the taps
+    # instead, and the tap implants run to the cell edge to merge with the
+    # neighbour's.
     tap_left, tap_right = 0.2, FIRST + PITCH + 0.45
     ptap = (tap_left, NFET_BOTTOM - 0.27 - 0.30, tap_right, NFET_BOTTOM - 0.27)
     ntap = (tap_left, pfet_top + 0.27, tap_right, pfet_top + 0.27 + 0.30)
     for tap, implant, top_side in ((ptap, "psdm", False), (ntap, "nsdm", True)):
         draw.box(cell, "tap", *tap)
-        draw.box(cell, implant, tap[0] - 0.125, tap[1] - 0.125, tap[2] + 0.125, tap[3] + 0.125)
+        if top_side:
+            draw.box(cell, implant, tap[0] - 0.125, tap[1] - 0.125, tap[2] + 0.125, height)
+        else:
+            draw.box(cell, implant, tap[0] - 0.125, 0, tap[2] + 0.125, tap[3] + 0.125)
         yc = (tap[1] + tap[3]) / 2
         for i in range(int((tap[2] - tap[0] - 0.24 + 0.17) / 0.34)):
             x = tap[0] + 0.12 + i * 0.34
             draw.box(cell, "licon", x, yc - 0.085, x + 0.17, yc + 0.085)
+        contacts = int((tap[2] - tap[0] - 0.24 - 0.17) / 0.36) + 1
+        for i in range(contacts):
+            x = tap[0] + 0.12 + i * 0.36
+            draw.box(cell, "mcon", x, yc - 0.085, x + 0.17, yc + 0.085)
         if top_side:
             draw.box(cell, "li", tap[0], tap[1] - 0.02, tap[2], height)
+            draw.box(cell, "met1", tap[0], yc - 0.085 - 0.06, tap[2], height)
         else:
             draw.box(cell, "li", tap[0], 0, tap[2], tap[3] + 0.02)
+            draw.box(cell, "met1", tap[0], 0, tap[2], yc + 0.085 + 0.06)
 
     # supply stripes of the inverters
     for device_name in ("M3", "M5"):
@@ -240,6 +249,8 @@ def draw_cell(layout, variant="bitcell7t", flavours=FLAVOURS, labels=True, write
         if model.startswith("n"):
             nwell -= db.Region(placed[device_name][1].diff).sized(um(tech.NWELL_SPACE_NDIFF))
     cell.shapes(tech.layer(layout, "nwell")).insert(nwell)
+    # the nfet row's implant runs from edge to edge, to merge with the next column's
+    draw.box(cell, "nsdm", 0, NFET_BOTTOM - tech.IMPLANT_ENCLOSE_DIFF, width, nfet_top + tech.IMPLANT_ENCLOSE_DIFF)
     for layer_name in ("nsdm", "psdm", "lvtn", "hvtp"):
         draw.close_gaps(cell, layer_name)
 
