@@ -9,7 +9,7 @@ CELLS := bitcell7t bitcell7t_replica bitcell7t_replica_load bitcell7t_dummy
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds) build/gds/array16x8.gds
 
-.PHONY: all netlists layouts test pytest signoff pending doe clean
+.PHONY: all netlists layouts test pytest signoff pending doe column clean
 .DELETE_ON_ERROR:
 
 all: build/python.stamp netlists layouts
@@ -53,6 +53,10 @@ doe: $(NETLISTS)
 	$(PYTHON) study/doe/variants.py
 	$(PYTHON) study/doe/run.py --states all --out study/doe/factorial.csv $(if $(JOBS),--jobs $(JOBS))
 	$(PYTHON) study/doe/choose.py
+
+# column bench of the array over the replica count, corners and mismatch, outside CI (about 60 core-minutes)
+column: all
+	$(PYTHON) study/array/run.py --replicas 1,2,3,4 --samples 40
 
 clean:
 	rm -rf build

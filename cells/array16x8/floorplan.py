@@ -6,7 +6,7 @@ STRAP_AFTER = 7          # the strap row sits between rows 7 and 8
 
 # Replica cells on RWL, counted from the top row down, so that the active ones
 # sit at the far end of RBL and RWL from the periphery below the array.
-REPLICA_ACTIVE = 4
+REPLICA_ACTIVE = 2
 
 
 def active_rows(active=REPLICA_ACTIVE):

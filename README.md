@@ -9,8 +9,9 @@ layout primitives, which places devices from Magic's sky130 generators with klay
 wires them.
 
 What exists today is the bitcell `bitcell7t`, with the threshold flavours that the DOE-ILP
-study of `study/doe/` chose (`doc/doe.rst`), its schematic, layout and read SNM bench. The
-rest of the macro is listed in `signoff/pending`.
+study of `study/doe/` chose (`doc/doe.rst`), its schematic, layout and read SNM bench, its
+replica and dummy variants, and the 16x8 array `array16x8` with its replica column, strap
+row and dummy row (`doc/array.rst`). The rest of the macro is listed in `signoff/pending`.
 
 ## Commands
 
@@ -18,6 +19,7 @@ rest of the macro is listed in `signoff/pending`.
 |---|---|
 | `make` | installs the Python packages if one is missing, then builds every netlist and layout from source into `build/` |
 | `make test` | runs pytest, then `signoff run signoff/sram16x8.toml`, then prints `signoff/pending` |
+| `make column` | reruns the column bench of the array over the replica count, the corners and 40 mismatch samples (outside CI, about 60 core-minutes) and the choice of the replica count |
 | `make doe` | reruns the full flavour factorial of the bitcell (outside CI, about 42 core-minutes), then the flavour choice |
 
 `.ci/run` installs the Python packages (and `make`, `patch` and `rsync` if they are missing),
@@ -52,9 +54,11 @@ the requirements name is served, so none is replaced.
 | `alsike/layout/` | kit layers and rules, the Magic device cache, drawing helpers, via stack, port labels and the layout primitives |
 | `alsike/measure/` | SNM and write margin from the bench's sweeps, and the noise-source comparison |
 | `alsike/doe/` | the DOE-ILP method and the flavour study runner |
-| `cells/bitcell7t/` | device table with the flavour choice (`cell.py`), schematic, symbol, netlist rule and layout script of the bitcell |
+| `cells/bitcell7t/` | device table with the flavour choice (`cell.py`), schematics, symbols, netlist rule and layout script of the bitcell and its replica and dummy variants |
+| `cells/array16x8/` | floorplan, netlist script with the netlist it types out, and layout script of the array |
 | `benches/` | ngspice decks |
 | `study/doe/` | the flavour study: netlist variants, runner, the factorial table, and the choice with its report |
+| `study/array/` | the column bench over the replica count, corners and mismatch, and its tables |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design notes, the design review table and bench reports |
 | `tests/` | pytest; `tests/cases` holds our own inputs, `tests/faults` the planted faults |
