@@ -125,9 +125,18 @@ M2 and M4 sit over regular nfets, and the lvt M1 is next to the regular pfet M7.
 flavour study takes that as one of its bounds (``doc/doe.rst``).
 
 The cell is 4.27 um along the row and 3.485 um along the column, and sign-off takes
-14.90 um2 for its bounding box, inside the 15 um2 stretch row. The height is set by the
+14.88 um2 for its bounding box, inside the 15 um2 stretch row. The height is set by the
 0.60 um gap between the device rows, which the spacing of a poly contact to p diffusion
-(0.235 um) fixes, and by the word line stacks next to the rails.
+(0.235 um) fixes, and by the word line stacks next to the rails. The via from the bitline
+strap to BL puts its wider enclosure along the line, so that nothing crosses the cell's
+right edge and the cell tiles at its own width.
+
+The cell is drawn to be tiled with alternate rows mirrored about X (``doc/array.rst``), so
+its rails meet those of the next row back to back. The rails therefore reach li through
+contacts over the taps, not along the rail, and the tap implants and the implant of the
+nfet row run to the cell edges, where they merge with the neighbour's. The same script
+draws the replica, load-only replica and dummy variants of the array from the same device
+table (``--variant``).
 
 Results
 -------
@@ -137,7 +146,9 @@ Figures of the chosen cell from ``signoff run signoff/sram16x8.toml`` on commit
 ``bb75f7d``, each read from ``build/signoff/sram16x8/spec/values.csv``. Every figure is
 simulated on the extracted netlist. Read SNM is the smaller lobe of the butterfly with WL
 high, BL at VDD, W low and WB high. Write margin is Q after a 5 ns write of 1 from Q = 0,
-minus the trip point of inverter A.
+minus the trip point of inverter A. After the changes for tiling (the bitline via, the rail
+contacts over the taps, the implants to the edges), the same command on commit ``66e15ce``
+gave every figure below within 0.1 mV.
 
 .. list-table::
    :header-rows: 1

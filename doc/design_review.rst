@@ -3,13 +3,12 @@ Design review
 
 The architecture of ``sram16x8`` was reviewed before any design work in three independent
 passes, one each for ordinary operation, limits and mode changes, and budgets (rows 1 to
-10). A second review of the plan added three cases on the periphery (rows 11 to 13), and a
-second review of the architecture, once the array, replica column, dummy row, gate
-primitives, input registers and trim step row were planned, added five more (rows R2-1 to
-R2-5). This table keeps every finding with its failing case, the fix, and the test or run
-that covers it. Where the block that
-a finding concerns does not exist yet, the last column says "not built yet" and the item
-stands in ``signoff/pending``.
+10). A second review added three cases on the periphery (rows 11 to 13), and a later
+review of the architecture, once the array, replica column, dummy row, gate primitives,
+input registers and trim step row were planned, added five more (rows R2-1 to R2-5). This
+table keeps every finding with its failing case, the fix, and the test or run that covers
+it. Where the block that a finding concerns does not exist yet, the last column says "not
+built yet" and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -56,8 +55,9 @@ stands in ``signoff/pending``.
      - medium
      - A fixed end-of-cycle order, with PCHB timed from a dummy WL at the far end of
        the rows. The pattern bench prints the gap.
-     - Not built yet (ctrl, pattern bench, and the schematic test that brings PCHB
-       forward by 0, 100 and 200 ps).
+     - The dummy row on DWL is drawn in array16x8 (``doc/array.rst``). Not built yet:
+       ctrl, the pattern bench, and the schematic test that brings PCHB forward by 0, 100
+       and 200 ps.
    * - 5
      - A mirror-biased delay needs 16 to 42 ns after CE rises to settle, but the first
        read after standby needs SAE about 1.5 ns after the edge.
@@ -164,7 +164,9 @@ stands in ``signoff/pending``.
      - medium
      - The trimstep bench measures the steps and the spread in one mismatch run at its
        own corner, from at least 128 cells with their real bitline load.
-     - Not built yet (trimstep bench).
+     - The column bench gives the spread of the read-0 time at tt on the bare array,
+       sigma 2.2 to 2.9 ps over 40 samples (``doc/array.rst``), as a design aid only. Not
+       built yet: the trimstep bench, which carries the row.
    * - R2-4
      - A macro of about 2,100 transistors over 840 ns a corner takes about 230 s before
        parasitics and 6 to 8 minutes with them, against the 4 minutes budgeted.
@@ -181,5 +183,6 @@ stands in ``signoff/pending``.
      - Gate primitives that take threshold flavours, hvt pfets off the read path,
        stacked or lengthened nfets where they are off in standby, load-only replica
        cells with Q at VDD, and a periphery budget by device count before layout.
-     - Not built yet (gate primitives, the standby table of the periphery, the standby
-       bench).
+     - The load-only replica cells hold Q at VDD with the access gate at VSS
+       (``bitcell7t_replica_load``, ``doc/array.rst``). Not built yet: the gate primitives,
+       the standby table of the periphery, the standby bench.

@@ -1,4 +1,4 @@
-"""The column study of array16x8: its log reader, the choice of k, the hand figure, and its decks."""
+"""The column study of array16x8: its log reader, the choice of k, the hand calculation, and its decks."""
 
 import importlib.util
 import sys
@@ -103,7 +103,7 @@ def test_a_missing_corner_fails():
         study.choose({})
 
 
-# one figure by hand: C_BL x swing / I_read against the bench at tt
+# hand calculation: C_BL x swing / I_read against the bench at tt
 
 def test_read_time_against_the_hand_figure():
     hand = study.load_hand(STUDY / "hand.csv")

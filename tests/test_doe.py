@@ -237,22 +237,16 @@ def test_greatest_snm_power_bound_either_side_by_the_tolerance(published, side):
 
 
 @pytest.mark.parametrize("side", [-1, 1])
-def test_least_power_snm_bound_either_side_by_the_tolerance(published, side):
+@pytest.mark.parametrize("value, state", [
+    (207.0, LEAST_POWER_170),
+    (162.975, (1, 1, 1, 1, 1, 1, 0)),     # the unconstrained answer
+])
+def test_least_power_snm_bound_either_side_by_the_tolerance(published, value, state, side):
     power, snm = published["power_nw"], published["snm_mv"]
-    bound = 207.0 + side * NUDGE
+    bound = value + side * NUDGE
     choice = least_power(power, snm, snm_at_least=bound)
     assert choice.snm >= bound
-    assert (choice.state == LEAST_POWER_170) is (side < 0)
-
-
-@pytest.mark.parametrize("side", [-1, 1])
-def test_unconstrained_least_power_either_side_by_the_tolerance(published, side):
-    # the unconstrained answer 1111110 has a predicted SNM of 162.975 mV
-    power, snm = published["power_nw"], published["snm_mv"]
-    bound = 162.975 + side * NUDGE
-    choice = least_power(power, snm, snm_at_least=bound)
-    assert choice.snm >= bound
-    assert (choice.state == (1, 1, 1, 1, 1, 1, 0)) is (side < 0)
+    assert (choice.state == state) is (side < 0)
 
 
 @pytest.mark.parametrize("power_below, snm_above, same", [
