@@ -54,7 +54,7 @@ doe: $(NETLISTS)
 	$(PYTHON) study/doe/run.py --states all --out study/doe/factorial.csv $(if $(JOBS),--jobs $(JOBS))
 	$(PYTHON) study/doe/choose.py
 
-# column bench of the array over the replica count, corners and mismatch, outside CI (about 60 core-minutes)
+# column bench of the array over the replica count, corners and mismatch, outside CI (about 75 core-minutes)
 column: all
 	$(PYTHON) study/array/run.py --replicas 1,2,3,4 --samples 40
 

@@ -2,7 +2,7 @@
 """Column bench of array16x8 over the replica count k, the five corners and mismatch, and the choice of k.
 
 Writes corners.csv, mismatch.csv, hand.csv and resistance.csv in this folder.
-Run from the project root after make, outside CI (about 60 core-minutes):
+Run from the project root after make, outside CI (about 75 core-minutes):
 
     python3 study/array/run.py --replicas 1,2,3,4 --samples 40
 """

@@ -19,7 +19,7 @@ row and dummy row (`doc/array.rst`). The rest of the macro is listed in `signoff
 |---|---|
 | `make` | installs the Python packages if one is missing, then builds every netlist and layout from source into `build/` |
 | `make test` | runs pytest, then `signoff run signoff/sram16x8.toml`, then prints `signoff/pending` |
-| `make column` | reruns the column bench of the array over the replica count, the corners and 40 mismatch samples (outside CI, about 60 core-minutes) and the choice of the replica count |
+| `make column` | reruns the column bench of the array over the replica count, the corners and 40 mismatch samples (outside CI, about 75 core-minutes) and the choice of the replica count |
 | `make doe` | reruns the full flavour factorial of the bitcell (outside CI, about 42 core-minutes), then the flavour choice |
 
 `.ci/run` installs the Python packages (and `make`, `patch` and `rsync` if they are missing),
