@@ -6,8 +6,15 @@ export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 LIBRARY := $(wildcard alsike/*.py alsike/*/*.py)
 CELLS := bitcell7t bitcell7t_replica bitcell7t_replica_load bitcell7t_dummy
 
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
-LAYOUTS := $(CELLS:%=build/gds/%.gds) build/gds/array16x8.gds
+XSCHEM ?= xschem
+.DEFAULT_GOAL := all
+
+include cells/bitcell7t/netlist.mk
+include cells/gates/netlist.mk
+include cells/rowdec16/netlist.mk
+
+NETLISTS := $(CELLS:%=build/netlist/%.spice) $(GATE_CELLS:%=build/netlist/%.spice) build/netlist/rowdec16.spice
+LAYOUTS := $(CELLS:%=build/gds/%.gds) build/gds/array16x8.gds $(GATE_CELLS:%=build/gds/%.gds) build/gds/rowdec16.gds
 
 .PHONY: all netlists layouts test pytest signoff pending doe column clean
 .DELETE_ON_ERROR:
@@ -23,8 +30,6 @@ build/python.stamp: pyproject.toml
 
 netlists: $(NETLISTS)
 layouts: $(LAYOUTS)
-
-include cells/bitcell7t/netlist.mk
 
 $(BITCELL7T_VARIANTS:%=build/gds/%.gds): build/gds/%.gds: cells/bitcell7t/layout.py cells/bitcell7t/cell.py $(LIBRARY)
 	$(PYTHON) cells/bitcell7t/layout.py $@ --variant $*

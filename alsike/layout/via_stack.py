@@ -14,11 +14,13 @@ def _cut_array(extent, size, space, enclosure):
     return count, pitch
 
 
-def via_stack(cell, bottom, top, box, layout=None):
+def via_stack(cell, bottom, top, box, layout=None, min_area=True):
     """Connect layer `bottom` to layer `top` inside box (um: left, bottom, right, top).
 
     Each cut layer gets as many cuts as the box allows, and every layer on the way gets
     a pad over the box, grown where a cut needs more enclosure or the layer more area.
+    With min_area off the pads keep their enclosures only, for a stack on a wire
+    that gives the area.
     """
     layout = layout or cell.layout()
     order = tech.ROUTING
@@ -52,7 +54,7 @@ def via_stack(cell, bottom, top, box, layout=None):
             pads[name] = (max(have[0], need[0]), max(have[1], need[1]))
     for name, (w, h) in pads.items():
         area = tech.MIN_AREA.get(name, 0.0)
-        if w * h < area:
+        if min_area and w * h < area:
             # grow the short side only, to keep clear of neighbours along the long one
             if w >= h:
                 h = math.ceil(area / w / 0.01) * 0.01

@@ -1,0 +1,606 @@
+"""Logic gates at one row height: inverter, NAND2, NAND3, NOR2, transmission gate and D flip-flop."""
+
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from . import devices, draw, ports, tech
+from .devices import Device, DeviceError
+from .via_stack import via_stack
+
+# Row template, um. The height is the bitcell's, so that a gate row matches one array row
+# and rows flipped about X share their rails as the array's do.
+ROW_HEIGHT = 3.485
+RAIL = 0.33            # met1 and li rails; wider than the bitcell's so that rail contacts
+RAIL_CONTACT = (0.10, 0.27)  # clear those of a mirrored neighbour row
+PTAP = (0.22, 0.52)
+NFET_BOTTOM = 0.79
+PFET_TOP = ROW_HEIGHT - NFET_BOTTOM
+GATE_Y = 1.745         # centre of every gate contact
+NWELL_Y = 1.80         # nwell and pfet implant start; the nfet implant stops here
+TRACK_N = 1.00         # met1 track over the nfet row
+TRACK_P = 2.485        # met1 track over the pfet row
+PITCH = 1.0            # device columns
+EDGE = 0.5             # column centre to cell edge
+TAP_INSET = 0.18       # tap ends inside the cell edge, so that abutted taps keep their spacing
+WELL_OVERHANG = 0.05   # nwell past the cell edge, for its enclosure of the outer pfets
+
+NMODELS = ("nfet_01v8", "nfet_01v8_lvt")
+PMODELS = ("pfet_01v8", "pfet_01v8_hvt")
+
+# pad geometry, relative to the gate's left edge
+PAD = 0.33
+PAD_GAP = 0.06         # poly pad to the gate
+
+
+def _limits():
+    """Widest nfet and pfet that leave room for the gate contacts and the well edge."""
+    pad_poly = PAD / 2
+    wn = min(GATE_Y - pad_poly - 0.11, NWELL_Y - tech.NWELL_SPACE_NDIFF) - NFET_BOTTOM
+    # a poly contact keeps 0.235 um from p diffusion (licon.9 with psdm.5a)
+    wp = PFET_TOP - max(GATE_Y + pad_poly + 0.11, GATE_Y + 0.085 + 0.235, NWELL_Y + tech.NWELL_ENCLOSE_PDIFF)
+    return round(wn, 3), round(wp, 3)
+
+
+WN_MAX, WP_MAX = _limits()
+
+
+class GateError(DeviceError):
+    pass
+
+
+@dataclass(frozen=True)
+class Transistor:
+    name: str
+    device: Device
+    band: str          # "n" or "p"
+    column: int
+    left: str          # net on the left source/drain
+    gate: str
+    right: str
+
+    def spice(self):
+        bulk = "VSS" if self.band == "n" else "VDD"
+        d = self.device
+        return (f"X{self.name} {self.left} {self.gate} {self.right} {bulk} sky130_fd_pr__{d.model} "
+                f"L={d.l} W={d.w} nf=1 m=1")
+
+
+@dataclass(frozen=True)
+class Gate:
+    kind: str
+    name: str
+    ports: tuple                 # in subcircuit order
+    transistors: tuple = ()
+    parts: tuple = ()            # (instance, gate, {port: net}) of a composed gate
+    columns: int = 0
+
+    @property
+    def width(self):
+        if not self.transistors:
+            return self.columns * PITCH
+        return _width(_columns(self))
+
+    def devices(self):
+        """Every transistor, with composed gates flattened: (path, Transistor)."""
+        found = [(t.name, t) for t in self.transistors]
+        for instance, part, _ in self.parts:
+            found += [(f"{instance}.{path}", t) for path, t in part.devices()]
+        return found
+
+    def subcircuits(self):
+        """SPICE of this gate and the gates it is made of, each once."""
+        seen, text = set(), []
+        for _, part, _ in self.parts:
+            for block in part.subcircuits():
+                if block not in seen:
+                    seen.add(block)
+                    text.append(block)
+        lines = [f".subckt {self.name} {' '.join(self.ports)}"]
+        lines += [t.spice() for t in self.transistors]
+        for instance, part, nets in self.parts:
+            lines.append(f"X{instance} {' '.join(nets[p] for p in part.ports)} {part.name}")
+        lines.append(".ends")
+        text.append("\n".join(lines))
+        return text
+
+
+def _device(model, kind, width, length):
+    models = NMODELS if kind == "n" else PMODELS
+    if model not in models:
+        if model in tech.MODEL_LIMITS:
+            raise GateError(f"{model}: not an {kind}fet, so it can't be the {kind}fet of a gate "
+                            f"(the {kind}fets are {', '.join(models)})")
+        Device(model, width, length, "none")  # names the model and the kit
+        raise GateError(f"{model}: no such device")
+    device = Device(model, width, length, "none")
+    limit = WN_MAX if kind == "n" else WP_MAX
+    if width > limit + 1e-9:
+        raise GateError(f"{model}: W = {width} um is above {limit} um, the widest device that the "
+                        f"gate row of {ROW_HEIGHT} um holds; add fingers instead")
+    return device
+
+
+def _flavour_tag(model):
+    return {"nfet_01v8": "", "nfet_01v8_lvt": "lvt", "pfet_01v8": "svt", "pfet_01v8_hvt": ""}[model]
+
+
+def _size_tag(prefix, width, length, model):
+    text = f"{prefix}{tech.um(width)}"
+    if abs(length - 0.15) > 1e-9:
+        text += f"l{tech.um(length)}"
+    return text + _flavour_tag(model)
+
+
+def _name(kind, wn, wp, ln, lp, nmodel, pmodel, fingers=1):
+    name = f"{kind}_{_size_tag('n', wn, ln, nmodel)}_{_size_tag('p', wp, lp, pmodel)}"
+    return name + (f"_x{fingers}" if fingers > 1 else "")
+
+
+def _pair(kind, wn, wp, ln, lp, nmodel, pmodel):
+    return _device(nmodel, "n", wn, ln), _device(pmodel, "p", wp, lp)
+
+
+def inverter(wn=0.42, wp=0.42, fingers=1, nmodel="nfet_01v8", pmodel="pfet_01v8_hvt", ln=0.15, lp=0.15):
+    """Y = not A, with `fingers` columns in parallel."""
+    if fingers < 1:
+        raise GateError(f"an inverter needs at least one finger, not {fingers}")
+    n, p = _pair("inv", wn, wp, ln, lp, nmodel, pmodel)
+    devices_ = []
+    for c in range(fingers):
+        devices_.append(Transistor(f"N{c}", n, "n", c, "VSS", "A", "Y"))
+        devices_.append(Transistor(f"P{c}", p, "p", c, "VDD", "A", "Y"))
+    return Gate("inv", _name("inv", wn, wp, ln, lp, nmodel, pmodel, fingers), ("A", "Y", "VDD", "VSS"),
+                tuple(devices_), columns=fingers)
+
+
+def nand2(wn=0.42, wp=0.42, nmodel="nfet_01v8", pmodel="pfet_01v8_hvt", ln=0.15, lp=0.15):
+    n, p = _pair("nand2", wn, wp, ln, lp, nmodel, pmodel)
+    t = (Transistor("N0", n, "n", 0, "VSS", "A", "X"), Transistor("N1", n, "n", 1, "X", "B", "Y"),
+         Transistor("P0", p, "p", 0, "Y", "A", "VDD"), Transistor("P1", p, "p", 1, "VDD", "B", "Y"))
+    return Gate("nand2", _name("nand2", wn, wp, ln, lp, nmodel, pmodel), ("A", "B", "Y", "VDD", "VSS"), t, columns=2)
+
+
+def nand3(wn=0.42, wp=0.42, nmodel="nfet_01v8", pmodel="pfet_01v8_hvt", ln=0.15, lp=0.15):
+    n, p = _pair("nand3", wn, wp, ln, lp, nmodel, pmodel)
+    t = (Transistor("N0", n, "n", 0, "VSS", "A", "X1"), Transistor("N1", n, "n", 1, "X1", "B", "X2"),
+         Transistor("N2", n, "n", 2, "X2", "C", "Y"),
+         Transistor("P0", p, "p", 0, "VDD", "A", "Y"), Transistor("P1", p, "p", 1, "Y", "B", "VDD"),
+         Transistor("P2", p, "p", 2, "VDD", "C", "Y"))
+    return Gate("nand3", _name("nand3", wn, wp, ln, lp, nmodel, pmodel), ("A", "B", "C", "Y", "VDD", "VSS"), t,
+                columns=3)
+
+
+def nor2(wn=0.42, wp=0.42, nmodel="nfet_01v8", pmodel="pfet_01v8_hvt", ln=0.15, lp=0.15):
+    n, p = _pair("nor2", wn, wp, ln, lp, nmodel, pmodel)
+    t = (Transistor("N0", n, "n", 0, "Y", "A", "VSS"), Transistor("N1", n, "n", 1, "VSS", "B", "Y"),
+         Transistor("P0", p, "p", 0, "VDD", "A", "X"), Transistor("P1", p, "p", 1, "X", "B", "Y"))
+    return Gate("nor2", _name("nor2", wn, wp, ln, lp, nmodel, pmodel), ("A", "B", "Y", "VDD", "VSS"), t, columns=2)
+
+
+def tgate(wn=0.42, wp=0.42, nmodel="nfet_01v8", pmodel="pfet_01v8_hvt", ln=0.15, lp=0.15):
+    """A to B, closed while EN is high and ENB low."""
+    n, p = _pair("tg", wn, wp, ln, lp, nmodel, pmodel)
+    t = (Transistor("N0", n, "n", 0, "A", "EN", "B"), Transistor("P0", p, "p", 1, "B", "ENB", "A"))
+    return Gate("tg", _name("tg", wn, wp, ln, lp, nmodel, pmodel), ("A", "B", "EN", "ENB", "VDD", "VSS"), t,
+                columns=2)
+
+
+# flip-flop: (instance, part, column, {port: net}); the clock is buffered inside
+DFF_PARTS = (
+    ("TM", "tg", 0, {"A": "D", "B": "M", "EN": "CKB", "ENB": "CKP"}),
+    ("IC", "inv", 2, {"A": "CK", "Y": "CKB"}),
+    ("IP", "inv", 3, {"A": "CKB", "Y": "CKP"}),
+    ("IM", "inv", 4, {"A": "M", "Y": "MB"}),
+    ("IK", "inv", 5, {"A": "MB", "Y": "X1"}),
+    ("TK", "tg", 6, {"A": "X1", "B": "M", "EN": "CKP", "ENB": "CKB"}),
+    ("TS", "tg", 8, {"A": "MB", "B": "S", "EN": "CKP", "ENB": "CKB"}),
+    ("IS", "inv", 10, {"A": "S", "Y": "Q"}),
+    ("IL", "inv", 11, {"A": "Q", "Y": "X2"}),
+    ("TL", "tg", 12, {"A": "X2", "B": "S", "EN": "CKB", "ENB": "CKP"}),
+    ("IQ", "inv", 14, {"A": "Q", "Y": "QB"}),
+)
+DFF_COLUMNS = 15
+
+
+def dff(wn=0.42, wp=0.42, nmodel="nfet_01v8", pmodel="pfet_01v8_hvt"):
+    """Master-slave D flip-flop of transmission gates, taking D at the rising edge of CK."""
+    inv = inverter(wn, wp, 1, nmodel, pmodel)
+    tg = tgate(wn, wp, nmodel, pmodel)
+    parts = []
+    for instance, kind, _, nets in DFF_PARTS:
+        part = inv if kind == "inv" else tg
+        parts.append((instance, part, {**nets, "VDD": "VDD", "VSS": "VSS"}))
+    return Gate("dff", _name("dff", wn, wp, 0.15, 0.15, nmodel, pmodel), ("D", "CK", "Q", "QB", "VDD", "VSS"),
+                parts=tuple(parts), columns=DFF_COLUMNS)
+
+
+def filler(columns=1):
+    """Rails, taps and wells alone, to close a gap in a row of gates."""
+    if columns < 1:
+        raise GateError(f"a filler is at least one column wide, not {columns}")
+    return Gate("fill", f"fill_x{columns}", ("VDD", "VSS"), columns=columns)
+
+
+KINDS = {"inv": inverter, "nand2": nand2, "nand3": nand3, "nor2": nor2, "tg": tgate, "dff": dff, "fill": filler}
+
+
+# layout
+
+def _um(box):
+    return tuple(v / 1000 for v in (box.left, box.bottom, box.right, box.top))
+
+
+@dataclass
+class _Column:
+    x: float
+    length: float
+    n: devices.Terminals = None
+    p: devices.Terminals = None
+    lengths: dict = field(default_factory=lambda: {"n": 0.15, "p": 0.15})
+
+    def stripe(self, band, side):
+        t = self.n if band == "n" else self.p
+        return _um(t.left if side == "left" else t.right)
+
+    def pad_x(self):
+        """Centre of the gate contact, left of the gate."""
+        return self.x - self.length / 2 - PAD_GAP - PAD / 2
+
+    def strap_x(self, band="n"):
+        return self.x + self.lengths[band] / 2 + 0.145
+
+
+@dataclass
+class Drawn:
+    cell: db.Cell
+    width: float
+    ports: dict = field(default_factory=dict)   # port: (layer, box in um)
+
+
+def _margin(length):
+    """Column centre to cell edge for a gate length: diffusion, gate contact and stripe clear the neighbour's."""
+    return max(EDGE, (length + 0.58) / 2 + 0.135, length / 2 + PAD_GAP + PAD + 0.035)
+
+
+def _columns(gate):
+    lengths = [0.15] * gate.columns
+    for t in gate.transistors:
+        lengths[t.column] = max(lengths[t.column], t.device.l)
+    columns, x = [], 0.0
+    for c, length in enumerate(lengths):
+        x += _margin(length) if c == 0 else max(PITCH, _margin(lengths[c - 1]) + _margin(length))
+        columns.append(_Column(round(x, 3), length))
+    return columns
+
+
+def _width(columns):
+    return round(columns[-1].x + _margin(columns[-1].length), 3)
+
+
+class _Builder:
+    def __init__(self, layout, gate, labels=True):
+        self.layout, self.gate, self.labels = layout, gate, labels
+        self.cell = layout.create_cell(gate.name)
+        self.width = gate.width
+        self.ports = {}
+        self.columns = _columns(gate)
+        if self.columns:
+            self.width = _width(self.columns)
+
+    def box(self, layer, left, bottom, right, top):
+        draw.box(self.cell, layer, min(left, right), min(bottom, top), max(left, right), max(bottom, top))
+
+    def mcon(self, x, y, wide_x=True):
+        """Contact from li to met1 at (x, y), with a met1 pad of the layer's least area."""
+        self.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        pad = (x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+        self.box("met1", *pad)
+        return pad
+
+    def port(self, name, layer, box):
+        self.ports[name] = (layer, box)
+
+    # devices, rails, taps, wells
+    def place(self):
+        for t in self.gate.transistors:
+            column = self.columns[t.column]
+            column.lengths[t.band] = t.device.l
+            sub = devices.place(self.layout, t.device, without=("nwell",) if t.band == "p" else ())
+            terms = devices.terminals(self.layout, sub)
+            y = tech.um(NFET_BOTTOM) - terms.diff.bottom if t.band == "n" else tech.um(PFET_TOP) - terms.diff.top
+            shift = db.Trans(tech.um(column.x) - terms.diff.center().x, y)
+            self.cell.insert(db.CellInstArray(sub.cell_index(), shift))
+            placed = devices.Terminals(terms.diff.transformed(shift), terms.left.transformed(shift),
+                                       terms.right.transformed(shift), [])
+            if t.band == "n":
+                column.n = placed
+            else:
+                column.p = placed
+        self._check_implants()
+
+    def _check_implants(self):
+        lvt = any(t.device.model.endswith("_lvt") for t in self.gate.transistors)
+        hvt = any(t.device.model.endswith("_hvt") for t in self.gate.transistors)
+        if lvt and hvt:
+            top_n = max(NFET_BOTTOM + t.device.w for t in self.gate.transistors if t.band == "n") + 0.18
+            bottom_p = min(PFET_TOP - t.device.w for t in self.gate.transistors if t.band == "p") - 0.18
+            if bottom_p - top_n < 0.74 - 1e-9:
+                raise GateError(f"{self.gate.name}: lvtn and hvtp would be {bottom_p - top_n:.3f} um apart, "
+                                f"below their 0.74 um spacing; narrow the devices or pick other flavours")
+
+    def frame(self):
+        w, h = self.width, ROW_HEIGHT
+        for bottom, top in ((0, RAIL), (h - RAIL, h)):
+            self.box("met1", 0, bottom, w, top)
+        self.box("li", 0, 0, w, PTAP[1])
+        self.box("li", 0, h - PTAP[1], w, h)
+        x = 0.095
+        while x + 0.17 <= w - 0.095 + 1e-9:
+            for y0, y1 in (RAIL_CONTACT, (h - RAIL_CONTACT[1], h - RAIL_CONTACT[0])):
+                self.box("mcon", x, y0, x + 0.17, y1)
+            x += 0.36
+        for (y0, y1), implant, other in ((PTAP, "psdm", (0, PTAP[1] + 0.125)),
+                                         ((h - PTAP[1], h - PTAP[0]), "nsdm", (h - PTAP[1] - 0.125, h))):
+            self.box("tap", TAP_INSET, y0, w - TAP_INSET, y1)
+            self.box(implant, 0, other[0], w, other[1])
+            yc = (y0 + y1) / 2
+            x = TAP_INSET + 0.12
+            while x + 0.17 <= w - TAP_INSET - 0.12 + 1e-9:
+                self.box("licon", x, yc - 0.085, x + 0.17, yc + 0.085)
+                x += 0.34
+        self.box("nsdm", 0, NFET_BOTTOM - tech.IMPLANT_ENCLOSE_DIFF, w, NWELL_Y)
+        self.box("psdm", 0, NWELL_Y, w, PFET_TOP + tech.IMPLANT_ENCLOSE_DIFF)
+        self.box("nwell", -WELL_OVERHANG, NWELL_Y, w + WELL_OVERHANG, h)
+        for layer in ("lvtn", "hvtp"):
+            draw.close_gaps(self.cell, layer)
+        self.port("VSS", "met1", (0, 0, w, RAIL))
+        self.port("VDD", "met1", (0, h - RAIL, w, h))
+
+    # wiring
+    def to_rail(self, band, box):
+        left, bottom, right, top = box
+        if band == "n":
+            self.box("li", left, PTAP[1] - 0.01, right, bottom + 0.01)
+        else:
+            self.box("li", left, top - 0.01, right, ROW_HEIGHT - PTAP[1] + 0.01)
+
+    def bridge(self, band, c):
+        """li across from column c's right stripe to column c+1's left stripe."""
+        a, b = self.columns[c].stripe(band, "right"), self.columns[c + 1].stripe(band, "left")
+        box = (a[0], max(a[1], b[1]), b[2], min(a[3], b[3]))
+        self.box("li", *box)
+        return box
+
+    def strap(self, c):
+        """li from column c's right nfet stripe to its right pfet stripe, through the gate row."""
+        n, p = self.columns[c].stripe("n", "right"), self.columns[c].stripe("p", "right")
+        box = (min(n[0], p[0]), n[3] - 0.01, max(n[2], p[2]), p[1] + 0.01)
+        self.box("li", *box)
+        return box
+
+    def gate_pad(self, c, net, bands=("n", "p")):
+        """Poly from the devices of column c to a contact left of the gate; returns the met1 pad."""
+        column = self.columns[c]
+        half = column.length / 2
+        if column.n is not None and "n" in bands:
+            self.box("poly", column.x - column.lengths["n"] / 2, column.n.diff.top / 1000,
+                     column.x + column.lengths["n"] / 2, GATE_Y)
+        if column.p is not None and "p" in bands:
+            self.box("poly", column.x - column.lengths["p"] / 2, GATE_Y,
+                     column.x + column.lengths["p"] / 2, column.p.diff.bottom / 1000)
+        xc = column.pad_x()
+        self.box("poly", xc - PAD / 2, GATE_Y - PAD / 2, column.x + half, GATE_Y + PAD / 2)
+        self.box("licon", xc - 0.085, GATE_Y - 0.085, xc + 0.085, GATE_Y + 0.085)
+        self.box("npc", xc - 0.185, GATE_Y - 0.185, xc + 0.185, GATE_Y + 0.185)
+        self.box("li", xc - PAD / 2, GATE_Y - 0.085, xc + PAD / 2, GATE_Y + 0.085)
+        pad = self.mcon(xc, GATE_Y)
+        if net in self.ports:
+            raise GateError(f"{self.gate.name}: two contacts for {net}")
+        self.port(net, "met1", pad)
+        return pad
+
+    def spine(self, c, low=TRACK_N, high=TRACK_P):
+        """met1 along column c's right stripes, from the nfet track to the pfet track."""
+        xn, xp = self.columns[c].strap_x("n"), self.columns[c].strap_x("p")
+        box = (min(xn, xp) - 0.145, low - 0.145, max(xn, xp) + 0.145, high + 0.145)
+        self.box("met1", *box)
+        return box
+
+    def finish(self):
+        if self.labels:
+            for name, (layer, box) in self.ports.items():
+                ports.label(self.cell, layer, name, box)
+            ports.check_labelled(self.cell, self.gate.ports)
+        missing = [p for p in self.gate.ports if p not in self.ports]
+        if missing:
+            raise GateError(f"{self.gate.name}: no shape for {', '.join(missing)}")
+        return Drawn(self.cell, self.width, self.ports)
+
+
+def _draw_inv(b):
+    for c in range(len(b.columns)):
+        b.to_rail("n", b.columns[c].stripe("n", "left"))
+        b.to_rail("p", b.columns[c].stripe("p", "left"))
+        b.strap(c)
+        b.mcon(b.columns[c].strap_x("n"), TRACK_N)
+        b.mcon(b.columns[c].strap_x("p"), TRACK_P)
+    last = len(b.columns) - 1
+    pads = [b.gate_pad(c, "A" if c == 0 else f"A{c}") for c in range(len(b.columns))]
+    for c in range(1, len(b.columns)):
+        del b.ports[f"A{c}"]
+    if last:
+        b.box("met1", pads[0][0], pads[0][1], pads[-1][2], pads[-1][3])
+        b.box("met1", b.columns[0].strap_x("n") - 0.145, TRACK_N - 0.115, b.columns[last].strap_x("n") + 0.145,
+              TRACK_N + 0.115)
+    b.port("Y", "met1", b.spine(last))
+
+
+def _draw_nand2(b):
+    b.to_rail("n", b.columns[0].stripe("n", "left"))
+    b.bridge("n", 0)
+    b.to_rail("p", b.bridge("p", 0))
+    b.strap(1)
+    left = b.columns[0].stripe("p", "left")
+    x0 = (left[0] + left[2]) / 2
+    b.mcon(x0, TRACK_P)
+    x1 = b.columns[1].strap_x("p")
+    b.mcon(x1, TRACK_P)
+    b.mcon(b.columns[1].strap_x("n"), TRACK_N)
+    b.box("met1", x0 - 0.145, TRACK_P - 0.115, x1 + 0.145, TRACK_P + 0.115)
+    b.gate_pad(0, "A")
+    b.gate_pad(1, "B")
+    b.port("Y", "met1", b.spine(1))
+
+
+def _draw_nand3(b):
+    b.to_rail("n", b.columns[0].stripe("n", "left"))
+    b.bridge("n", 0)
+    b.bridge("n", 1)
+    b.to_rail("p", b.columns[0].stripe("p", "left"))
+    out = b.bridge("p", 0)
+    b.to_rail("p", b.bridge("p", 1))
+    b.strap(2)
+    x0 = (out[0] + out[2]) / 2
+    b.mcon(x0, TRACK_P)
+    x2 = b.columns[2].strap_x("p")
+    b.mcon(x2, TRACK_P)
+    b.mcon(b.columns[2].strap_x("n"), TRACK_N)
+    b.box("met1", x0 - 0.145, TRACK_P - 0.115, x2 + 0.145, TRACK_P + 0.115)
+    for c, net in enumerate("ABC"):
+        b.gate_pad(c, net)
+    b.port("Y", "met1", b.spine(2))
+
+
+def _draw_nor2(b):
+    b.to_rail("n", b.bridge("n", 0))
+    b.to_rail("p", b.columns[0].stripe("p", "left"))
+    b.bridge("p", 0)
+    b.strap(1)
+    left = b.columns[0].stripe("n", "left")
+    x0 = (left[0] + left[2]) / 2
+    b.mcon(x0, TRACK_N)
+    x1 = b.columns[1].strap_x("n")
+    b.mcon(x1, TRACK_N)
+    b.mcon(b.columns[1].strap_x("p"), TRACK_P)
+    b.box("met1", x0 - 0.145, TRACK_N - 0.115, x1 + 0.145, TRACK_N + 0.115)
+    b.gate_pad(0, "A")
+    b.gate_pad(1, "B")
+    b.port("Y", "met1", b.spine(1))
+
+
+def _draw_tg(b):
+    n, p = b.columns[0], b.columns[1]
+    # B: the nfet's right stripe up into the empty pfet place of column 0, then across
+    right = n.stripe("n", "right")
+    p_left = p.stripe("p", "left")
+    b.box("li", right[0], right[3] - 0.01, right[2], p_left[3])
+    b.box("li", right[0], p_left[1], p_left[2], p_left[3])
+    b.port("B", "met1", b.mcon(n.strap_x("n"), GATE_Y))
+    # A: the nfet's left stripe to the pfet's right stripe on met1
+    left = n.stripe("n", "left")
+    xa = (left[0] + left[2]) / 2
+    b.mcon(xa, TRACK_N)
+    x1 = p.strap_x("p")
+    b.mcon(x1, TRACK_P)
+    b.box("met1", xa - 0.145, TRACK_N - 0.115, x1 + 0.145, TRACK_N + 0.115)
+    b.port("A", "met1", b.spine(1))
+    b.gate_pad(0, "EN", bands=("n",))
+    b.gate_pad(1, "ENB", bands=("p",))
+
+
+_DRAW = {"fill": lambda b: None, "inv": _draw_inv, "nand2": _draw_nand2, "nand3": _draw_nand3, "nor2": _draw_nor2, "tg": _draw_tg}
+
+
+def draw_gate(layout, gate, labels=True):
+    """Draw gate into layout, or return the cell already drawn. Returns Drawn."""
+    existing = layout.cell(gate.name)
+    if existing is not None:
+        return _drawn_cache[(id(layout), gate.name)]
+    if gate.kind == "dff":
+        drawn = _draw_dff(layout, gate, labels)
+    else:
+        b = _Builder(layout, gate, labels)
+        b.place()
+        b.frame()
+        _DRAW[gate.kind](b)
+        drawn = b.finish()
+    _drawn_cache[(id(layout), gate.name)] = drawn
+    return drawn
+
+
+_drawn_cache = {}
+
+
+# flip-flop wiring: met2 stubs from each port to a met3 track
+DFF_TRACKS = {"CKB": 2.95, "CKP": 2.25, "M": 1.25, "S": 1.25, "MB": 0.55, "Q": 0.55}
+
+
+def _draw_dff(layout, gate, labels):
+    cell = layout.create_cell(gate.name)
+    placed = {}
+    for (instance, part, nets), (_, _, column, _) in zip(gate.parts, DFF_PARTS):
+        drawn = draw_gate(layout, part, labels=True)
+        x = column * PITCH
+        cell.insert(db.CellInstArray(drawn.cell.cell_index(), db.Trans(tech.um(x), 0)))
+        for port, (layer, box) in drawn.ports.items():
+            if port in ("VDD", "VSS"):
+                continue
+            placed.setdefault(nets[port], []).append((instance, port, (box[0] + x, box[1], box[2] + x, box[3])))
+
+    def centre(box):
+        return (box[0] + box[2]) / 2
+
+    def at_gate_row(box):
+        return (centre(box), GATE_Y)
+
+    # neighbours joined on met1 in the gate row
+    joined = {"CKB": ("IC", "IP"), "MB": ("IM", "IK"), "Q": ("IS", "IL")}
+    for net, (first, second) in joined.items():
+        a = next(b for i, p, b in placed[net] if i == first and p == "Y")
+        z = next(b for i, p, b in placed[net] if i == second and p == "A")
+        draw.box(cell, "met1", centre(a) - 0.115, GATE_Y - 0.115, z[2], GATE_Y + 0.115)
+
+    # inverter outputs to the keeper gates on the nfet track
+    for net, (inv, tg) in {"X1": ("IK", "TK"), "X2": ("IL", "TL")}.items():
+        a = next(b for i, p, b in placed[net] if i == inv)
+        z = next(b for i, p, b in placed[net] if i == tg)
+        draw.box(cell, "met1", centre(a) - 0.115, TRACK_N - 0.115, centre(z), TRACK_N + 0.115)
+
+    for net, y in DFF_TRACKS.items():
+        points = []
+        for instance, port, box in placed[net]:
+            if net in joined and (instance, port) == (joined[net][0], "Y"):
+                continue
+            points.append(at_gate_row(box)[0])
+        for x in points:
+            via_stack(cell, "met1", "met2", (x - 0.075, GATE_Y - 0.075, x + 0.075, GATE_Y + 0.075), min_area=False)
+            via_stack(cell, "met2", "met3", (x - 0.1, y - 0.1, x + 0.1, y + 0.1), min_area=False)
+            low, high = sorted((GATE_Y, y))
+            draw.box(cell, "met2", x - 0.13, low, x + 0.13, high)
+        draw.box(cell, "met3", min(points) - 0.165, y - 0.15, max(points) + 0.165, y + 0.15)
+
+    found = {}
+    d = next(b for i, p, b in placed["D"])
+    # D reaches the cell's left edge on met1 along the nfet track
+    found["D"] = ("met1", (0.05, TRACK_N - 0.115, d[2], TRACK_N + 0.115))
+    draw.box(cell, "met1", *found["D"][1])
+    found["CK"] = ("met1", placed["CK"][0][2])
+    found["Q"] = ("met1", next(b for i, p, b in placed["Q"] if i == "IS"))
+    found["QB"] = ("met1", placed["QB"][0][2])
+    found["VSS"] = ("met1", (0, 0, gate.width, RAIL))
+    found["VDD"] = ("met1", (0, ROW_HEIGHT - RAIL, gate.width, ROW_HEIGHT))
+    if labels:
+        for name, (layer, box) in found.items():
+            ports.label(cell, layer, name, box)
+        ports.check_labelled(cell, gate.ports)
+    return Drawn(cell, gate.width, found)
+
+
+def build(gate, path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    drawn = draw_gate(layout, gate)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    draw.write_gds(layout, drawn.cell, path)
+    return drawn

@@ -1,0 +1,23 @@
+"""Gate sizes of the periphery: every size that a block uses, and one of each kind."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from alsike.layout import gates  # noqa: E402
+
+# Off the read path the pfets are hvt, the library default.
+INV = gates.inverter()                       # inside the flip-flop
+TG = gates.tgate()                           # inside the flip-flop
+DFF = gates.dff()                            # ADDR registers
+NAND2 = gates.nand2()                        # predecoders
+NAND3 = gates.nand3(wn=0.65, wp=0.42)        # row gates
+NOR2 = gates.nor2()                          # no block uses it yet
+DRIVER = gates.inverter(wp=0.63, fingers=2)  # predecoded lines, W and WB
+WL_DRIVER = gates.inverter(wp=0.63, fingers=3)
+FILL = gates.filler(1)
+
+GATES = {g.name: g for g in (INV, TG, DFF, NAND2, NAND3, NOR2, DRIVER, WL_DRIVER, FILL)}
+# cells that sign-off checks on their own; a filler has no devices to compare
+SIGNED = [name for name, g in GATES.items() if g.kind != "fill"]
