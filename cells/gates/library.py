@@ -8,9 +8,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from alsike.layout import gates  # noqa: E402
 
 # Off the read path the pfets are hvt, the library default.
-INV = gates.inverter()                       # inside the flip-flop
-TG = gates.tgate()                           # inside the flip-flop
-DFF = gates.dff()                            # ADDR registers
+INV = gates.inverter(wp=0.63)                # inside the flip-flop
+TG = gates.tgate(wp=0.63)                    # inside the flip-flop
+DFF = gates.dff(wp=0.63)                     # ADDR registers
 NAND2 = gates.nand2()                        # predecoders
 NAND3 = gates.nand3(wn=0.65, wp=0.42)        # row gates
 NOR2 = gates.nor2()                          # no block uses it yet

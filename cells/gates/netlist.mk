@@ -1,7 +1,7 @@
 # gates of the periphery: schematics, netlists and layouts
 
 GATES_DIR := cells/gates
-GATE_CELLS := inv_n420_p420 tg_n420_p420 dff_n420_p420 nand2_n420_p420 nand3_n650_p420 nor2_n420_p420 \
+GATE_CELLS := inv_n420_p630 tg_n420_p630 dff_n420_p630 nand2_n420_p420 nand3_n650_p420 nor2_n420_p420 \
   inv_n420_p630_x2 inv_n420_p630_x3 fill_x1
 GATE_SOURCES := $(GATES_DIR)/library.py alsike/layout/gates.py
 
