@@ -16,7 +16,7 @@ include cells/rowdec16/netlist.mk
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(GATE_CELLS:%=build/netlist/%.spice) build/netlist/rowdec16.spice
 LAYOUTS := $(CELLS:%=build/gds/%.gds) build/gds/array16x8.gds $(GATE_CELLS:%=build/gds/%.gds) build/gds/rowdec16.gds
 
-.PHONY: all netlists layouts test pytest signoff pending doe column clean
+.PHONY: all netlists layouts test pytest signoff pending doe column periphery clean
 .DELETE_ON_ERROR:
 
 all: build/python.stamp netlists layouts
@@ -62,6 +62,12 @@ doe: $(NETLISTS)
 # column bench of the array over the replica count, corners and mismatch, outside CI (about 75 core-minutes)
 column: all
 	$(PYTHON) study/array/run.py --replicas 1,2,3,4 --samples 40
+
+# row decoder outside CI: WL timing into the extracted array at five corners (about 40 core-minutes),
+# and the standby leakage by device count
+periphery: all
+	$(PYTHON) study/periphery/wl_timing.py
+	$(PYTHON) study/periphery/standby.py
 
 clean:
 	rm -rf build

@@ -9,8 +9,12 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
-LOW = 0.1            # V, the most that an unselected WL or W may reach, and WB may fall below VDD
+LOW = 0.1            # V, the most that an unselected WL or W may reach
 HIGH = 0.9           # of VDD, the least that a selected line must reach
+# WB of a row that is not written may dip this far below VDD. A falling WL in the
+# same row, or a falling WB in the next, pulls it down by about 150 mV through the
+# array's wiring, and the cell's loop stays closed through M7 while W is low.
+WB_DIP = 0.3         # V
 
 
 class DecodeError(ValueError):
@@ -105,7 +109,7 @@ def check(waves, cycles, first_edge, period, vdd):
                     faults.append(f"cycle {cycle}: WL[{r}] of the address reached only {wl.max():.3f} V")
                 if write and (w.max() < HIGH * vdd or wb.min() > vdd - HIGH * vdd):
                     faults.append(f"cycle {cycle}: W[{r}] or WB[{r}] did not switch in the write")
-                if not write and (w.max() > LOW or wb.min() < vdd - LOW):
+                if not write and (w.max() > LOW or wb.min() < vdd - WB_DIP):
                     faults.append(f"cycle {cycle}: W[{r}] or WB[{r}] moved in a read")
                 if not write:
                     figures["w_low_max_mv"] = max(figures["w_low_max_mv"], 1e3 * w.max())
@@ -127,7 +131,7 @@ def check(waves, cycles, first_edge, period, vdd):
                 figures["wb_high_min_mv"] = min(figures["wb_high_min_mv"], 1e3 * wb.min())
                 if wl.max() > LOW:
                     faults.append(f"cycle {cycle}: WL[{r}] reached {wl.max():.3f} V for address {address}")
-                if w.max() > LOW or wb.min() < vdd - LOW:
+                if w.max() > LOW or wb.min() < vdd - WB_DIP:
                     faults.append(f"cycle {cycle}: W[{r}] or WB[{r}] moved for address {address}")
     return faults, figures
 

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Decode bench of rowdec16 into the extracted array16x8 at the five corners, and the array's row line loads.
+"""Decode bench of rowdec16 into the extracted array16x8 at the five corners and at ss with 1.62 V,
+and the array's row line loads.
 
 Writes wl_timing.csv and row_load.csv in this folder. Run from the project root after make,
-outside CI (about 40 core-minutes, five corners side by side):
+outside CI (about 50 core-minutes, five corners side by side, then ss at 1.62 V):
 
     python3 study/periphery/wl_timing.py
 """
@@ -50,8 +51,9 @@ def figures(log, names):
     return found
 
 
-def simulate(bench, corners):
+def simulate(bench, corners, supply=None):
     command = ["signoff", "sim", CONFIG, bench] + (["--corner", corners[0]] if len(corners) == 1 else [])
+    command += ["--at", f"vdd={supply}"] if supply else []
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0:
         raise StudyError(f"{' '.join(command)} failed:\n{done.stdout[-2000:]}\n{done.stderr[-2000:]}")
@@ -72,13 +74,21 @@ def main():
     loads = figures(folder / "tt" / "run.log", LOADS)
     write(HERE / "row_load.csv", ["corner", *LOADS], [["tt", *(f"{loads[n]:.4g}" for n in LOADS)]], source)
 
-    folder = simulate("decode", CORNERS)
     rows = []
-    for corner in CORNERS:
-        found = figures(folder / corner / "post.log", TIMING)
-        rows.append([corner, *(f"{found[n]:.6g}" for n in TIMING)])
-        print(corner, ", ".join(f"{n}={found[n]:.4g}" for n in TIMING))
-    write(HERE / "wl_timing.csv", ["corner", *TIMING], rows, source)
+    folder = simulate("decode", CORNERS)
+    runs = [(corner, 1.8, folder / corner) for corner in CORNERS]
+    for corner, supply, run in runs:
+        rows.append(report(corner, supply, run))
+    # the access time is specified at ss and 1.62 V
+    folder = simulate("decode", ("ss",), 1.62)
+    rows.append(report("ss", 1.62, folder / "ss_vdd_1.62"))
+    write(HERE / "wl_timing.csv", ["corner", "vdd", *TIMING], rows, source)
+
+
+def report(corner, supply, run):
+    found = figures(run / "post.log", TIMING)
+    print(corner, supply, ", ".join(f"{n}={found[n]:.4g}" for n in TIMING))
+    return [corner, supply, *(f"{found[n]:.6g}" for n in TIMING)]
 
 
 if __name__ == "__main__":

@@ -1,0 +1,209 @@
+"""Decode check of rowdec16: the post script on made-up waveforms, and the extracted decoder at tt."""
+
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from alsike.measure import decode
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = decode.schedule()
+VDD = 1.8
+NS = 1e-9
+RUN = ROOT / "build" / "signoff" / "sram16x8.sim.decode_lumped" / "spec" / "decode_lumped" / "tt"
+
+
+def ramp(time, start, end, low, high, edge=0.1 * NS):
+    """low, rising to high at start and back at end, with linear edges."""
+    up = np.clip((time - start) / edge, 0, 1)
+    down = np.clip((time - end) / edge, 0, 1)
+    return low + (high - low) * (up - down)
+
+
+def ideal(predecode_delay=0.4 * NS):
+    """Waveforms of a decoder that does exactly what it should."""
+    time = np.arange(0, BENCH.STOP * NS, 0.01 * NS)
+    waves = {"time": time, "v(ck)": np.zeros_like(time), "v(aclk)": np.zeros_like(time)}
+    for line in BENCH.PREDECODED:
+        waves[f"v(xdec.{line})"] = np.zeros_like(time)
+    for kind in ("wl", "w"):
+        for r in range(len(BENCH.CYCLES)):
+            waves[f"v({kind}{r})"] = np.zeros_like(time)
+    for r in range(len(BENCH.CYCLES)):
+        waves[f"v(wb{r})"] = np.full_like(time, VDD)
+    for cycle, (address, write) in enumerate(BENCH.CYCLES):
+        edge = BENCH.edge_times(cycle) * NS
+        waves["v(ck)"] += ramp(time, edge, edge + BENCH.CLOCK_HIGH * NS, 0, VDD)
+        on, off = edge + BENCH.ACCESS[0] * NS, edge + BENCH.ACCESS[1] * NS
+        waves["v(aclk)"] += ramp(time, on, off, 0, VDD)
+        waves[f"v(wl{address})"] += ramp(time, on + 0.1 * NS, off + 0.1 * NS, 0, VDD)
+        if write:
+            w_on, w_off = edge + BENCH.WRITE[0] * NS + 0.1 * NS, edge + BENCH.WRITE[1] * NS + 0.1 * NS
+            waves[f"v(w{address})"] += ramp(time, w_on, w_off, 0, VDD)
+            waves[f"v(wb{address})"] -= ramp(time, w_on + 0.05 * NS, w_off + 0.05 * NS, 0, VDD)
+        next_edge = edge + BENCH.PERIOD * NS
+        for line in BENCH.PREDECODED:
+            index = int(line[2:])
+            if (address % 4 if line[1] == "a" else address // 4) == index:
+                waves[f"v(xdec.{line})"] += ramp(time, edge + predecode_delay, next_edge + predecode_delay, 0, VDD)
+    return waves
+
+
+def run_check(waves):
+    return decode.check(waves, BENCH.CYCLES, BENCH.FIRST_EDGE * NS, BENCH.PERIOD * NS, VDD)
+
+
+# the check on made-up waveforms
+
+def test_ideal_decoder_has_no_fault():
+    faults, figures = run_check(ideal())
+    assert faults == []
+    assert figures["t_wl_rise_max_ps"] == pytest.approx(80, abs=2)
+    assert figures["t_aclk_wl_max_ps"] == pytest.approx(100, abs=2)
+
+
+@pytest.mark.parametrize("bump, caught", [(decode.LOW + 0.001, True), (decode.LOW - 0.001, False)])
+def test_unselected_word_line_just_past_the_limit(bump, caught):
+    waves = ideal()
+    time = waves["time"]
+    edge = BENCH.edge_times(3) * NS
+    waves["v(wl7)"] += ramp(time, edge + 3 * NS, edge + 3.5 * NS, 0, bump)
+    faults, figures = run_check(waves)
+    assert bool(faults) == caught
+    assert figures["wl_low_max_mv"] == pytest.approx(1e3 * bump, abs=0.5)
+
+
+@pytest.mark.parametrize("scale, caught", [(decode.HIGH - 0.001, True), (decode.HIGH + 0.001, False)])
+def test_selected_word_line_just_short_of_its_level(scale, caught):
+    waves = ideal()
+    waves["v(wl5)"] *= scale
+    faults, _ = run_check(waves)
+    assert any("WL[5] of the address" in f for f in faults) == caught
+
+
+def test_write_line_moving_in_a_read_is_caught():
+    waves = ideal()
+    time = waves["time"]
+    edge = BENCH.edge_times(4) * NS
+    waves["v(w4)"] += ramp(time, edge + 3 * NS, edge + 4 * NS, 0, decode.LOW + 0.001)
+    faults, _ = run_check(waves)
+    assert any("W[4] or WB[4] moved in a read" in f for f in faults)
+
+
+@pytest.mark.parametrize("dip, caught", [(decode.WB_DIP + 0.001, True), (decode.WB_DIP - 0.001, False)])
+def test_write_bar_dipping_on_another_row_just_past_the_limit(dip, caught):
+    waves = ideal()
+    time = waves["time"]
+    edge = BENCH.edge_times(1) * NS
+    waves["v(wb9)"] -= ramp(time, edge + 3 * NS, edge + 4 * NS, 0, dip)
+    faults, figures = run_check(waves)
+    assert any("WB[9] moved for address 1" in f for f in faults) == caught
+    assert figures["wb_high_min_mv"] == pytest.approx(1e3 * (VDD - dip), abs=0.5)
+
+
+def test_missing_write_is_caught():
+    waves = ideal()
+    waves["v(w3)"][:] = 0
+    faults, _ = run_check(waves)
+    assert any("W[3] or WB[3] did not switch" in f for f in faults)
+
+
+def test_crossing_in_both_senses():
+    time = np.linspace(0, 1, 11)
+    rising = np.linspace(0, 1, 11)
+    assert decode.crossing(time, rising, 0.55, 0) == pytest.approx(0.55)
+    assert decode.crossing(time, rising[::-1], 0.55, 0, rising=False) == pytest.approx(0.45)
+    assert decode.crossing(time, rising, 0.55, 0, rising=False) is None
+
+
+@pytest.mark.parametrize("delays", [(0.3, 0.5), (0.5, 0.3)])
+def test_predecode_settle_takes_the_slowest_line(delays):
+    slow_first, slow_second = delays
+    first = ideal(slow_first * NS)
+    second = ideal(slow_second * NS)
+    for line in BENCH.PREDECODED[4:]:
+        first[f"v(xdec.{line})"] = second[f"v(xdec.{line})"]
+    timing = (BENCH.CYCLES, BENCH.FIRST_EDGE * NS, BENCH.PERIOD * NS, VDD)
+    settled = decode.predecode_settle(first, *timing, BENCH.PREDECODED)
+    # the CK 50 % point lies half an edge after the edge; the lines cross half supply half an edge in
+    assert settled == pytest.approx(max(delays) * NS, abs=0.02 * NS)
+
+
+def test_predecoded_line_that_never_switches_fails():
+    waves = ideal()
+    waves["v(xdec.pb2)"][:] = 0
+    with pytest.raises(decode.DecodeError, match="pb2 did not switch"):
+        decode.predecode_settle(waves, BENCH.CYCLES, BENCH.FIRST_EDGE * NS, BENCH.PERIOD * NS, VDD,
+                                BENCH.PREDECODED)
+
+
+# reading the waveform file
+
+def write_waves(path, waves, names=None):
+    names = names or ["time", *BENCH.probes()]
+    rows = np.column_stack([waves[n] for n in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.6e}" for v in row) for row in rows) + "\n")
+
+
+def test_waveform_file_round_trip(tmp_path):
+    waves = ideal()
+    write_waves(tmp_path / "w.txt", waves)
+    loaded = decode.load(tmp_path / "w.txt", BENCH.probes())
+    assert run_check(loaded)[0] == []
+
+
+def test_missing_waveform_file_fails(tmp_path):
+    with pytest.raises(decode.DecodeError, match="wrote no waveforms"):
+        decode.load(tmp_path / "absent.txt", BENCH.probes())
+
+
+def test_wrong_columns_fail(tmp_path):
+    waves = ideal()
+    names = ["time", *BENCH.probes()]
+    names[3], names[4] = names[4], names[3]
+    write_waves(tmp_path / "w.txt", waves, names)
+    with pytest.raises(decode.DecodeError, match="columns"):
+        decode.load(tmp_path / "w.txt", BENCH.probes())
+
+
+def test_garbled_value_fails(tmp_path):
+    write_waves(tmp_path / "w.txt", ideal())
+    lines = (tmp_path / "w.txt").read_text().splitlines()
+    lines[5] = lines[5].replace(lines[5].split()[2], "nan?")
+    (tmp_path / "w.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(decode.DecodeError, match="not all numbers"):
+        decode.load(tmp_path / "w.txt", BENCH.probes())
+
+
+def test_time_that_does_not_rise_fails(tmp_path):
+    waves = ideal()
+    waves["time"] = waves["time"].copy()
+    waves["time"][10] = waves["time"][9]
+    write_waves(tmp_path / "w.txt", waves)
+    with pytest.raises(decode.DecodeError, match="time does not rise"):
+        decode.load(tmp_path / "w.txt", BENCH.probes())
+
+
+# the extracted decoder
+
+def test_extracted_decoder_at_tt():
+    """Each address raises its own WL alone, and W and WB switch only in its write."""
+    done = subprocess.run(["signoff", "sim", "signoff/sram16x8.toml", "decode_lumped", "--corner", "tt"],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    text = (RUN / "post.log").read_text()
+    figures = dict((m.group(1), float(m.group(2)))
+                   for m in re.finditer(r"^(\w+) = ([-+0-9.eE]+|inf|-inf|nan)$", text, re.M))
+    assert figures.get("decode_faults") == 0, text
+    for name in ("wl_low_max_mv", "wl_high_min_mv", "t_wl_rise_max_ps", "t_aclk_wl_max_ps",
+                 "t_ck_predecode_max_ps"):
+        assert math.isfinite(figures[name]), name
+    assert figures["wl_low_max_mv"] < 1e3 * decode.LOW
+    assert figures["wl_high_min_mv"] > 1e3 * decode.HIGH * VDD
+    # the predecoded lines settle before the bench's ACLK rises
+    assert figures["t_ck_predecode_max_ps"] < 1e3 * BENCH.ACCESS[0]
+    print(", ".join(f"{k} = {v:.4g}" for k, v in figures.items()))

@@ -1,0 +1,156 @@
+"""Gate primitives: size and flavour limits, the logic of each device list, and the periphery library."""
+
+import itertools
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from alsike.layout import gates, tech
+from alsike.layout.devices import DeviceError
+from alsike.layout.gates import GateError
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "cells" / "gates"))
+
+from library import GATES, SIGNED  # noqa: E402
+
+
+# sizes and flavours the kit or the row can't hold
+
+def test_narrow_lvt_nfet_fails_naming_the_device_and_limit():
+    with pytest.raises(DeviceError, match=r"nfet_01v8_lvt: W = 0.4 um is below 0.42 um"):
+        gates.inverter(wn=0.40, nmodel="nfet_01v8_lvt")
+
+
+def test_lvt_nfet_at_its_limit_is_accepted():
+    assert gates.nand2(wn=0.42, nmodel="nfet_01v8_lvt", pmodel="pfet_01v8").name == "nand2_n420lvt_p420svt"
+
+
+def test_made_up_model_fails_naming_it():
+    with pytest.raises(DeviceError, match=r"nokit: no such 1.8 V device in sky130A"):
+        gates.inverter(nmodel="nokit")
+    with pytest.raises(DeviceError, match=r"nokit: no such 1.8 V device"):
+        gates.dff(pmodel="nokit")
+
+
+def test_pfet_model_as_nfet_fails():
+    with pytest.raises(GateError, match=r"pfet_01v8: not an nfet"):
+        gates.nor2(nmodel="pfet_01v8")
+
+
+def test_width_just_past_the_row_fails():
+    gates.inverter(wp=gates.WP_MAX)
+    with pytest.raises(GateError, match=rf"pfet_01v8_hvt: W = {gates.WP_MAX + 0.005} um is above {gates.WP_MAX} um"):
+        gates.inverter(wp=gates.WP_MAX + 0.005)
+    gates.nand3(wn=gates.WN_MAX)
+    with pytest.raises(GateError, match=r"nfet_01v8: W = .* um is above"):
+        gates.nand3(wn=gates.WN_MAX + 0.005)
+
+
+def test_short_device_fails():
+    with pytest.raises(DeviceError, match=r"L = 0.14 um is below 0.15 um"):
+        gates.tgate(ln=0.14)
+
+
+def test_no_fingers_fails():
+    with pytest.raises(GateError, match="at least one finger"):
+        gates.inverter(fingers=0)
+    with pytest.raises(GateError, match="at least one column"):
+        gates.filler(0)
+
+
+def test_lvtn_next_to_hvtp_fails_when_the_row_cannot_part_them():
+    with pytest.raises(GateError, match="lvtn and hvtp"):
+        layout = db.Layout()
+        gates.draw_gate(layout, gates.inverter(wn=0.67, wp=0.63, nmodel="nfet_01v8_lvt"))
+
+
+# logic of the device lists, by switch level
+
+def settle(gate, inputs):
+    """Level of every net of a static gate: 1, 0, or None where no on device reaches a rail."""
+    level = {"VDD": 1, "VSS": 0, **inputs}
+    for _ in range(len(gate.transistors) + 1):
+        for t in gate.transistors:
+            g = level.get(t.gate)
+            on = g == (1 if t.band == "n" else 0)
+            if not on:
+                continue
+            a, b = level.get(t.left), level.get(t.right)
+            if a is not None and b is None:
+                level[t.right] = a
+            elif b is not None and a is None:
+                level[t.left] = b
+            elif a is not None and b is not None and a != b:
+                raise AssertionError(f"{gate.name}: VDD and VSS meet through {t.name} for {inputs}")
+    return level
+
+
+@pytest.mark.parametrize("gate, function", [
+    (gates.inverter(), lambda a: 1 - a),
+    (gates.inverter(fingers=3), lambda a: 1 - a),
+    (gates.nand2(), lambda a, b: 1 - (a & b)),
+    (gates.nand3(), lambda a, b, c: 1 - (a & b & c)),
+    (gates.nor2(), lambda a, b: 1 - (a | b)),
+])
+def test_static_gate_truth_table(gate, function):
+    names = [p for p in gate.ports if p not in ("Y", "VDD", "VSS")]
+    for values in itertools.product((0, 1), repeat=len(names)):
+        assert settle(gate, dict(zip(names, values)))["Y"] == function(*values), (gate.name, values)
+
+
+def test_transmission_gate_passes_only_when_enabled():
+    tg = gates.tgate()
+    for data in (0, 1):
+        assert settle(tg, {"A": data, "EN": 1, "ENB": 0})["B"] == data
+        assert settle(tg, {"A": data, "EN": 0, "ENB": 1}).get("B") is None
+
+
+def test_inverter_fingers_repeat_the_device_pair():
+    inv = gates.inverter(wp=0.63, fingers=3)
+    assert [t.name for t in inv.transistors] == ["N0", "P0", "N1", "P1", "N2", "P2"]
+    assert {t.device.w for t in inv.transistors if t.band == "p"} == {0.63}
+
+
+# the periphery library and its sign-off entries
+
+def test_every_signed_gate_is_a_signoff_cell():
+    text = (ROOT / "signoff" / "gates.toml").read_text()
+    cells = re.findall(r'^name = "(\w+)"', text, re.M)
+    assert cells == SIGNED
+    for name in SIGNED:
+        assert f'ports = "{" ".join(GATES[name].ports)}"' in text
+
+
+def test_netlist_rule_lists_every_gate():
+    text = (ROOT / "cells" / "gates" / "netlist.mk").read_text()
+    listed = re.search(r"^GATE_CELLS := (.*?)(?<!\\)$", text, re.M | re.S).group(1).replace("\\\n", " ").split()
+    assert sorted(listed) == sorted(GATES)
+
+
+def test_library_holds_every_kind():
+    assert {g.kind for g in GATES.values()} == set(gates.KINDS)
+
+
+def test_off_read_path_pfets_are_hvt():
+    for name, gate in GATES.items():
+        for _, t in gate.devices():
+            if t.band == "p":
+                assert t.device.model == "pfet_01v8_hvt", (name, t.name)
+
+
+@pytest.mark.parametrize("name", sorted(GATES))
+def test_gate_layout_is_a_whole_number_of_columns_at_the_row_height(name):
+    gate = GATES[name]
+    path = ROOT / "build" / "gds" / f"{name}.gds"
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.cell(name)
+    rails = db.Region(cell.begin_shapes_rec(tech.layer(layout, "met1"))).merged()
+    frame = rails.bbox()
+    assert frame.height() == tech.um(gates.ROW_HEIGHT)
+    assert frame.width() == tech.um(gate.width)
+    assert gate.width == pytest.approx(round(gate.width))
