@@ -8,14 +8,15 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(ROOT / "cells" / "array16x8"))
+sys.path.insert(0, str(HERE))
 
+from column import pwl  # noqa: E402
 from floorplan import COLUMNS, ROWS  # noqa: E402
 
 OUTPUTS = {"array": HERE / "decode.sp", "lumped": HERE / "decode_lumped.sp"}
 ROW_LOAD = HERE / "row_load.sp"
 PERIOD = 10.0        # ns
 FIRST_EDGE = 2.0     # ns, first rising edge of CK
-EDGE = 0.05          # ns, rise and fall of every ideal source
 ADDRESS_LEAD = 3.0   # ADDR changes this long before the edge that takes it
 # The control block will raise ACLK from a copy of the register and predecode path.
 # Here it rises late enough for the slowest corner, and the bench prints how
@@ -38,18 +39,6 @@ STOP = FIRST_EDGE + len(CYCLES) * PERIOD
 
 def edge_times(cycle):
     return FIRST_EDGE + cycle * PERIOD
-
-
-def pwl(points):
-    """A PWL source of 0/1 levels, from (time in ns, level) pairs."""
-    text = [f"0 {'{vdd}' if points[0][1] else 0}"]
-    level = points[0][1]
-    for time, new in points[1:]:
-        if new == level:
-            continue
-        text.append(f"{time:g}n {'{vdd}' if level else 0} {time + EDGE:g}n {'{vdd}' if new else 0}")
-        level = new
-    return "pwl(" + " ".join(text) + ")"
 
 
 def waveforms():

@@ -51,3 +51,34 @@ With the default, three quarters of the tt figure is gmin.
 
 The standby bench of the macro measures a current of the same kind and will follow the same
 rule, with its own rerun at a lower gmin.
+
+The leakage decks of the periphery (``benches/device_leakage.sp`` and
+``benches/rowdec16_standby.sp``) set gmin to 1e-18 S, and ``tests/test_standby.py`` reruns
+them at a tenth of it in the same way.
+
+Periphery benches
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Deck
+     - What it runs
+   * - ``benches/dff.sp``
+     - the flip-flop's schematic at tt, for ``tests/test_dff.py``
+   * - ``benches/decode_lumped.sp``
+     - the extracted ``rowdec16`` with lumped row loads, under ``signoff sim``, for
+       ``tests/test_decode.py``
+   * - ``benches/decode.sp``
+     - the extracted ``rowdec16`` driving the extracted ``array16x8``, at every corner, for
+       ``make periphery``
+   * - ``benches/row_load.sp``
+     - the AC input capacitance of one row's WL, W and WB in the extracted array
+   * - ``benches/device_leakage.sp``, ``benches/rowdec16_standby.sp``
+     - the off leakage of each device kind, and the standby current of the schematic
+       ``rowdec16``, for ``study/periphery/standby.py``
+
+The three decode decks are typed out by ``benches/decode.py``. They are design aids that no
+row of the specification uses, so ``signoff run`` lists them as not run, and ``signoff sim``
+runs them.

@@ -82,8 +82,11 @@ built yet" and the item stands in ``signoff/pending``.
      - A standby budget at ff and 85 C, hvt pull-ups wherever the access time allows,
        and the hold leakage of each DOE candidate at ff and 85 C.
      - The flavour study gives the ff 85 C hold leakage of every candidate and bounds
-       the cell to its share of the array budget (``doc/doe.rst``). The standby bench
-       and the periphery are not built yet.
+       the cell to its share of the array budget (``doc/doe.rst``). Every pfet of the
+       gate library is hvt, and ``rowdec16`` leaks 0.18 nA at tt and 4.6 nA at ff and
+       85 C against its share of 26.8 and 428 nA (``doc/periphery.rst``, section
+       "Standby", checked by ``tests/test_standby.py``). The standby bench and the rest
+       of the periphery are not built yet.
    * - 8
      - With M1 four times wider the butterfly crosses once. An unsigned largest square
        reports 123 to 320 mV and lets the fault through.
@@ -119,8 +122,9 @@ built yet" and the item stands in ``signoff/pending``.
        so an input that changes after its hold time never reaches the decoder or the
        write drivers while a row is open. The pattern bench changes every input right
        after its hold time.
-     - Not built yet (rowdec16, ctrl, pattern bench). The rule stands in the pending
-       row of the pattern bench.
+     - ``rowdec16`` takes ADDR in edge-triggered registers (``tests/test_dff.py`` holds
+       the flip-flop to D at the rising edge only). Not built yet: ctrl with the WE, CE
+       and DIN registers, and the pattern bench, whose pending row keeps the rule.
    * - 12
      - At ss and 1.62 V an access bench left at TRIM = 0 reports about 4.6 ns where
        the chip needs code 7 and about 8.5 ns. Timed on a read of 1, it also passes
@@ -149,8 +153,11 @@ built yet" and the item stands in ``signoff/pending``.
      - An internal access clock from a replica of the slowest register and predecode
        path, with one gate of margin, ends precharge and enables the row gates, RWL,
        DWL and the write drivers.
-     - Not built yet (ctrl, rowdec16, the pattern bench that prints the slack, and the
-       schematic test that moves the enable 0, 100 and 200 ps earlier).
+     - In ``rowdec16`` only ACLK opens the WL gates and only WEN the W gates; the decode
+       bench prints the time from the clock edge to the last predecoded line (1.04 ns at
+       tt on the extracted block, ``doc/periphery.rst``). Not built yet: ctrl, which
+       makes ACLK from a copy of that path, the pattern bench that prints the slack, and
+       the schematic test that moves the enable 0, 100 and 200 ps earlier.
    * - R2-2
      - With parallel binary-weighted starving devices the delay goes as 1/(a + 7 -
        code), so with 3 ns at code 7 the smallest step at ff is 52 to 64 ps.
@@ -184,5 +191,8 @@ built yet" and the item stands in ``signoff/pending``.
        stacked or lengthened nfets where they are off in standby, load-only replica
        cells with Q at VDD, and a periphery budget by device count before layout.
      - The load-only replica cells hold Q at VDD with the access gate at VSS
-       (``bitcell7t_replica_load``, ``doc/array.rst``). Not built yet: the gate primitives,
-       the standby table of the periphery, the standby bench.
+       (``bitcell7t_replica_load``, ``doc/array.rst``). The gate primitives take their
+       flavours, every pfet of the library is hvt, and the standby table of ``rowdec16``
+       sums its off devices by kind (``study/periphery/standby.csv``). An off nfet_01v8
+       of 0.42 um leaks 11.4 pA at ff and 85 C, so no nfet needed stacking or a longer
+       gate. Not built yet: the rest of the periphery and the standby bench.

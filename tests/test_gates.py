@@ -154,3 +154,27 @@ def test_gate_layout_is_a_whole_number_of_columns_at_the_row_height(name):
     assert frame.height() == tech.um(gates.ROW_HEIGHT)
     assert frame.width() == tech.um(gate.width)
     assert gate.width == pytest.approx(round(gate.width))
+
+
+def netlist_devices(name):
+    """(model, W, L, drain, gate, source, bulk) of each device line of a gate's own subcircuit."""
+    text = (ROOT / "build" / "netlist" / f"{name}.spice").read_text()
+    body = re.search(rf"^\.subckt {name} .*?$(.*?)^\.ends", text, re.M | re.S)
+    assert body, f"{name}: no subcircuit in its netlist"
+    found = []
+    for line in body.group(1).splitlines():
+        match = re.match(r"^XM\w+ (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__(\w+) L=([\d.]+) W=([\d.]+) nf=1 m=1$", line)
+        if match:
+            d, g, s, b, model, length, width = match.groups()
+            found.append((model, float(width), float(length), d, g, s, b))
+        elif line.startswith("XM"):
+            raise AssertionError(f"{name}: unread device line {line!r}")
+    return sorted(found)
+
+
+@pytest.mark.parametrize("name", sorted(n for n, g in GATES.items() if g.transistors))
+def test_xschem_netlist_holds_the_device_list(name):
+    gate = GATES[name]
+    wanted = sorted((t.device.model, t.device.w, t.device.l, t.left, t.gate, t.right, "VSS" if t.band == "n" else "VDD")
+                    for t in gate.transistors)
+    assert netlist_devices(name) == wanted

@@ -59,12 +59,6 @@ class Transistor:
     gate: str
     right: str
 
-    def spice(self):
-        bulk = "VSS" if self.band == "n" else "VDD"
-        d = self.device
-        return (f"X{self.name} {self.left} {self.gate} {self.right} {bulk} sky130_fd_pr__{d.model} "
-                f"L={d.l} W={d.w} nf=1 m=1")
-
 
 @dataclass(frozen=True)
 class Gate:
@@ -87,22 +81,6 @@ class Gate:
         for instance, part, _ in self.parts:
             found += [(f"{instance}.{path}", t) for path, t in part.devices()]
         return found
-
-    def subcircuits(self):
-        """SPICE of this gate and the gates it is made of, each once."""
-        seen, text = set(), []
-        for _, part, _ in self.parts:
-            for block in part.subcircuits():
-                if block not in seen:
-                    seen.add(block)
-                    text.append(block)
-        lines = [f".subckt {self.name} {' '.join(self.ports)}"]
-        lines += [t.spice() for t in self.transistors]
-        for instance, part, nets in self.parts:
-            lines.append(f"X{instance} {' '.join(nets[p] for p in part.ports)} {part.name}")
-        lines.append(".ends")
-        text.append("\n".join(lines))
-        return text
 
 
 def _device(model, kind, width, length):
@@ -137,7 +115,7 @@ def _name(kind, wn, wp, ln, lp, nmodel, pmodel, fingers=1):
     return name + (f"_x{fingers}" if fingers > 1 else "")
 
 
-def _pair(kind, wn, wp, ln, lp, nmodel, pmodel):
+def _pair(wn, wp, ln, lp, nmodel, pmodel):
     return _device(nmodel, "n", wn, ln), _device(pmodel, "p", wp, lp)
 
 
@@ -145,7 +123,7 @@ def inverter(wn=0.42, wp=0.42, fingers=1, nmodel="nfet_01v8", pmodel="pfet_01v8_
     """Y = not A, with `fingers` columns in parallel."""
     if fingers < 1:
         raise GateError(f"an inverter needs at least one finger, not {fingers}")
-    n, p = _pair("inv", wn, wp, ln, lp, nmodel, pmodel)
+    n, p = _pair(wn, wp, ln, lp, nmodel, pmodel)
     devices_ = []
     for c in range(fingers):
         devices_.append(Transistor(f"N{c}", n, "n", c, "VSS", "A", "Y"))
@@ -155,14 +133,14 @@ def inverter(wn=0.42, wp=0.42, fingers=1, nmodel="nfet_01v8", pmodel="pfet_01v8_
 
 
 def nand2(wn=0.42, wp=0.42, nmodel="nfet_01v8", pmodel="pfet_01v8_hvt", ln=0.15, lp=0.15):
-    n, p = _pair("nand2", wn, wp, ln, lp, nmodel, pmodel)
+    n, p = _pair(wn, wp, ln, lp, nmodel, pmodel)
     t = (Transistor("N0", n, "n", 0, "VSS", "A", "X"), Transistor("N1", n, "n", 1, "X", "B", "Y"),
          Transistor("P0", p, "p", 0, "Y", "A", "VDD"), Transistor("P1", p, "p", 1, "VDD", "B", "Y"))
     return Gate("nand2", _name("nand2", wn, wp, ln, lp, nmodel, pmodel), ("A", "B", "Y", "VDD", "VSS"), t, columns=2)
 
 
 def nand3(wn=0.42, wp=0.42, nmodel="nfet_01v8", pmodel="pfet_01v8_hvt", ln=0.15, lp=0.15):
-    n, p = _pair("nand3", wn, wp, ln, lp, nmodel, pmodel)
+    n, p = _pair(wn, wp, ln, lp, nmodel, pmodel)
     t = (Transistor("N0", n, "n", 0, "VSS", "A", "X1"), Transistor("N1", n, "n", 1, "X1", "B", "X2"),
          Transistor("N2", n, "n", 2, "X2", "C", "Y"),
          Transistor("P0", p, "p", 0, "VDD", "A", "Y"), Transistor("P1", p, "p", 1, "Y", "B", "VDD"),
@@ -172,7 +150,7 @@ def nand3(wn=0.42, wp=0.42, nmodel="nfet_01v8", pmodel="pfet_01v8_hvt", ln=0.15,
 
 
 def nor2(wn=0.42, wp=0.42, nmodel="nfet_01v8", pmodel="pfet_01v8_hvt", ln=0.15, lp=0.15):
-    n, p = _pair("nor2", wn, wp, ln, lp, nmodel, pmodel)
+    n, p = _pair(wn, wp, ln, lp, nmodel, pmodel)
     t = (Transistor("N0", n, "n", 0, "Y", "A", "VSS"), Transistor("N1", n, "n", 1, "VSS", "B", "Y"),
          Transistor("P0", p, "p", 0, "VDD", "A", "X"), Transistor("P1", p, "p", 1, "X", "B", "Y"))
     return Gate("nor2", _name("nor2", wn, wp, ln, lp, nmodel, pmodel), ("A", "B", "Y", "VDD", "VSS"), t, columns=2)
@@ -180,7 +158,7 @@ def nor2(wn=0.42, wp=0.42, nmodel="nfet_01v8", pmodel="pfet_01v8_hvt", ln=0.15, 
 
 def tgate(wn=0.42, wp=0.42, nmodel="nfet_01v8", pmodel="pfet_01v8_hvt", ln=0.15, lp=0.15):
     """A to B, closed while EN is high and ENB low."""
-    n, p = _pair("tg", wn, wp, ln, lp, nmodel, pmodel)
+    n, p = _pair(wn, wp, ln, lp, nmodel, pmodel)
     t = (Transistor("N0", n, "n", 0, "A", "EN", "B"), Transistor("P0", p, "p", 1, "B", "ENB", "A"))
     return Gate("tg", _name("tg", wn, wp, ln, lp, nmodel, pmodel), ("A", "B", "EN", "ENB", "VDD", "VSS"), t,
                 columns=2)

@@ -1,0 +1,381 @@
+Periphery
+=========
+
+The periphery of ``sram16x8`` is built from the gate primitives of ``alsike``. The first
+block is the row decoder ``rowdec16``, which takes the address at the rising edge of the
+buffered clock and drives WL, W and WB of the 16 rows of ``array16x8``. Precharge, write
+drivers, sense, the replica periphery, the trim delay and the control block follow, and are
+listed in ``signoff/pending`` until they exist.
+
+Gate primitives
+---------------
+
+Every gate is drawn by ``alsike/layout/gates.py`` from a device list, at the height of one
+array row (3.485 um), so that a row of gates sits beside a row of cells and rows flipped about
+X share their rails as the array's do. Each gate is a function of its device widths, finger
+count and threshold flavours. The devices come from Magic's sky130 generators, one
+transistor to a column on a 1 um pitch, with the nfets on a common lower edge and the pfets on
+a common upper edge. Each gate has its own substrate and well taps under the rails, so gates
+abut in any order.
+
+A gate's inputs are poly contacts to the left of each gate line, all on one height, with a
+met1 pad. Its output is a met1 spine over the right-hand diffusions of its last column, from
+the nfet row to the pfet row, so a block can drop a via onto it at any height in between.
+Inside a gate the wiring is on li and met1 only, and met2 to met4 are left to the block.
+
+The row holds an nfet of up to 0.67 um and a pfet of up to 0.63 um, and wider devices are
+drawn as fingers. A size or flavour that the kit or the row cannot hold is refused when the
+gate is built, with a message that names the device and the limit. For example
+``inverter(wn=0.40, nmodel="nfet_01v8_lvt")`` stops with "nfet_01v8_lvt: W = 0.4 um is below
+0.42 um, the narrowest device its model covers", and a model name that the kit does not know
+(``nokit`` in ``tests/test_gates.py``) stops with the list of the 1.8 V devices that it does
+know. An lvt nfet under an hvt pfet is refused as well, because the row cannot keep the lvtn
+and hvtp implants 0.74 um apart.
+
+The gates that the blocks use, and one of each kind, are listed in ``cells/gates/library.py``.
+``cells/gates/schematic.py`` types out an xschem schematic and symbol for each from its device
+list, and xschem netlists them. Each is a ``[[cell]]`` of its own in ``signoff/gates.toml``,
+which ``signoff/sram16x8.toml`` includes, and passes DRC and LVS there. Every pfet of the
+library is an hvt pfet, since none of these gates is on the read path.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 18 18 10 16
+
+   * - Gate
+     - Function
+     - nfet (um)
+     - pfet_01v8_hvt (um)
+     - Area (um2)
+     - Used in
+   * - ``inv_n420_p630``
+     - inverter
+     - 0.42/0.15
+     - 0.63/0.15
+     - 3.485
+     - flip-flop
+   * - ``tg_n420_p630``
+     - transmission gate
+     - 0.42/0.15
+     - 0.63/0.15
+     - 6.970
+     - flip-flop
+   * - ``dff_n420_p630``
+     - D flip-flop
+     - 0.42/0.15
+     - 0.63/0.15
+     - 52.275
+     - ADDR registers
+   * - ``nand2_n420_p420``
+     - NAND2
+     - 0.42/0.15
+     - 0.42/0.15
+     - 6.970
+     - predecoders
+   * - ``nand3_n650_p420``
+     - NAND3
+     - 0.65/0.15
+     - 0.42/0.15
+     - 10.455
+     - row gates
+   * - ``nor2_n420_p420``
+     - NOR2
+     - 0.42/0.15
+     - 0.42/0.15
+     - 6.970
+     - no block yet
+   * - ``inv_n420_p630_x2``
+     - inverter, 2 fingers
+     - 0.42/0.15
+     - 0.63/0.15
+     - 6.970
+     - predecoded lines, W, WB
+   * - ``inv_n420_p630_x3``
+     - inverter, 3 fingers
+     - 0.42/0.15
+     - 0.63/0.15
+     - 10.455
+     - WL
+
+The area is the width between the cell edges times the row height, which is what a row of
+abutted gates takes. The nwell runs 0.05 um past both edges, so the bounding box that sign-off
+reports is 0.1 um wider (3.8335 um2 for the inverter). nfets are regular-Vt throughout, and the
+nfet rows are 0.42 um except in the NAND3, whose three-high stack takes 0.65 um.
+
+Flip-flop
+~~~~~~~~~
+
+``dff_n420_p630`` is a master-slave flip-flop of inverters and transmission gates, drawn as 11
+gates in a row of 15 columns. It buffers its own clock in two inverters, so its master is open
+while CK is low and its slave while CK is high, and both latches hold through a second
+transmission gate and inverter. It takes D at the rising edge of CK. Its internal nets run on
+met3 tracks with met2 drops to the gates, and D enters on met1 at the left edge.
+
+``tests/test_dff.py`` runs the schematic at tt and 1.8 V. Over eight cycles it changes D in
+both halves of the clock, 400 ps either side of both clock edges, and as pulses that come and
+go while CK is high, and it requires Q and QB to follow D only at each rising edge. The clock
+to Q from CK at half supply to Q at half supply, on commit ``1c6ad06``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Q edge
+     - 5 fF on Q
+     - 50 fF on Q
+     - 50 fF by hand
+   * - rise
+     - 224.5 ps
+     - 754.2 ps
+     - 752.3 ps
+   * - fall
+     - 165.2 ps
+     - 404.5 ps
+     - 397.4 ps
+
+The hand figure keeps the 5 fF delay's load-free part and scales its load part by the load
+ratio. The load part is (VDD/2)/I per farad, with I the mean current of the output inverter's
+conducting device at |VDS| = VDD and VDD/2 from an operating point, which gives 11.73 ps/fF for
+the pfet and 5.16 ps/fF for the nfet. The test requires agreement within 30%. The pfets are
+0.63 um wide because with 0.42 um pfets the rising output cost 17.6 ps/fF (the same test on
+commit ``8e8dcc2``), more than three times the falling one, and Q drives wiring to two register
+rows.
+
+rowdec16
+--------
+
+``rowdec16`` holds the four ADDR registers, two 2-to-4 predecoders and the gates and drivers
+of the 16 rows. The registers take ADDR at the rising edge of CK, the buffered clock that the
+control block will give. Each predecoded line is a NAND2 of two register outputs and a
+2-finger inverter, so PA0 to PA3 decode ADDR[1:0] and PB0 to PB3 decode ADDR[3:2]. Row r
+has two NAND3 gates on PA[r mod 4] and PB[r div 4]. The one gated by ACLK drives WL through
+the 3-finger inverter. The one gated by WEN drives W through a 2-finger inverter, and WB is
+W inverted once more. ACLK is the internal access clock, so the row gates open only once the
+registered address has passed the predecoders (second architecture review, R2-1). WEN is the
+write enable of the control block, and in a read every W stays low and every WB high. W and
+WL of a row come through the same number of gates from their enables, and WB one gate later.
+
+The schematic ``cells/rowdec16/rowdec16.sch`` and its symbol are typed out by
+``cells/rowdec16/schematic.py`` from the instance list in ``cells/rowdec16/decoder.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Port
+     - Direction
+     - Meaning
+   * - ADDR[3:0]
+     - input
+     - word address, taken at the rising edge of CK
+   * - CK
+     - input
+     - buffered clock of the ADDR registers
+   * - ACLK
+     - input
+     - access clock, high while the selected row is open
+   * - WEN
+     - input
+     - write enable, high within ACLK in a write
+   * - WL[15:0]
+     - output
+     - word lines, one high while ACLK is high
+   * - W[15:0], WB[15:0]
+     - output
+     - Write lines of the cells' loops, switched for the selected row while WEN is high
+   * - VDD, VSS
+     - supply
+     -
+
+The block has 568 transistors: 88 in the registers, 64 in the predecoders and 26 in each row.
+Its layout, drawn by ``cells/rowdec16/layout.py``, is 28.05 um by 72.065 um (2021.4 um2 as
+sign-off reports it). The four register rows sit below the rows of gates, each with one
+flip-flop and two predecoders. Above them, 16 rows of gates follow the array's rows exactly,
+with the same flips and the same gap at the strap row, and each row's WL, W and WB leave the
+right edge on met3 at the heights where the array's lines enter its left edge. The predecoded
+lines, ACLK and WEN run up the block on met4, and each row reaches them on met3. ADDR, CK and
+the supplies enter at the lower edge on met2, ACLK and WEN on met4. ``tests/test_rowdec16.py``
+compares every row line of the block with the array's. The left 15 um of the rows above the
+registers carry only the met4 lines.
+
+``rowdec16`` is a ``[[cell]]`` of ``signoff/sram16x8.toml`` and passes DRC, LVS and
+extraction there.
+
+Decode test
+~~~~~~~~~~~
+
+The decode bench (``benches/decode.py`` types out its decks) clocks every address in once, at
+a period of 10 ns, and writes on the odd addresses. ACLK rises 2.5 ns after the clock edge and
+falls after 6 ns, and WEN rises with ACLK and falls 0.5 ns before it. The check
+(``alsike/measure/decode.py``) requires in every cycle that the addressed WL reaches 90% of
+VDD, that every other WL stays below 0.1 V, that W and WB of the addressed row switch in a
+write and not in a read, and that W of every other row stays below 0.1 V and its WB within
+0.3 V of VDD. The WB limit is looser than the others, because a falling WL in the same row or
+a falling WB in the next pulls WB down by about 150 mV through the array's wiring, while the
+cell's loop stays closed through M7 as long as W is low. The check also gives the time from the
+clock edge to the last predecoded line crossing half supply, from ACLK to the selected WL at half
+supply, and the 10% to 90% rise time of the selected WL.
+
+``tests/test_decode.py`` runs the bench on the extracted ``rowdec16`` at tt, with each row's
+lines loaded by lumped capacitors of 12 fF (WL), 15 fF (W) and 20 fF (WB). These are the
+array's own loads at tt from ``benches/row_load.sp`` (11.3, 14.1 and 19.9 fF in
+``study/periphery/row_load.csv``), rounded up. The test takes about a minute.
+
+WL timing
+~~~~~~~~~
+
+``make periphery`` runs the decode bench on the extracted ``rowdec16`` driving the extracted
+``array16x8`` (``c`` extraction) at every corner, and at ss with 1.62 V, where the access time
+is specified. The table is ``study/periphery/wl_timing.csv``, made by
+``study/periphery/wl_timing.py`` on the commit named in its first line. No cycle had a fault.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDD (V)
+     - CK to last predecoded line (ps)
+     - ACLK to WL (ps)
+     - WL rise, slowest row (ps)
+     - WL[0] rise (ps)
+     - WL[15] rise (ps)
+     - WB dip (mV)
+   * - tt
+     - 1.8
+     - 1038
+     - 190
+     - 169
+     - 169
+     - 154
+     - 155
+   * - ss
+     - 1.8
+     - 1370
+     - 239
+     - 206
+     - 206
+     - 190
+     - 153
+   * - ff
+     - 1.8
+     - 824
+     - 157
+     - 139
+     - 139
+     - 130
+     - 167
+   * - sf
+     - 1.8
+     - 1144
+     - 200
+     - 194
+     - 194
+     - 187
+     - 172
+   * - fs
+     - 1.8
+     - 975
+     - 186
+     - 157
+     - 157
+     - 143
+     - 150
+   * - ss
+     - 1.62
+     - 1750
+     - 299
+     - 255
+     - 254
+     - 223
+     - 134
+
+The rise times are from 10% to 90% of VDD at the selected row, and the WB dip is the deepest
+fall of WB below VDD on a row that is not written. WL[0] rose the slowest of the 16 rows at
+every corner, about 15 ps slower than WL[15] at tt, and the cause was not looked into.
+
+The clock edge to the last predecoded line takes most of the decoder's part of the access
+time, and the control block must raise ACLK after it, from a copy of the register and
+predecode path with one gate of margin. At ss and 1.62 V that path and the WL edge together
+take about 2.05 ns, before the clock buffer and the margin. This is more than the 1.5 ns that
+the architecture's access budget gives to clock buffer, register, decode and WL driver
+together. The other parts of that budget are not built yet, and the access bench will show
+whether the 8 ns row still holds. The register's output stage and the predecoders' gates are
+where time can be bought back, at the cost of leakage that the standby share leaves room for.
+
+Standby
+-------
+
+In standby the clock is stopped, ACLK and WEN are low, and the registers hold the last address.
+``study/periphery/standby.py`` takes the standby operating point of the schematic of
+``rowdec16``, sorts every transistor by its bias, and sums the leakage of the off devices from
+a DC run of one device of each kind (``benches/device_leakage.sp``). It compares the sum with
+the supply current of the whole block at the same operating point
+(``benches/rowdec16_standby.sp``). Both decks set gmin to 1e-18 S. ``study/periphery/README.md``
+gives the rules for sorting the devices, and ``study/periphery/standby.csv`` the full table for
+the addresses 0 and 9, on commit ``1c6ad06``.
+
+.. list-table:: Off devices of rowdec16 at address 0
+   :header-rows: 1
+
+   * - Device
+     - W/L (um)
+     - In the block
+     - Off
+     - One device, tt (pA)
+     - One device, ff 85 C (pA)
+     - Sum, tt (pA)
+     - Sum, ff 85 C (pA)
+   * - nfet_01v8
+     - 0.42/0.15
+     - 188
+     - 54 (and 4 reversed)
+     - 0.0452
+     - 11.39
+     - 2.5
+     - 615
+   * - nfet_01v8
+     - 0.65/0.15
+     - 96
+     - 2
+     - 0.141
+     - 17.77
+     - 0.3
+     - 36
+   * - pfet_01v8_hvt
+     - 0.42/0.15
+     - 112
+     - 4
+     - 2.262
+     - 16.25
+     - 9.0
+     - 65
+   * - pfet_01v8_hvt
+     - 0.63/0.15
+     - 172
+     - 104 (and 4 reversed)
+     - 1.444
+     - 36.42
+     - 161.7
+     - 3799
+   * - total
+     -
+     - 568
+     - 164
+     -
+     -
+     - 173.5
+     - 4515
+
+A reversed device has no bias across its channel, with its gate at the bulk's rail and both
+diffusions at the other rail. The pfet of an open transmission gate in a register is one, and
+it leaks into the well. The 66 nfets in NAND stacks with an inner node are not summed, and the
+whole block's current (175.2 pA at tt, 4567 pA at ff, 85 C) is within 1.1% of the sum. The off
+pfets of the WL and W drivers carry about two thirds of it.
+
+The periphery's budget is 50 nA at tt and 800 nA at ff, 85 C, for every block together.
+``rowdec16`` takes the fraction of it that its devices make of the periphery's estimated
+devices: 568 of 1061, with the blocks not built yet estimated at 9 (precharge), 48 (writedrv),
+216 (sense with output registers), 10 (replica), 60 (trimdelay) and 150 (ctrl). Its share is
+26.77 nA at tt and 428.3 nA at ff, 85 C, and its largest figure, 0.178 nA at tt and 4.62 nA
+at ff, 85 C, is far below it. With the hvt pfets no nfet had to be stacked or lengthened for
+standby, because an off nfet_01v8 of 0.42 um leaks only 11.4 pA at ff, 85 C. A regular pfet
+of the same size would leak 3138 pA there.
