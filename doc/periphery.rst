@@ -21,7 +21,8 @@ abut in any order.
 A gate's inputs are poly contacts to the left of each gate line, all on one height, with a
 met1 pad. Its output is a met1 spine over the right-hand diffusions of its last column, from
 the nfet row to the pfet row, so a block can drop a via onto it at any height in between.
-Inside a gate the wiring is on li and met1 only, and met2 to met4 are left to the block.
+Inside a simple gate the wiring is on li and met1 only. The flip-flop adds met2 and met3 for
+its own nets, and met4 is left to the block everywhere.
 
 The row holds an nfet of up to 0.67 um and a pfet of up to 0.63 um, and wider devices are
 drawn as fingers. A size or flavour that the kit or the row cannot hold is refused when the

@@ -11,10 +11,11 @@ from typing import NamedTuple
 import numpy as np
 import pytest
 
+from alsike import spice
+
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "dff.sp"
 NETLIST = ROOT / "build" / "netlist" / "dff_n420_p630.spice"
-LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 WAVEFORM = "dff_function.txt"
 COLUMNS = ("time", "v(ck)", "v(d)", "v(q)", "v(qb)")
 
@@ -66,20 +67,11 @@ class Run(NamedTuple):
 # running the bench
 
 def pdk_library():
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise BenchError("PDK_ROOT is not set")
-    library = Path(pdk) / LIBRARY
-    if not library.is_file():
-        raise BenchError(f"{library}: not found, PDK_ROOT must hold sky130A")
-    return library
+    return spice.pdk_library(BenchError)
 
 
 def substitute(text, pattern, line):
-    changed, count = re.subn(pattern, lambda _: line, text, flags=re.MULTILINE)
-    if count != 1:
-        raise BenchError(f"{DECK.name}: expected one line matching {pattern!r}, found {count}")
-    return changed
+    return spice.substitute(text, pattern, line, DECK.name, BenchError)
 
 
 def run_bench(folder, netlist=NETLIST):

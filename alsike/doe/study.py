@@ -11,13 +11,13 @@ from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from pathlib import Path
 from typing import NamedTuple
 
+from alsike import spice
 from alsike.measure import snm_bench
 from alsike.doe.ilp import as_states, state_string
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches"
 NETLISTS = ROOT / "study" / "doe" / "netlists"
-LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 
 VDD = 1.8
 DECK = "run.sp"
@@ -68,20 +68,11 @@ def netlist_of(state):
 
 
 def pdk_library():
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise StudyError("PDK_ROOT is not set")
-    library = Path(pdk) / LIBRARY
-    if not library.is_file():
-        raise StudyError(f"{library}: not found, PDK_ROOT must hold sky130A")
-    return library
+    return spice.pdk_library(StudyError)
 
 
 def _substitute(text, pattern, line, deck):
-    changed, count = re.subn(pattern, lambda _: line, text, flags=re.MULTILINE)
-    if count != 1:
-        raise StudyError(f"{deck}: expected one line matching {pattern!r}, found {count}")
-    return changed
+    return spice.substitute(text, pattern, line, deck, StudyError)
 
 
 def deck_text(bench, netlist, library, gmin=None):
@@ -100,14 +91,7 @@ def deck_text(bench, netlist, library, gmin=None):
 
 def deck_gmin(bench):
     """The gmin that a bench deck sets, in S."""
-    path = BENCHES / RUNS[bench].deck
-    found = re.findall(r"^\.option gmin=(\S+)$", path.read_text(), flags=re.MULTILINE)
-    if len(found) != 1:
-        raise StudyError(f"{path}: expected one .option gmin= line, found {len(found)}")
-    try:
-        return float(found[0])
-    except ValueError:
-        raise StudyError(f"{path}: gmin is not a number: {found[0]!r}") from None
+    return spice.gmin_of(BENCHES / RUNS[bench].deck, StudyError)
 
 
 # results files

@@ -22,6 +22,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 
+from alsike import spice  # noqa: E402
 from alsike.source import commit  # noqa: E402
 
 BENCHES = ROOT / "benches"
@@ -30,7 +31,6 @@ BLOCK_DECK = BENCHES / "rowdec16_standby.sp"
 NETLIST = ROOT / "build" / "netlist" / "rowdec16.spice"
 TABLE = HERE / "standby.csv"
 BUILD = ROOT / "build" / "study" / "periphery"
-LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 SOURCES = ("alsike", "benches", "cells/gates", "cells/rowdec16", "study/periphery/standby.py")
 
 VDD = 1.8
@@ -335,27 +335,15 @@ def require(values, names, where):
 
 
 def substitute(text, pattern, line, where):
-    changed, count = re.subn(pattern, lambda _: line, text, flags=re.MULTILINE)
-    if count != 1:
-        raise StandbyError(f"{where}: expected one line matching {pattern!r}, found {count}")
-    return changed
+    return spice.substitute(text, pattern, line, where, StandbyError)
 
 
 def pdk_library():
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise StandbyError("PDK_ROOT is not set")
-    library = Path(pdk) / LIBRARY
-    if not library.is_file():
-        raise StandbyError(f"{library}: not found, PDK_ROOT must hold sky130A")
-    return library
+    return spice.pdk_library(StandbyError)
 
 
 def deck_gmin(deck):
-    found = re.findall(r"^\.option gmin=(\S+)$", Path(deck).read_text(), flags=re.MULTILINE)
-    if len(found) != 1:
-        raise StandbyError(f"{Path(deck).name}: expected one .option gmin= line, found {len(found)}")
-    return float(found[0])
+    return spice.gmin_of(deck, StandbyError)
 
 
 def deck_text(deck, corner, library, address=None, gmin=None, netlist=NETLIST):
