@@ -207,3 +207,9 @@ def test_extracted_decoder_at_tt():
     # the predecoded lines settle before the bench's ACLK rises
     assert figures["t_ck_predecode_max_ps"] < 1e3 * BENCH.ACCESS[0]
     print(", ".join(f"{k} = {v:.4g}" for k, v in figures.items()))
+
+
+def test_committed_decks_are_the_scripts_output():
+    for load, path in BENCH.OUTPUTS.items():
+        assert path.read_text() == BENCH.deck(load), path.name
+    assert BENCH.ROW_LOAD.read_text() == BENCH.row_load()

@@ -1,5 +1,6 @@
 """Gate primitives: size and flavour limits, the logic of each device list, and the periphery library."""
 
+import importlib.util
 import itertools
 import re
 import sys
@@ -178,3 +179,15 @@ def test_xschem_netlist_holds_the_device_list(name):
     wanted = sorted((t.device.model, t.device.w, t.device.l, t.left, t.gate, t.right, "VSS" if t.band == "n" else "VDD")
                     for t in gate.transistors)
     assert netlist_devices(name) == wanted
+
+
+def test_committed_schematics_are_the_scripts_output():
+    spec = importlib.util.spec_from_file_location("gates_schematic", ROOT / "cells" / "gates" / "schematic.py")
+    schematic = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(schematic)
+    for gate in GATES.values():
+        ports = schematic.directions(gate)
+        folder = ROOT / "cells" / "gates"
+        assert (folder / f"{gate.name}.sch").read_text() == schematic.xschem.schematic(
+            ports, schematic.instances(gate), schematic.NOTE), gate.name
+        assert (folder / f"{gate.name}.sym").read_text() == schematic.xschem.symbol(ports, schematic.NOTE), gate.name
