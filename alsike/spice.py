@@ -1,10 +1,12 @@
 """Decks of our own benches run outside sign-off: the kit's model library and the lines a runner sets."""
 
+import math
 import os
 import re
 from pathlib import Path
 
 LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
+VALUE = re.compile(r"([\w.#\[\]]+) = (\S+)")
 
 
 class DeckError(RuntimeError):
@@ -38,3 +40,25 @@ def gmin_of(path, error=DeckError):
         return float(found[0])
     except ValueError:
         raise error(f"{path}: gmin is not a number: {found[0]!r}") from None
+
+
+def read_values(path, error=DeckError):
+    """name: value of the name = value lines of an ngspice print; any other line, or a name twice, fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path.name} was not written")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        match = VALUE.fullmatch(line.strip())
+        try:
+            value = float(match.group(2))
+        except (AttributeError, ValueError):
+            value = math.nan
+        if not math.isfinite(value):
+            raise error(f"{path.name}, line {number}: not a value: {line.strip()[:60]!r}")
+        if match.group(1) in values:
+            raise error(f"{path.name}, line {number}: {match.group(1)} printed twice")
+        values[match.group(1)] = value
+    return values

@@ -1,8 +1,6 @@
 """Responses of bitcell7t flavour states from ngspice, one run folder per bench and state."""
 
-import math
 import os
-import re
 import resource
 import shutil
 import subprocess
@@ -97,22 +95,7 @@ def deck_gmin(bench):
 # results files
 
 def _values(path):
-    """name = value lines of an ngspice print, as a dict."""
-    if not path.is_file():
-        raise StudyError(f"{path.name} was not written")
-    values = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        match = re.fullmatch(r"\s*(\w+) = (\S+)\s*", line)
-        try:
-            value = float(match.group(2))
-        except (AttributeError, ValueError):
-            value = math.nan
-        if not math.isfinite(value):
-            raise StudyError(f"{path.name}, line {number}: not a value: {line.strip()[:60]!r}")
-        values[match.group(1)] = value
-    return values
+    return spice.read_values(path, StudyError)
 
 
 def _require(values, names, path, vdd):

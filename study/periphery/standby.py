@@ -8,9 +8,7 @@ Run from the project root after make (about 70 core-seconds of ngspice time):
 
 import argparse
 import csv
-import math
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -66,7 +64,6 @@ SUMMED = ("off", "reversed")
 BUDGET = {"tt": 50e3, "ff85": 800e3}
 ESTIMATED = {"precharge": 9, "writedrv": 48, "sense": 216, "replica": 10, "trimdelay": 60, "ctrl": 150}
 
-FIGURE = re.compile(r"([\w.#\[\]]+) = (\S+)")
 
 
 class StandbyError(RuntimeError):
@@ -307,25 +304,7 @@ def check_standby(voltages, address, nets, vdd=VDD):
 # runs
 
 def read_values(path):
-    """name: value of the name = value lines of an ngspice print; any other line fails."""
-    path = Path(path)
-    if not path.is_file():
-        raise StandbyError(f"{path.name} was not written")
-    values = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        match = FIGURE.fullmatch(line.strip())
-        try:
-            value = float(match.group(2))
-        except (AttributeError, ValueError):
-            value = math.nan
-        if not math.isfinite(value):
-            raise StandbyError(f"{path.name}, line {number}: not a value: {line.strip()[:60]!r}")
-        if match.group(1) in values:
-            raise StandbyError(f"{path.name}, line {number}: {match.group(1)} printed twice")
-        values[match.group(1)] = value
-    return values
+    return spice.read_values(path, StandbyError)
 
 
 def require(values, names, where):
