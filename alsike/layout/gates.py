@@ -1,4 +1,4 @@
-"""Logic gates at one row height: inverter, NAND2, NAND3, NOR2, transmission gate and D flip-flop."""
+"""Logic gates at one row height: inverter, NAND2, NAND3, NOR2, transmission gate, pull-up and D flip-flop."""
 
 from dataclasses import dataclass, field
 
@@ -164,6 +164,16 @@ def tgate(wn=0.42, wp=0.42, nmodel="nfet_01v8", pmodel="pfet_01v8_hvt", ln=0.15,
                 columns=2)
 
 
+def pullup(wp=0.42, fingers=1, pmodel="pfet_01v8_hvt", lp=0.15):
+    """A pfet from VDD to Y, gate A, with `fingers` columns in parallel and no nfet."""
+    if fingers < 1:
+        raise GateError(f"a pull-up needs at least one finger, not {fingers}")
+    p = _device(pmodel, "p", wp, lp)
+    devices_ = tuple(Transistor(f"P{c}", p, "p", c, "VDD", "A", "Y") for c in range(fingers))
+    name = f"pullup_{_size_tag('p', wp, lp, pmodel)}" + (f"_x{fingers}" if fingers > 1 else "")
+    return Gate("pullup", name, ("A", "Y", "VDD", "VSS"), devices_, columns=fingers)
+
+
 # flip-flop: (instance, part, column, {port: net}); the clock is buffered inside
 DFF_PARTS = (
     ("TM", "tg", 0, {"A": "D", "B": "M", "EN": "CKB", "ENB": "CKP"}),
@@ -200,7 +210,16 @@ def filler(columns=1):
     return Gate("fill", f"fill_x{columns}", ("VDD", "VSS"), columns=columns)
 
 
-KINDS = {"inv": inverter, "nand2": nand2, "nand3": nand3, "nor2": nor2, "tg": tgate, "dff": dff, "fill": filler}
+def gap(width):
+    """Rails, wells and implants without taps, for a row whose gates sit off the 1 um grid."""
+    width = round(width, 3)
+    if not 0 < width < PITCH:
+        raise GateError(f"a gap is narrower than {PITCH} um, not {width} um; use fillers instead")
+    return Gate("fill", f"gap_w{round(width * 1000)}", ("VDD", "VSS"), columns=width)
+
+
+KINDS = {"inv": inverter, "nand2": nand2, "nand3": nand3, "nor2": nor2, "tg": tgate, "pullup": pullup, "dff": dff,
+         "fill": filler}
 
 
 # layout
@@ -242,6 +261,8 @@ def _margin(length):
 
 
 def _columns(gate):
+    if not gate.transistors:
+        return []
     lengths = [0.15] * gate.columns
     for t in gate.transistors:
         lengths[t.column] = max(lengths[t.column], t.device.l)
@@ -318,10 +339,14 @@ class _Builder:
             for y0, y1 in (RAIL_CONTACT, (h - RAIL_CONTACT[1], h - RAIL_CONTACT[0])):
                 self.box("mcon", x, y0, x + 0.17, y1)
             x += 0.36
+        # a gap narrower than a tap contact and its enclosures leaves the taps to its neighbours
+        taps = w - 2 * TAP_INSET >= 0.41 - 1e-9
         for (y0, y1), implant, other in ((PTAP, "psdm", (0, PTAP[1] + 0.125)),
                                          ((h - PTAP[1], h - PTAP[0]), "nsdm", (h - PTAP[1] - 0.125, h))):
-            self.box("tap", TAP_INSET, y0, w - TAP_INSET, y1)
             self.box(implant, 0, other[0], w, other[1])
+            if not taps:
+                continue
+            self.box("tap", TAP_INSET, y0, w - TAP_INSET, y1)
             yc = (y0 + y1) / 2
             x = TAP_INSET + 0.12
             while x + 0.17 <= w - TAP_INSET - 0.12 + 1e-9:
@@ -487,7 +512,23 @@ def _draw_tg(b):
     b.gate_pad(1, "ENB", bands=("p",))
 
 
-_DRAW = {"fill": lambda b: None, "inv": _draw_inv, "nand2": _draw_nand2, "nand3": _draw_nand3, "nor2": _draw_nor2, "tg": _draw_tg}
+def _draw_pullup(b):
+    for c in range(len(b.columns)):
+        b.to_rail("p", b.columns[c].stripe("p", "left"))
+        b.mcon(b.columns[c].strap_x("p"), TRACK_P)
+    last = len(b.columns) - 1
+    pads = [b.gate_pad(c, "A" if c == 0 else f"A{c}", bands=("p",)) for c in range(len(b.columns))]
+    for c in range(1, len(b.columns)):
+        del b.ports[f"A{c}"]
+    if last:
+        b.box("met1", pads[0][0], pads[0][1], pads[-1][2], pads[-1][3])
+        b.box("met1", b.columns[0].strap_x("p") - 0.145, TRACK_P - 0.115, b.columns[last].strap_x("p") + 0.145,
+              TRACK_P + 0.115)
+    b.port("Y", "met1", b.spine(last))
+
+
+_DRAW = {"fill": lambda b: None, "inv": _draw_inv, "nand2": _draw_nand2, "nand3": _draw_nand3, "nor2": _draw_nor2,
+         "tg": _draw_tg, "pullup": _draw_pullup}
 
 
 def draw_gate(layout, gate, labels=True):

@@ -13,11 +13,17 @@ TG = gates.tgate(wp=0.63)                    # inside the flip-flop
 DFF = gates.dff(wp=0.63)                     # ADDR registers
 NAND2 = gates.nand2()                        # predecoders
 NAND3 = gates.nand3(wn=0.65, wp=0.42)        # row gates
-NOR2 = gates.nor2()                          # no block uses it yet
 DRIVER = gates.inverter(wp=0.63, fingers=2)  # predecoded lines, W and WB
 WL_DRIVER = gates.inverter(wp=0.63, fingers=3)
+NOR2 = gates.nor2()                          # access window in ctrl
+PRECHARGE = gates.pullup(wp=0.63, fingers=2)
+WRITE_INV = gates.inverter(wn=0.65, wp=0.63)  # write driver, with WRITE_TG in series
+WRITE_TG = gates.tgate(wn=0.65, wp=0.63)
 FILL = gates.filler(1)
+FILL2 = gates.filler(2)
+COLUMN_GAP = gates.gap(0.27)                 # array column pitch 4.27 um past whole columns
 
-GATES = {g.name: g for g in (INV, TG, DFF, NAND2, NAND3, NOR2, DRIVER, WL_DRIVER, FILL)}
+GATES = {g.name: g for g in (INV, TG, DFF, NAND2, NAND3, NOR2, DRIVER, WL_DRIVER, PRECHARGE, WRITE_INV, WRITE_TG,
+                             FILL, FILL2, COLUMN_GAP)}
 # cells that sign-off checks on their own; a filler has no devices to compare
 SIGNED = [name for name, g in GATES.items() if g.kind != "fill"]
