@@ -12,9 +12,14 @@ XSCHEM ?= xschem
 include cells/bitcell7t/netlist.mk
 include cells/gates/netlist.mk
 include cells/rowdec16/netlist.mk
+include cells/precharge/netlist.mk
+include cells/writedrv/netlist.mk
+include cells/ctrl/netlist.mk
 
-NETLISTS := $(CELLS:%=build/netlist/%.spice) $(GATE_CELLS:%=build/netlist/%.spice) build/netlist/rowdec16.spice
-LAYOUTS := $(CELLS:%=build/gds/%.gds) build/gds/array16x8.gds $(GATE_CELLS:%=build/gds/%.gds) build/gds/rowdec16.gds
+NETLISTS := $(CELLS:%=build/netlist/%.spice) $(GATE_CELLS:%=build/netlist/%.spice) build/netlist/rowdec16.spice \
+  build/netlist/precharge.spice build/netlist/writedrv.spice build/netlist/ctrl.spice
+LAYOUTS := $(CELLS:%=build/gds/%.gds) build/gds/array16x8.gds $(GATE_CELLS:%=build/gds/%.gds) build/gds/rowdec16.gds \
+  build/gds/precharge.gds build/gds/writedrv.gds build/gds/ctrl.gds
 
 .PHONY: all netlists layouts test pytest signoff pending doe column periphery clean
 .DELETE_ON_ERROR:

@@ -154,7 +154,36 @@ def test_gate_layout_is_a_whole_number_of_columns_at_the_row_height(name):
     frame = rails.bbox()
     assert frame.height() == tech.um(gates.ROW_HEIGHT)
     assert frame.width() == tech.um(gate.width)
-    assert gate.width == pytest.approx(round(gate.width))
+    if gate.name.startswith("gap_"):
+        assert 0 < gate.width < gates.PITCH
+    else:
+        assert gate.width == pytest.approx(round(gate.width))
+
+
+def test_gap_has_no_taps_and_keeps_the_rails():
+    path = ROOT / "build" / "scratch" / "gap_test.gds"
+    drawn = gates.build(gates.gap(0.27), path)
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.cell(drawn.cell.name)
+    assert db.Region(cell.begin_shapes_rec(tech.layer(layout, "tap"))).is_empty()
+    assert db.Region(cell.begin_shapes_rec(tech.layer(layout, "met1"))).merged().count() == 2
+    assert not db.Region(cell.begin_shapes_rec(tech.layer(layout, "nwell"))).is_empty()
+
+
+@pytest.mark.parametrize("width", [0.0, 1.0, -0.2])
+def test_gap_width_outside_a_column_is_refused(width):
+    with pytest.raises(gates.GateError, match="narrower than"):
+        gates.gap(width)
+
+
+def test_pullup_has_no_nfet_and_drives_its_output_high():
+    pullup = gates.pullup(wp=0.63, fingers=2)
+    assert {t.band for t in pullup.transistors} == {"p"}
+    assert settle(pullup, {"A": 0})["Y"] == 1
+    assert settle(pullup, {"A": 1}).get("Y") is None
+    with pytest.raises(gates.GateError, match="at least one finger"):
+        gates.pullup(fingers=0)
 
 
 def netlist_devices(name):

@@ -1,0 +1,152 @@
+"""Post script of the write-path bench: bit errors at the end of every cycle, the end-of-cycle order of W, WL,
+the write drivers and PCHB, and the slack from the predecoded lines to the access clock."""
+
+import importlib.util
+import math
+import os
+import sys
+from pathlib import Path
+
+from .decode import DecodeError, crossing, load
+
+ROOT = Path(__file__).resolve().parents[2]
+SAMPLE_BEFORE_EDGE = 0.5   # ns; Q is read this long before the next rising edge
+
+
+class WritePathError(ValueError):
+    pass
+
+
+def schedule():
+    spec = importlib.util.spec_from_file_location("writepath_bench", ROOT / "benches" / "writepath.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+def value_at(time, values, when):
+    if not time[0] <= when <= time[-1]:
+        raise WritePathError(f"no sample at {when * 1e9:.3f} ns")
+    index = int(time.searchsorted(when))
+    if time[index] == when:
+        return values[index]
+    fraction = (when - time[index - 1]) / (time[index] - time[index - 1])
+    return values[index - 1] + fraction * (values[index] - values[index - 1])
+
+
+def bit_errors(waves, cycles, expected, edges, period, vdd, rows, columns):
+    """[(cycle, row, column, volts)] of every cell whose Q disagrees with the stored word at the end of a cycle."""
+    time = waves["time"]
+    found = []
+    for cycle in range(len(cycles)):
+        when = edges[cycle] + period - SAMPLE_BEFORE_EDGE * 1e-9
+        for row in range(rows):
+            for column in range(columns):
+                q = value_at(time, waves[f"v(xarray.xr{row}c{column}.q)"], when)
+                if (q > vdd / 2) != bool((expected[cycle][row] >> column) & 1):
+                    found.append((cycle, row, column, q))
+    return found
+
+
+def end_order(waves, cycles, edges, period, vdd):
+    """Edge times after CLK falls in each access: {cycle: {event: seconds}}."""
+    time = waves["time"]
+    found = {}
+    for cycle, (enable, write, address, _) in enumerate(cycles):
+        if not enable:
+            continue
+        fall = edges[cycle] + period / 2
+        events = {
+            "wl": crossing(time, waves[f"v(wl{address})"], vdd / 2, fall, rising=False),
+            "pchb": crossing(time, waves["v(pchb)"], vdd / 2, fall, rising=False),
+        }
+        if write:
+            events["w"] = crossing(time, waves[f"v(w{address})"], vdd / 2, fall, rising=False)
+            events["wb"] = crossing(time, waves[f"v(wb{address})"], vdd / 2, fall, rising=True)
+            # a driver is released once both halves of its transmission gate are off
+            wde = crossing(time, waves["v(wde)"], vdd / 2, fall, rising=False)
+            wdeb = crossing(time, waves["v(xwd.wdeb)"], vdd / 2, fall, rising=True)
+            events["release"] = None if None in (wde, wdeb) else max(wde, wdeb)
+        late = [name for name, when in events.items() if when is None or when > edges[cycle] + period]
+        if late:
+            raise WritePathError(f"cycle {cycle}: no falling edge of {', '.join(late)} before the next cycle")
+        found[cycle] = events
+    return found
+
+
+def gaps(order):
+    """Smallest gap of each pair in the end-of-cycle order, in ps, over the accesses that have both events."""
+    pairs = {"gap_w_wl_ps": ("w", "wl"), "gap_wb_wl_ps": ("wb", "wl"), "gap_wl_release_ps": ("wl", "release"),
+             "gap_release_pchb_ps": ("release", "pchb"), "gap_wl_pchb_ps": ("wl", "pchb")}
+    found = {}
+    for name, (first, second) in pairs.items():
+        values = [1e12 * (events[second] - events[first]) for events in order.values()
+                  if first in events and second in events]
+        if not values:
+            raise WritePathError(f"{name}: no access has both {first} and {second}")
+        found[name] = min(values)
+    return found
+
+
+def access_slack(waves, cycles, edges, vdd):
+    """Smallest time from the last predecoded line that changes to ACLK rising, and the longest CLK to that line.
+
+    Only accesses whose address changes take part, because the lines of the others do not move."""
+    time = waves["time"]
+    slack, settle = math.inf, -math.inf
+    for cycle in range(1, len(cycles)):
+        enable, _, after, _ = cycles[cycle]
+        before = cycles[cycle - 1][2]
+        if not enable or before == after:
+            continue
+        clock = crossing(time, waves["v(clk)"], vdd / 2, edges[cycle] - 1e-9)
+        aclk = crossing(time, waves["v(aclk)"], vdd / 2, edges[cycle] - 1e-9)
+        if clock is None or aclk is None:
+            raise WritePathError(f"cycle {cycle}: no rising edge of CLK or ACLK")
+        last = -math.inf
+        for group, select in (("a", lambda a: a % 4), ("b", lambda a: a // 4)):
+            for index in range(4):
+                old, new = select(before) == index, select(after) == index
+                if old == new:
+                    continue
+                line = crossing(time, waves[f"v(xdec.p{group}{index})"], vdd / 2, clock, rising=new)
+                if line is None:
+                    raise WritePathError(f"cycle {cycle}: P{group.upper()}{index} did not switch")
+                last = max(last, line)
+        slack = min(slack, aclk - last)
+        settle = max(settle, last - clock)
+    if slack == math.inf:
+        raise WritePathError("no access changes the address")
+    return 1e12 * slack, 1e12 * settle
+
+
+def measure(waves, bench, vdd):
+    edges = [bench.edge(cycle) * 1e-9 for cycle in range(len(bench.CYCLES))]
+    period = bench.PERIOD * 1e-9
+    errors = bit_errors(waves, bench.CYCLES, bench.expected(), edges, period, vdd, bench.ROWS, bench.COLUMNS)
+    figures = {"errors": len(errors)}
+    order = end_order(waves, bench.CYCLES, edges, period, vdd)
+    figures.update(gaps(order))
+    figures["slack_aclk_ps"], figures["t_clk_predecode_ps"] = access_slack(waves, bench.CYCLES, edges, vdd)
+    return errors, figures
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ".")
+    vdd = float(os.environ.get("SIGNOFF_VDD") or 1.8)
+    bench = schedule()
+    try:
+        waves = load(folder / bench.WAVES, bench.probes())
+        errors, figures = measure(waves, bench, vdd)
+    except (DecodeError, WritePathError) as error:
+        print(f"writepath: {error}", file=sys.stderr)
+        return 1
+    for cycle, row, column, q in errors:
+        print(f"error: cycle {cycle}, row {row}, column {column}: Q = {q:.3f} V")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

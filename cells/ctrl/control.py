@@ -1,0 +1,90 @@
+"""Logic of ctrl: clock buffer, input registers, the access clock from a replica of the address path, and the write and precharge timing."""
+
+import sys
+from pathlib import Path
+
+CELLS = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(CELLS / "gates"))
+
+from library import DFF, DRIVER, INV, NAND2, NAND3, NOR2, WL_DRIVER  # noqa: E402
+
+BITS = 8
+
+
+def bus(name, width):
+    return [f"{name}[{index}]" for index in range(width)]
+
+
+PORTS = ["CLK", "CE", "WE", *bus("DIN", BITS), "DWLF", "CK", "ACLK", "WEN", "DWL", "PCHB", "WDE", *bus("D", BITS),
+         "VDD", "VSS"]
+INPUTS = {"CLK", "CE", "WE", "DWLF", *bus("DIN", BITS)}
+DIRECTIONS = {name: "inout" if name in ("VDD", "VSS") else "in" if name in INPUTS else "out" for name in PORTS}
+
+# Replica of rowdec16's slowest address path. The toggle register TA changes every
+# cycle and TB follows it half a cycle later, so exactly one replica predecoder
+# (RA or RB) falls after each rising edge and rises again after the falling edge.
+# Each drives the load of a predecoded line: the NAND3 inputs of four rows (eight
+# gates) and the line's wiring, here three NAND3 with their inputs tied together.
+REPLICA_LOADS = 3
+
+
+def gate_instances():
+    """(instance, gate, {port: net}) of every gate, in schematic order."""
+    found = [
+        ("xclkb", INV, {"A": "CLK", "Y": "CLKB"}),
+        ("xck", WL_DRIVER, {"A": "CLKB", "Y": "CK"}),
+        ("xckn", INV, {"A": "CK", "Y": "CKN"}),
+    ]
+
+    # input registers
+    for bit in range(BITS):
+        found.append((f"xregd{bit}", DFF, {"D": f"DIN[{bit}]", "CK": "CK", "Q": f"D[{bit}]", "QB": f"DB{bit}"}))
+    found.append(("xregwe", DFF, {"D": "WE", "CK": "CK", "Q": "WEQ", "QB": "WEQB"}))
+    found.append(("xregce", DFF, {"D": "CE", "CK": "CK", "Q": "CEQ", "QB": "CEQB"}))
+
+    # replica address path
+    found.append(("xtoggle", DFF, {"D": "TAB", "CK": "CK", "Q": "TA", "QB": "TAB"}))
+    found.append(("xfollow", DFF, {"D": "TA", "CK": "CKN", "Q": "TB", "QB": "TBB"}))
+    found.append(("xra", NAND2, {"A": "TA", "B": "TBB", "Y": "RA"}))
+    found.append(("xrb", NAND2, {"A": "TAB", "B": "TB", "Y": "RB"}))
+    for line in ("RA", "RB"):
+        for k in range(REPLICA_LOADS):
+            found.append((f"xload{line.lower()}{k}", NAND3, {"A": line, "B": line, "C": line, "Y": f"{line}L{k}"}))
+
+    # access clock: one NAND2 past the replica, then the CE gate and the driver
+    found += [
+        ("xready", NAND2, {"A": "RA", "B": "RB", "Y": "READY"}),
+        ("xaclkn", NAND2, {"A": "READY", "B": "CEQ", "Y": "ACLKN"}),
+        ("xaclk", WL_DRIVER, {"A": "ACLKN", "Y": "ACLK"}),
+    ]
+
+    # W falls with CK, well ahead of ACLK, so that the cell's loop closes before WL falls
+    found += [
+        ("xwenn", NAND3, {"A": "WEQ", "B": "CK", "C": "ACLK", "Y": "WENN"}),
+        ("xwen", DRIVER, {"A": "WENN", "Y": "WEN"}),
+    ]
+
+    # dummy word line, a copy of rowdec16's WL gate and driver
+    found += [
+        ("xdwln", NAND3, {"A": "VDD", "B": "VDD", "C": "ACLK", "Y": "DWLN"}),
+        ("xdwl", WL_DRIVER, {"A": "DWLN", "Y": "DWL"}),
+    ]
+
+    # The access window stays open until the far end of DWL has fallen. The write
+    # drivers need PCHB high to turn on, and PCHB can only fall once they are off.
+    found += [
+        ("xopenb", NOR2, {"A": "ACLK", "B": "DWLF", "Y": "OPENB"}),
+        ("xopen", INV, {"A": "OPENB", "Y": "OPEN"}),
+        ("xwdeb", NAND3, {"A": "WEQ", "B": "PCHB", "C": "OPEN", "Y": "WDEB"}),
+        ("xwde", DRIVER, {"A": "WDEB", "Y": "WDE"}),
+        ("xpchi", NAND2, {"A": "OPENB", "B": "WDEB", "Y": "PCHI"}),
+        ("xpchn", INV, {"A": "PCHI", "Y": "PCHN"}),
+        ("xpchb", DRIVER, {"A": "PCHN", "Y": "PCHB"}),
+    ]
+    for _, _, nets in found:
+        nets.update(VDD="VDD", VSS="VSS")
+    return found
+
+
+def device_count():
+    return sum(len(gate.devices()) for _, gate, _ in gate_instances())

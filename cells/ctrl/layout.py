@@ -1,0 +1,242 @@
+"""Layout of ctrl: the registers in a column beside the straps, the gates to their right and in a row below
+and above, wired by alsike/layout/rows.py."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parents[1]))
+sys.path.insert(0, str(HERE))
+
+from alsike.layout import draw, gates, ports, tech  # noqa: E402
+from alsike.layout.gates import GATE_Y, RAIL, ROW_HEIGHT as H, TRACK_N  # noqa: E402
+from alsike.layout.rows import Pin, Router, Row  # noqa: E402
+from alsike.layout.via_stack import via_stack  # noqa: E402
+from control import BITS, PORTS, gate_instances  # noqa: E402
+from library import FILL  # noqa: E402
+
+# x, um
+STRAPS = {"VDD": (0.2, 0.8), "VSS": (1.1, 1.7)}
+REGISTERS_X = 3.2
+LOGIC_X = REGISTERS_X + 15.0
+WIDTH = LOGIC_X + 8.0
+CK_X = REGISTERS_X + 2.2                 # the registers' clock pads, on one met2 line
+# The toggle and follow registers take D from row 13 on met2 beside the straps,
+# because their own rows are closed on met3 by the flip-flops' wiring.
+D_FROM_ABOVE = {"xtoggle": 2.1, "xfollow": 2.65}
+LABEL = 0.3
+ROWS = 14
+
+# Placement: row: [(instance or None for a filler, x)]. Row 0 and 13 run the full
+# width; rows 1 to 12 hold one register each with gates beside it.
+REGISTER_ROWS = [*(f"xregd{bit}" for bit in range(BITS)), "xregwe", "xregce", "xtoggle", "xfollow"]
+LOGIC = {
+    0: ["fill"] * 4 + ["xclkb", "xck", "xwenn", "xwen", "xdwln", "xdwl"] + ["fill"] * 4,
+    4: ["xpchb"] + ["fill"] * 6,
+    5: ["xpchi", "xpchn"] + ["fill"] * 5,
+    6: ["xwde"] + ["fill"] * 6,
+    7: ["xwdeb"] + ["fill"] * 5,
+    8: ["xopenb", "xopen"] + ["fill"] * 5,
+    9: ["xaclk"] + ["fill"] * 5,
+    10: ["xaclkn", "xloadrb2"] + ["fill"] * 3,
+    11: ["xready", "xloadra2"] + ["fill"] * 3,
+    12: ["xra", "xrb"] + ["fill"] * 4,
+    13: ["fill"] * 3 + ["xckn", "xloadra0", "xloadra1", "xloadrb0", "xloadrb1"] + ["fill"] * 7,
+}
+LOADS = {"xloadra0", "xloadra1", "xloadra2", "xloadrb0", "xloadrb1", "xloadrb2"}
+TIED_HIGH = {"xdwln": ("A", "B")}
+UNUSED = {"CEQB", "WEQB", *(f"DB{bit}" for bit in range(BITS))}
+EDGES = {"CK": ("top",), "ACLK": ("top",), "WEN": ("top",), "CLK": ("left",), "DWL": ("right",),
+         "DWLF": ("right",), "PCHB": ("right",), "WDE": ("right",),
+         **{f"D[{bit}]": ("right",) for bit in range(BITS)}}
+
+
+def row_of(r):
+    return r * H, r % 2 == 1
+
+
+def placements():
+    """instance: (row, x) of every gate."""
+    found = {}
+    for index, name in enumerate(REGISTER_ROWS):
+        found[name] = (index + 1, REGISTERS_X)
+    instances = {name: gate for name, gate, _ in gate_instances()}
+    for r, names in LOGIC.items():
+        x = LOGIC_X if 1 <= r <= len(REGISTER_ROWS) else REGISTERS_X
+        for name in names:
+            if name != "fill":
+                found[name] = (r, x)
+            x += FILL.width if name == "fill" else instances[name].width
+        if abs(x - WIDTH) > 1e-6:
+            raise ValueError(f"row {r} ends at {x:.3f} um, not {WIDTH} um")
+    missing = set(instances) - set(found)
+    if missing:
+        raise ValueError(f"not placed: {', '.join(sorted(missing))}")
+    return found
+
+
+def build(path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("ctrl")
+    rows = [Row(top, *row_of(r)) for r in range(ROWS)]
+    instances = gate_instances()
+    drawn = {gate.name: gates.draw_gate(layout, gate) for _, gate, _ in instances}
+    drawn[FILL.name] = gates.draw_gate(layout, FILL)
+    where = placements()
+
+    # gates and fillers
+    for name, gate, _ in instances:
+        r, x = where[name]
+        rows[r].place(drawn[gate.name].cell, x)
+    lookup = {n: g for n, g, _ in instances}
+    for r in range(1, len(REGISTER_ROWS) + 1):
+        if r not in LOGIC:
+            for k in range(round(WIDTH - LOGIC_X)):
+                rows[r].place(drawn[FILL.name].cell, LOGIC_X + k)
+    for r, names in LOGIC.items():
+        x = LOGIC_X if 1 <= r <= len(REGISTER_ROWS) else REGISTERS_X
+        for name in names:
+            if name == "fill":
+                rows[r].place(drawn[FILL.name].cell, x)
+                x += FILL.width
+            else:
+                x += lookup[name].width
+
+    router = Router(rows, buses=[0.5, 1.2] + [REGISTERS_X + 0.3 + 0.7 * k for k in range(30)
+                                               if REGISTERS_X + 0.3 + 0.7 * k < WIDTH - 0.2], width=WIDTH)
+    met3 = tech.layer(layout, "met3")
+    for r in range(ROWS):
+        band = db.Box(0, tech.um(r * H), tech.um(WIDTH), tech.um((r + 1) * H))
+        router.block_shapes(r, db.Region(top.begin_shapes_rec_touching(met3, band)).merged())
+
+    # pins of every net
+    nets = {}
+    for name, gate, connections in instances:
+        r, x = where[name]
+        gate_ports = drawn[gate.name].ports
+        for port, net in connections.items():
+            if net in ("VDD", "VSS") or net in UNUSED:
+                continue
+            if name in LOADS and port in ("B", "C"):
+                continue
+            if name in TIED_HIGH and port in TIED_HIGH[name]:
+                continue
+            _, box = gate_ports[port]
+            centre = x + (box[0] + box[2]) / 2
+            if gate.kind == "dff":
+                pin = register_pin(name, port, net, r, x, box)
+                if pin is None:
+                    continue
+            elif port in ("Y", "Q", "QB"):
+                pin = Pin(r, centre, "spine")
+            else:
+                pin = Pin(r, centre, "pad")
+            nets.setdefault(net, []).append(pin)
+
+    # register clock line, reached from row 0
+    nets["CK"].append(Pin(0, CK_X, "met2"))
+    clock_rows = [where[n][0] for n in REGISTER_ROWS if n != "xfollow"]
+    draw.box(top, "met2", CK_X - 0.13, 0, CK_X + 0.13, rows[max(clock_rows)].y(GATE_Y) + 0.13)
+    for r in clock_rows:
+        rows[r].via("met1", "met2", CK_X, GATE_Y)
+
+    for net, pins in nets.items():
+        if len(pins) > 1 or net in EDGES:
+            router.connect(net, pins, EDGES.get(net, ()))
+    router.route()
+    router.draw()
+
+    # replica loads: every input of a load gate on its first
+    for name in LOADS:
+        r, x = where[name]
+        gate_ports = drawn[next(g for n, g, _ in instances if n == name).name].ports
+        a, c = gate_ports["A"][1], gate_ports["C"][1]
+        rows[r].box("met1", x + a[0], GATE_Y - 0.115, x + c[2], GATE_Y + 0.115)
+
+    # copy of the WL gate: the address inputs held high
+    for name, tied in TIED_HIGH.items():
+        r, x = where[name]
+        gate_ports = drawn[next(g for n, g, _ in instances if n == name).name].ports
+        first, last = gate_ports[tied[0]][1], gate_ports[tied[-1]][1]
+        rows[r].box("met1", x + first[0], GATE_Y - 0.115, x + last[2], GATE_Y + 0.115)
+        pad = x + (first[0] + first[2]) / 2
+        rows[r].via("met1", "met2", pad, GATE_Y)
+        rows[r].box("met2", pad - 0.13, GATE_Y, pad + 0.13, H - RAIL / 2)
+        rows[r].via("met1", "met2", pad, H - RAIL / 2)
+
+    # register inputs from the left edge on met1, and the toggle loop from above
+    for name in REGISTER_ROWS:
+        r, x = where[name]
+        net = dict(next(c for n, _, c in instances if n == name))["D"]
+        if name in D_FROM_ABOVE:
+            rows[r].box("met1", D_FROM_ABOVE[name] - 0.145, TRACK_N - 0.115, x + 0.2, TRACK_N + 0.115)
+            continue
+        rows[r].box("met1", 0, TRACK_N - 0.115, x + 0.2, TRACK_N + 0.115)
+        a, b = sorted((rows[r].y(TRACK_N - 0.115), rows[r].y(TRACK_N + 0.115)))
+        ports.label(top, "met1", net, (0, a, LABEL, b))
+
+    # port labels on the wires that reach an edge
+    for net, edges in EDGES.items():
+        bus, placed = router.routes[net]
+        if "top" in edges:
+            top_y = ROWS * H
+            ports.label(top, "met4", net, (bus - 0.15, top_y - LABEL, bus + 0.15, top_y))
+        for side in ("left", "right"):
+            if side in edges:
+                r = router.edge_rows[net]
+                track = placed[r][0]
+                a, b = sorted((rows[r].y(track) - 0.15, rows[r].y(track) + 0.15))
+                x0 = 0 if side == "left" else WIDTH - LABEL
+                ports.label(top, "met3", net, (x0, a, x0 + LABEL, b))
+
+    # supply straps, with every rail run out to them
+    bands = {"VDD": db.Region(), "VSS": db.Region()}
+    for row in rows:
+        for net, (low, high) in (("VSS", (0, RAIL)), ("VDD", (H - RAIL, H))):
+            a, b = sorted((row.y(low), row.y(high)))
+            draw.box(top, "met1", 0, a, REGISTERS_X, b)
+            bands[net].insert(db.Box(0, tech.um(a), 1, tech.um(b)))
+    for net, (left, right) in STRAPS.items():
+        draw.box(top, "met2", left, 0, right, ROWS * H)
+        ports.label(top, "met2", net, (left, 0, right, LABEL))
+        for band in bands[net].merged().each():
+            a, b = band.bbox().bottom / 1000, band.bbox().top / 1000
+            via_stack(top, "met1", "met2", (left, a, right, b))
+
+    ports.check_labelled(top, PORTS)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    draw.write_gds(layout, top, path)
+    box = top.bbox()
+    return box.width() / 1000, box.height() / 1000
+
+
+def register_pin(name, port, net, r, x, box):
+    """Pin of a flip-flop port, or None where the block wires it itself."""
+    if port == "D":
+        if name not in D_FROM_ABOVE:
+            return None
+        pin_x = D_FROM_ABOVE[name]
+        return Pin(r, pin_x, "met1", y=TRACK_N, track_row=ROWS - 1)
+    if port == "CK":
+        if name != "xfollow":
+            return None
+        return Pin(r, x + (box[0] + box[2]) / 2, "pad", track_row=ROWS - 1)
+    if port == "Q":
+        return Pin(r, x + 14.2, "met3", y=0.55)
+    return Pin(r, x + (box[0] + box[2]) / 2, "spine", tracks=(3.07,))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("output", type=Path)
+    arguments = parser.parse_args()
+    width, height = build(arguments.output)
+    print(f"ctrl: {width:.3f} x {height:.3f} um = {width * height:.1f} um2")
+
+
+if __name__ == "__main__":
+    main()
