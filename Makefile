@@ -68,10 +68,11 @@ doe: $(NETLISTS)
 column: all
 	$(PYTHON) study/array/run.py --replicas 1,2,3,4 --samples 40
 
-# row decoder outside CI: WL timing into the extracted array at five corners (about 40 core-minutes),
-# and the standby leakage by device count
+# periphery outside CI: WL timing into the extracted array at five corners (about 40 core-minutes),
+# the write path at five corners, and the standby leakage by device count
 periphery: all
 	$(PYTHON) study/periphery/wl_timing.py
+	$(PYTHON) study/periphery/writepath.py
 	$(PYTHON) study/periphery/standby.py
 
 clean:

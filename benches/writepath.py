@@ -16,7 +16,7 @@ from floorplan import COLUMNS, ROWS  # noqa: E402
 OUTPUT = HERE / "writepath.sp"
 PERIOD = 20.0        # ns, 50% duty
 FIRST_EDGE = 10.0    # ns
-HOLD = 0.3           # ns after the CLK edge, when ADDR, WE, CE and DIN take the next cycle's values
+HOLD = 0.5           # ns after the CLK edge, the macro's input hold time; ADDR, WE, CE and DIN change then
 MAX_STEP = 100       # ps; the edges that the gaps are read from take far smaller steps
 WAVES = "writepath_waves.txt"
 

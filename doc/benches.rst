@@ -75,10 +75,14 @@ Periphery benches
        ``make periphery``
    * - ``benches/row_load.sp``
      - the AC input capacitance of one row's WL, W and WB in the extracted array
+   * - ``benches/writepath.sp``
+     - the extracted ``ctrl``, ``rowdec16``, ``precharge`` and ``writedrv`` around the extracted
+       ``array16x8``, at every corner, for ``make periphery``; its post script is
+       ``alsike/measure/writepath.py``
    * - ``benches/device_leakage.sp``, ``benches/rowdec16_standby.sp``
      - the off leakage of each device kind, and the standby current of the schematic
        ``rowdec16``, for ``study/periphery/standby.py``
 
-The three decode decks are typed out by ``benches/decode.py``. They are design aids that no
-row of the specification uses, so ``signoff run`` lists them as not run, and ``signoff sim``
+The three decode decks are typed out by ``benches/decode.py``, and the write-path deck by
+``benches/writepath.py``. They are design aids that no row of the specification uses, so ``signoff run`` lists them as not run, and ``signoff sim``
 runs them.

@@ -302,6 +302,162 @@ together. The other parts of that budget are not built yet, and the access bench
 whether the 8 ns row still holds. The register's output stage and the predecoders' gates are
 where time can be bought back, at the cost of leakage that the standby share leaves room for.
 
+ctrl
+----
+
+``ctrl`` orders every cycle. CLK is buffered by an inverter and a 3-finger driver into CK,
+which clocks the registers of CE, WE and DIN[7:0] here and the ADDR registers of ``rowdec16``.
+Every other signal of the block starts from ACLK, the internal access clock, so nothing acts on
+a register output before it has settled (second architecture review, R2-1).
+
+ACLK comes from a replica of the slowest path of ``rowdec16``, the ADDR register and a
+predecoded line. The toggle register TA takes its own complement at every rising edge of CK, and
+the follow register TB copies TA at every falling edge, so TA and TB differ during the high half
+of the clock and agree during the low half. Two NAND2 replica predecoders, RA on TA and TB
+inverted and RB on TA inverted and TB, are the same gate as the predecoders of ``rowdec16``, so
+exactly one of them falls after each rising edge, one clock-to-Q and one NAND2 after the edge, as
+the slowest predecoded line does. Each drives three NAND3 gates with their inputs tied together,
+which stand for the eight row-gate inputs and the wiring of a predecoded line. A NAND2 of RA and
+RB then gives READY, a second NAND2 gates it with the registered CE, and a 3-finger driver gives
+ACLK. READY, the CE gate and the driver are the margin after the replica. Taking CE after the
+replica, rather than in the replica predecoders, keeps a CE that falls at an edge from racing the
+toggle register into a short ACLK pulse.
+
+ACLK falls when TB catches up with TA, after the clock buffer, an inverter, a clock-to-Q and four
+gates. WEN, which opens the W gates of ``rowdec16``, is a NAND3 of the registered WE, CK and ACLK
+with a driver, so WEN falls two gates after CK while ACLK is still high. This makes W fall and WB rise before WL
+falls. DWL is driven by a copy of the WL gate and driver of ``rowdec16`` (a NAND3 with two inputs
+tied high and a 3-finger driver), so it loads and falls like the slowest WL.
+
+The access window OPEN is ACLK or DWLF, where DWLF is the far end of DWL, so the window closes
+only when the dummy row has closed. The write drivers are enabled by WDE, which is high only while
+OPEN, the registered WE and PCHB are all high, and PCHB is high while OPEN or WDE is high.
+The write drivers therefore cannot turn on before precharge is off, and precharge cannot start
+before they are released, whatever the wiring delays.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Port
+     - Direction
+     - Meaning
+   * - CLK
+     - input
+     - clock of the macro, an access starts at the rising edge
+   * - CE, WE
+     - input
+     - chip enable and write enable, taken at the rising edge
+   * - DIN[7:0]
+     - input
+     - write data, taken at the rising edge
+   * - DWLF
+     - input
+     - far end of DWL
+   * - CK
+     - output
+     - buffered clock, to the ADDR registers of ``rowdec16``
+   * - ACLK
+     - output
+     - access clock, to the row gates of ``rowdec16``
+   * - WEN
+     - output
+     - write enable of the W gates of ``rowdec16``
+   * - DWL
+     - output
+     - dummy word line of ``array16x8``
+   * - PCHB
+     - output
+     - precharge, active low, to ``precharge``
+   * - WDE
+     - output
+     - write driver enable, to ``writedrv``
+   * - D[7:0]
+     - output
+     - registered write data, to ``writedrv``
+   * - VDD, VSS
+     - supply
+     -
+
+The block has 380 transistors, 264 of them in its 12 flip-flops. Its schematic is typed out by
+``cells/ctrl/schematic.py`` from the gate list in ``cells/ctrl/control.py``. The layout,
+``cells/ctrl/layout.py``, is 26.53 um by 48.79 um (1294.4 um2 as sign-off reports it). The
+registers sit in a column beside the VDD and VSS straps, one to a row, with gates to their right
+and in a full row below and above them. ``alsike/layout/rows.py`` wires the gates: each pin drops
+on met2 to one of five met3 tracks of its row, and a net that spans rows joins its tracks on a
+vertical met4 line. The flip-flops' own met3 keeps the tracks out of the register column, so the
+toggle and follow registers take D on met2 from the row above, beside the straps. The clock pads
+of the registers share one met2 line. CK, ACLK and WEN leave the upper edge on met4, the inputs
+enter at the left edge, and DWL, DWLF, PCHB, WDE and D[7:0] are at the right edge on met3.
+
+``tests/test_ctrl.py`` runs a unit-delay model of the gate list, in which every gate switches one
+step after its inputs and a flip-flop three steps after its clock. It requires the start and end
+order above in a write, no WEN or WDE in a read, every output low in standby, and TA and TB
+toggling in every access.
+
+precharge
+---------
+
+``precharge`` holds one pull-up of two 0.63/0.15 um ``pfet_01v8_hvt`` fingers
+(``pullup_p630_x2``) for each bitline and for RBL, all gated by PCHB. PCHB is low in standby and
+while CLK is low, so the bitlines sit at VDD, and ``ctrl`` raises it for the access. The block has
+18 transistors in one row of gates, 42.35 um by 3.485 um (147.59 um2 as sign-off reports it),
+drawn by ``cells/precharge/layout.py``. Each bitline and RBL runs across the row on met2 at the x
+of ``array16x8``'s pin, so the block can sit under the array, and PCHB runs along it on met3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Port
+     - Direction
+     - Meaning
+   * - PCHB
+     - input
+     - precharge, active low
+   * - BL[7:0], RBL
+     - inout
+     - bitlines and the replica bitline
+   * - VDD, VSS
+     - supply
+     -
+
+writedrv
+--------
+
+``writedrv`` drives each bitline to its registered data while WDE is high. Each column has an
+inverter, a second inverter with a 0.65 um nfet, and a transmission gate of a 0.65 um nfet and a
+0.63 um hvt pfet (``tg_n650_p630``) onto the bitline. One 2-finger driver makes WDEB from WDE for
+the row. With WDE low every transmission gate is open, and the bitline is left to the precharge
+and the cells. The block has 52 transistors in one row on the array's column pitch, 42.35 um by
+3.485 um (147.59 um2), drawn by ``cells/writedrv/layout.py``. D[7:0] enter at the lower edge on
+met2, WDE and WDEB run along the row on met3, and the bitlines cross it on met2 as in
+``precharge``. The 0.27 um gap between whole gate columns on the 4.27 um pitch is closed by
+``gap_w270``, which carries the rails, wells and implants but no taps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Port
+     - Direction
+     - Meaning
+   * - WDE
+     - input
+     - write driver enable
+   * - D[7:0]
+     - input
+     - registered write data
+   * - BL[7:0]
+     - inout
+     - bitlines
+   * - VDD, VSS
+     - supply
+     -
+
+``ctrl``, ``precharge`` and ``writedrv`` are ``[[cell]]`` entries of ``signoff/sram16x8.toml``
+and pass DRC, LVS and extraction there.
+
 Standby
 -------
 

@@ -1,4 +1,4 @@
-"""Standby leakage of rowdec16: device figures, the whole block, the table and the count's own rules."""
+"""Standby leakage of the periphery: device figures, the whole blocks, the budget, the table and the count's own rules."""
 
 import csv
 import importlib.util
@@ -10,49 +10,80 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-spec = importlib.util.spec_from_file_location("standby", ROOT / "study" / "periphery" / "standby.py")
-standby = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(standby)
-spec = importlib.util.spec_from_file_location("rowdec16_decoder", ROOT / "cells" / "rowdec16" / "decoder.py")
-decoder = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(decoder)
+
+
+def load(name, path):
+    spec = importlib.util.spec_from_file_location(name, ROOT / path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+standby = load("standby", "study/periphery/standby.py")
+LOGIC = {
+    "rowdec16": load("rowdec16_decoder", "cells/rowdec16/decoder.py"),
+    "ctrl": load("ctrl_control", "cells/ctrl/control.py"),
+    "precharge": load("precharge_logic", "cells/precharge/precharge.py"),
+    "writedrv": load("writedrv_logic", "cells/writedrv/writedrv.py"),
+}
+DEVICE_COUNTS = {"rowdec16": 568, "ctrl": 380, "precharge": 18, "writedrv": 52}
 
 MARGIN, VDD, StandbyError, Transistor = standby.MARGIN, standby.VDD, standby.StandbyError, standby.Transistor
-
-# The sum leaves out the stacked devices and runs about 1 % under the block.
-# 1.1 either way leaves room for them and still catches a doubled or halved
-# sum, or one that has lost a finger of the W drivers.
-BELOW = 1.1
-ABOVE = 1.1
+BLOCKS, CORNERS, RATIO, FLOOR = standby.BLOCKS, standby.CORNERS, standby.RATIO, standby.FLOOR
 
 # reruns agree to the table's four digits on one machine
 RERUN_TOLERANCE = 1e-3
 
+# Each junction adds gmin times its voltage at every corner, and the tt figures
+# are the smaller ones, so the rerun at a tenth of the gmin is made at tt only.
+LOWER_GMIN = {"rowdec16": ("a0",), "ctrl": ("d00",)}
+
 
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
-    """The study's runs at the decks' gmin, and those of address 0 at a tenth of it."""
+    """The study's runs at the decks' gmin, and a few at a tenth of it."""
     root = tmp_path_factory.mktemp("standby")
     with ThreadPoolExecutor(max_workers=2) as pool:
         nominal = pool.submit(standby.run_all, root / "nominal")
-        lower = pool.submit(standby.run_all, root / "lower", addresses=(0,), gmin_scale=0.1)
+        lower = pool.submit(standby.run_all, root / "lower", LOWER_GMIN, ("tt",), 0.1)
         return {"nominal": nominal.result(), "lower": lower.result(), "root": root}
 
 
 @pytest.fixture(scope="module")
 def nets():
-    return standby.port_nets()
+    return {name: standby.port_nets(block) for name, block in BLOCKS.items()}
 
 
 @pytest.fixture(scope="module")
 def transistors():
-    return standby.block_transistors()
+    return {name: standby.block_transistors(block) for name, block in BLOCKS.items()}
+
+
+@pytest.fixture(scope="module")
+def devices(transistors):
+    return {name: sum(device.count for device in found) for name, found in transistors.items()}
+
+
+@pytest.fixture(scope="module")
+def fresh(runs, transistors, devices):
+    leakage, blocks = runs["nominal"]
+    table = standby.rows(transistors, leakage, blocks)
+    return table + standby.summary(table, devices)
 
 
 @pytest.fixture(scope="module")
 def table():
     lines = standby.TABLE.read_text().splitlines()
     return lines[0], list(csv.DictReader(lines[1:]))
+
+
+def voltages_of(runs, name, label, corner="tt"):
+    _, blocks = runs["nominal"]
+    return dict(blocks[name, label, corner].voltages)
+
+
+def levels(name, label, nets):
+    return BLOCKS[name].levels(BLOCKS[name].states[label], nets[name])
 
 
 # device figures
@@ -65,61 +96,107 @@ def test_every_off_device_leaks_more_at_ff_85(runs):
 
 def test_hvt_pfet_leaks_less_than_the_regular_one(runs):
     leakage, _ = runs["nominal"]
-    for corner in standby.CORNERS:
+    for corner in CORNERS:
         assert leakage[corner]["pfet_01v8_hvt", 0.42, 0.15]["off"] < leakage[corner]["pfet_01v8", 0.42, 0.15]["off"]
 
 
 def test_figures_hold_with_ten_times_lower_gmin(runs):
-    # Every junction adds gmin * VDD, so a figure that moves when gmin falls is gmin's.
+    # A figure that moves when gmin falls is gmin's.
     leakage, blocks = runs["nominal"]
     lower_leakage, lower_blocks = runs["lower"]
-    for corner in standby.CORNERS:
-        for kind, figures in leakage[corner].items():
-            for bias, value in figures.items():
-                assert lower_leakage[corner][kind][bias] == pytest.approx(value, rel=0.01), (corner, kind, bias)
-        assert lower_blocks[0, corner].idd == pytest.approx(blocks[0, corner].idd, rel=0.01), corner
+    for kind, figures in leakage["tt"].items():
+        for bias, value in figures.items():
+            assert lower_leakage["tt"][kind][bias] == pytest.approx(value, rel=0.01), (kind, bias)
+    for name, labels in LOWER_GMIN.items():
+        for label in labels:
+            key = (name, label, "tt")
+            assert lower_blocks[key].idd == pytest.approx(blocks[key].idd, rel=0.01), key
 
 
-# the whole block
-
-def test_sum_of_off_devices_matches_the_block(runs, transistors):
-    leakage, blocks = runs["nominal"]
-    rows = standby.rows(transistors, leakage, blocks)
-    for address in standby.ADDRESSES:
-        total = next(row for row in rows if row["addr"] == address and row["model"] == "total")
-        for corner in standby.CORNERS:
-            measured = blocks[address, corner].idd * 1e12
-            summed = total[f"sum_{corner}_pa"]
-            assert measured / BELOW <= summed <= measured * ABOVE, (address, corner, summed, measured)
+def test_every_deck_sets_gmin_far_below_its_currents():
+    for deck in (standby.DEVICE_DECK, *(block.deck for block in BLOCKS.values())):
+        assert standby.deck_gmin(deck) <= 1e-18, deck.name
 
 
-def test_standby_check_refuses_another_address(runs, nets):
-    _, blocks = runs["nominal"]
-    with pytest.raises(StandbyError, match="address 9"):
-        standby.check_standby(blocks[0, "tt"].voltages, 9, nets)
+# the whole blocks
+
+def test_sum_of_off_devices_matches_each_block(fresh):
+    for row in fresh:
+        if row["model"] == "total":
+            own = next(other for other in fresh if other["model"] == "block"
+                       and (other["block"], other["state"]) == (row["block"], row["state"]))
+            for corner in CORNERS:
+                summed, measured = row[f"sum_{corner}_pa"], own[f"sum_{corner}_pa"]
+                assert standby.agrees(summed, measured), (row["block"], row["state"], corner, summed, measured)
 
 
-@pytest.mark.parametrize("net, level", [("wl3", "low"), ("w3", "low"), ("wb3", "high")])
-def test_standby_check_at_its_logic_level(runs, nets, net, level):
-    _, blocks = runs["nominal"]
-    voltages = dict(blocks[0, "tt"].voltages)
+def test_precharge_pull_ups_are_all_on(fresh):
+    # The bitline leakage of the array and of writedrv flows through them and is counted there.
+    total = next(row for row in fresh if row["block"] == "precharge" and row["model"] == "total")
+    own = next(row for row in fresh if row["block"] == "precharge" and row["model"] == "block")
+    assert total["on"] == total["devices"] == 18
+    for corner in CORNERS:
+        assert total[f"sum_{corner}_pa"] == 0
+        assert 0 < own[f"sum_{corner}_pa"] <= FLOOR
+
+
+def test_every_block_is_within_its_share_and_the_periphery_within_the_budget(fresh, devices):
+    found = standby.verdicts(fresh, devices)
+    assert set(found) == {(name, corner) for name in [*BLOCKS, "periphery"] for corner in CORNERS}
+    for key, (largest, limit, met) in found.items():
+        assert met, (key, largest, limit)
+
+
+def test_budget_counts_the_unbuilt_blocks(fresh, devices):
+    whole = sum(devices.values()) + sum(standby.UNBUILT.values())
+    assert whole == 1304
+    rest = next(row for row in fresh if row["block"] == "unbuilt" and row["model"] == "left")
+    total = next(row for row in fresh if row["block"] == "periphery" and row["model"] == "total")
+    for corner, budget in standby.BUDGET.items():
+        assert rest[f"sum_{corner}_pa"] == pytest.approx(budget - total[f"sum_{corner}_pa"])
+
+
+# standby states
+
+@pytest.mark.parametrize("name, label, other", [
+    ("rowdec16", "a0", "a9"), ("rowdec16", "a9", "a0"),
+    ("ctrl", "d00", "d55"), ("ctrl", "d55", "d00"),
+    ("writedrv", "d00", "d55"), ("writedrv", "d55", "d00"),
+])
+def test_standby_check_refuses_another_state(runs, nets, name, label, other):
+    voltages = voltages_of(runs, name, label)
+    standby.check_standby(voltages, levels(name, label, nets), f"{name} {label}")
+    with pytest.raises(StandbyError, match=f"{name} {other}"):
+        standby.check_standby(voltages, levels(name, other, nets), f"{name} {other}")
+
+
+@pytest.mark.parametrize("name, label, net, level", [
+    ("rowdec16", "a0", "wl3", "low"), ("rowdec16", "a0", "w3", "low"), ("rowdec16", "a0", "wb3", "high"),
+    ("ctrl", "d00", "pchb", "low"), ("ctrl", "d00", "xctrl.tb", "low"), ("ctrl", "d55", "xctrl.tb", "high"),
+    ("ctrl", "d55", "xctrl.weq", "high"), ("ctrl", "d55", "xctrl.ceq", "low"),
+    ("precharge", "standby", "rbl", "high"),
+    ("writedrv", "d00", "xwd.wdeb", "high"), ("writedrv", "d55", "xwd.wd1", "low"),
+])
+def test_standby_check_at_its_logic_level(runs, nets, name, label, net, level):
+    voltages = voltages_of(runs, name, label)
+    high = levels(name, label, nets)
     limit = (1 - standby.LEVEL) * VDD if level == "low" else standby.LEVEL * VDD
     inside = -1e-3 if level == "low" else 1e-3
     voltages[net] = limit + inside
-    standby.check_standby(voltages, 0, nets)
+    standby.check_standby(voltages, high, "run")
     voltages[net] = limit - inside
     with pytest.raises(StandbyError, match=net):
-        standby.check_standby(voltages, 0, nets)
+        standby.check_standby(voltages, high, "run")
 
 
 def test_missing_node_line_fails(runs, nets, tmp_path):
     folder = tmp_path / "run"
-    shutil.copytree(runs["root"] / "nominal" / "rowdec16_a0_tt", folder)
-    nodes = folder / "rowdec16_nodes.txt"
-    kept = [line for line in nodes.read_text().splitlines() if not line.startswith("xdec.pa0 ")]
+    shutil.copytree(runs["root"] / "nominal" / "ctrl_d55_tt", folder)
+    nodes = folder / "ctrl_nodes.txt"
+    kept = [line for line in nodes.read_text().splitlines() if not line.startswith("xctrl.tb ")]
     nodes.write_text("\n".join(kept) + "\n")
-    with pytest.raises(StandbyError, match="no node xdec.pa0"):
-        standby.block_standby(folder, 0, nets)
+    with pytest.raises(StandbyError, match="no node xctrl.tb"):
+        standby.block_standby(folder, BLOCKS["ctrl"], "d55", nets["ctrl"])
 
 
 def test_missing_supply_line_fails(runs, tmp_path):
@@ -129,7 +206,20 @@ def test_missing_supply_line_fails(runs, tmp_path):
     figures.write_text("".join(line + "\n" for line in figures.read_text().splitlines()
                                if not line.startswith("idd ")))
     with pytest.raises(StandbyError, match="no idd"):
-        standby.block_standby(folder, 0, {})
+        standby.block_standby(folder, BLOCKS["rowdec16"], "a0", {})
+
+
+def test_run_of_another_state_fails(runs, nets):
+    folder = runs["root"] / "nominal" / "writedrv_d55_tt"
+    with pytest.raises(StandbyError, match="din 85, expected 0"):
+        standby.block_standby(folder, BLOCKS["writedrv"], "d00", nets["writedrv"])
+
+
+def test_missing_run_fails(runs, transistors):
+    leakage, blocks = runs["nominal"]
+    partial = {key: run for key, run in blocks.items() if key != ("ctrl", "d55", "ff85")}
+    with pytest.raises(StandbyError, match="ctrl d55: no run at ff85"):
+        standby.rows(transistors, leakage, partial)
 
 
 # the committed table
@@ -140,35 +230,123 @@ def test_table_names_its_generator(table):
     assert "uncommitted" not in first
 
 
-def test_table_counts_match_a_fresh_count(runs, transistors, table):
+def test_table_matches_a_fresh_count(fresh, table):
     _, committed = table
-    leakage, blocks = runs["nominal"]
-    fresh = standby.rows(transistors, leakage, blocks)
     assert len(committed) == len(fresh)
     for old, new in zip(committed, fresh):
-        assert old["addr"] == str(new["addr"]) and old["model"] == new["model"]
+        assert (old["block"], old["state"], old["model"]) == (new["block"], new["state"], new["model"])
         for name in ("devices", *standby.STATES):
             if name in new:
-                assert int(old[name]) == new[name], (old["addr"], old["model"], old["w_um"], name)
+                assert int(old[name]) == new[name], (old["block"], old["state"], old["model"], old["w_um"], name)
         for name, value in new.items():
             if name.endswith("_pa"):
-                assert float(old[name]) == pytest.approx(value, rel=RERUN_TOLERANCE), (old["model"], name)
+                assert float(old[name]) == pytest.approx(value, rel=RERUN_TOLERANCE), \
+                    (old["block"], old["state"], old["model"], name)
 
 
-def test_netlist_holds_the_gate_library_devices(transistors):
-    # The layout's own gate library, instance by instance, against the parsed schematic netlist.
+def test_committed_table_meets_the_budget(table, devices):
+    _, committed = table
+    for key, (largest, limit, met) in standby.verdicts(committed, devices).items():
+        assert met, (key, largest, limit)
+
+
+@pytest.mark.parametrize("name", list(BLOCKS))
+def test_netlist_holds_the_gate_library_devices(transistors, name):
+    # The layout's own gate list, instance by instance, against the parsed schematic netlist.
     expected = Counter()
-    for _, gate, _ in decoder.gate_instances():
+    for _, gate, _ in LOGIC[name].gate_instances():
         for _, device in gate.devices():
             expected[device.device.model, device.device.w, device.device.l] += 1
     found = Counter()
-    for device in transistors:
+    for device in transistors[name]:
         found[device.kind] += device.count
     assert found == expected
-    assert sum(found.values()) == 568
+    assert sum(found.values()) == DEVICE_COUNTS[name]
 
 
-# states
+# sum against the block
+
+def test_sum_at_the_ratio_agrees():
+    assert standby.agrees(110.0, 100.0)
+    assert standby.agrees(100.0 / RATIO, 100.0)
+
+
+def test_sum_just_past_the_ratio_disagrees():
+    assert not standby.agrees(110.0 * 1.0001, 100.0)
+    assert not standby.agrees(100.0 / RATIO / 1.0001, 100.0)
+
+
+def test_currents_under_the_floor_agree():
+    assert standby.agrees(0.0, FLOOR)
+    assert standby.agrees(FLOOR, 0.0)
+    assert not standby.agrees(0.0, FLOOR * 1.0001)
+    assert not standby.agrees(FLOOR * 1.0001, 0.0)
+
+
+@pytest.mark.parametrize("summed, measured", [(float("nan"), 1.0), (1.0, float("inf")), (-1.0, 1.0), (None, 1.0)])
+def test_garbled_current_fails(summed, measured):
+    with pytest.raises(StandbyError, match="not a current"):
+        standby.agrees(summed, measured)
+
+
+# worst state and budget
+
+def summary_rows(figures):
+    """Rows of total and block figures at tt, from (block, state, model): pA."""
+    return [{"block": name, "state": label, "model": model, "sum_tt_pa": value}
+            for (name, label, model), value in figures.items()]
+
+
+@pytest.mark.parametrize("first, second", [(20.0, 30.0), (30.0, 20.0)])
+def test_worst_state_is_the_larger(first, second):
+    table = summary_rows({("ctrl", "d00", "total"): first, ("ctrl", "d55", "total"): second})
+    expected = ("d00", first) if first > second else ("d55", second)
+    assert standby.worst(table, "ctrl", ("tt",)) == {"tt": (expected[1], expected[0])}
+
+
+@pytest.mark.parametrize("total, block", [(30e3, 20e3), (20e3, 30e3)])
+def test_worst_takes_the_larger_of_sum_and_block(total, block):
+    table = summary_rows({("ctrl", "d00", "total"): total, ("ctrl", "d00", "block"): block})
+    assert standby.worst(table, "ctrl", ("tt",)) == {"tt": (30e3, "d00")}
+
+
+def test_block_at_its_share_is_within():
+    table = summary_rows({("ctrl", "d00", "total"): 100.0, ("writedrv", "d00", "total"): 300.0})
+    found = standby.verdicts(table, {"ctrl": 1, "writedrv": 3}, {"tt": 800.0}, {"sense": 4})
+    assert found["ctrl", "tt"] == (100.0, 100.0, True)
+    assert found["writedrv", "tt"] == (300.0, 300.0, True)
+    assert found["periphery", "tt"] == (400.0, 800.0, True)
+
+
+def test_block_just_past_its_share_is_not():
+    table = summary_rows({("ctrl", "d00", "total"): 100.01, ("writedrv", "d00", "total"): 300.0})
+    found = standby.verdicts(table, {"ctrl": 1, "writedrv": 3}, {"tt": 800.0}, {"sense": 4})
+    assert found["ctrl", "tt"][2] is False
+    assert found["writedrv", "tt"][2] is True
+
+
+def test_periphery_just_past_the_budget_is_not_within():
+    # With no unbuilt blocks the shares add up to the budget.
+    table = summary_rows({("ctrl", "d00", "total"): 400.0, ("writedrv", "d00", "total"): 400.0})
+    assert standby.verdicts(table, {"ctrl": 1, "writedrv": 1}, {"tt": 800.0}, {})["periphery", "tt"][2] is True
+    table[1]["sum_tt_pa"] = 400.01
+    assert standby.verdicts(table, {"ctrl": 1, "writedrv": 1}, {"tt": 800.0}, {})["periphery", "tt"][2] is False
+
+
+def test_block_without_figures_fails():
+    table = summary_rows({("ctrl", "d00", "total"): 100.0})
+    with pytest.raises(StandbyError, match="writedrv: no total or block figure"):
+        standby.verdicts(table, {"ctrl": 1, "writedrv": 1}, {"tt": 800.0}, {})
+
+
+@pytest.mark.parametrize("value", ["", "12 pA", "nan", None])
+def test_garbled_figure_fails(value):
+    table = summary_rows({("ctrl", "d00", "total"): 100.0, ("ctrl", "d55", "total"): value})
+    with pytest.raises(StandbyError, match="ctrl d55 total: sum_tt_pa"):
+        standby.worst(table, "ctrl", ("tt",))
+
+
+# device states
 
 def test_gate_just_inside_the_off_margin_is_off():
     assert standby.state(MARGIN - 1e-4, VDD) == "off"
@@ -221,13 +399,6 @@ def test_classify_refuses_a_bulk_off_its_rail():
         standby.classify([device], {"y": 0.0, "a": 1.8, "vdd": 1.8, "nw": 1.7})
 
 
-@pytest.mark.parametrize("total, block", [(30e3, 20e3), (20e3, 30e3)])
-def test_budget_takes_the_larger_figure(total, block):
-    table = [{"model": "total", "sum_tt_pa": total}, {"model": "block", "sum_tt_pa": block}]
-    assert standby.verdicts(table, {"tt": 30e3}) == {"tt": (30e3, True)}
-    assert standby.verdicts(table, {"tt": 30e3 - 1}) == {"tt": (30e3, False)}
-
-
 # readers
 
 def test_garbled_line_fails(tmp_path):
@@ -263,13 +434,20 @@ def test_multi_finger_device_is_refused(tmp_path):
     deck = tmp_path / "deck.sp"
     deck.write_text("title\nxdec a y vdd vss rowdec16\n.end\n")
     with pytest.raises(StandbyError, match="nf=2"):
-        standby.block_transistors(netlist, deck)
+        standby.block_transistors(BLOCKS["rowdec16"], netlist, deck)
 
 
 def test_undefined_subcircuit_is_refused(tmp_path):
-    netlist = tmp_path / "rowdec16.spice"
-    netlist.write_text(".subckt rowdec16 A Y VDD VSS\nx1 A Y VDD VSS inv_missing\n.ends\n")
+    netlist = tmp_path / "ctrl.spice"
+    netlist.write_text(".subckt ctrl A Y VDD VSS\nx1 A Y VDD VSS inv_missing\n.ends\n")
     deck = tmp_path / "deck.sp"
-    deck.write_text("title\nxdec a y vdd vss rowdec16\n.end\n")
+    deck.write_text("title\nxctrl a y vdd vss ctrl\n.end\n")
     with pytest.raises(StandbyError, match="inv_missing"):
-        standby.block_transistors(netlist, deck)
+        standby.block_transistors(BLOCKS["ctrl"], netlist, deck)
+
+
+def test_bench_with_another_block_is_refused(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\nxwd a y vdd vss precharge\n.end\n")
+    with pytest.raises(StandbyError, match="xwd is a precharge, not writedrv"):
+        standby.port_nets(BLOCKS["writedrv"], deck=deck)

@@ -24,6 +24,25 @@ def schedule():
     return bench
 
 
+def flattened(probe):
+    """The name that an extracted netlist gives an inner net: v(xarray.xr0c0.q) becomes v(xarray.xr0c0_q)."""
+    head, _, rest = probe.partition(".")
+    return f"{head}.{rest.replace('.', '_')}" if rest else probe
+
+
+def load_waves(path, probes):
+    """Waveforms under the schematic's probe names, from a schematic or an extracted run."""
+    try:
+        header = Path(path).read_text().split("\n", 1)[0].split()
+    except FileNotFoundError:
+        raise WritePathError(f"{path}: the bench wrote no waveforms") from None
+    flat = [flattened(p) for p in probes]
+    if header[1:] == flat and flat != list(probes):
+        waves = load(path, flat)
+        return {"time": waves["time"], **{probe: waves[name] for probe, name in zip(probes, flat)}}
+    return load(path, probes)
+
+
 def value_at(time, values, when):
     if not time[0] <= when <= time[-1]:
         raise WritePathError(f"no sample at {when * 1e9:.3f} ns")
@@ -136,7 +155,7 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD") or 1.8)
     bench = schedule()
     try:
-        waves = load(folder / bench.WAVES, bench.probes())
+        waves = load_waves(folder / bench.WAVES, bench.probes())
         errors, figures = measure(waves, bench, vdd)
     except (DecodeError, WritePathError) as error:
         print(f"writepath: {error}", file=sys.stderr)

@@ -30,9 +30,12 @@ REPLICA_LOADS = 3
 
 def gate_instances():
     """(instance, gate, {port: net}) of every gate, in schematic order."""
+    # CK drives sixteen flip-flops and the ADDR line of rowdec16, so two drivers share it
+    # to keep the registers' hold time short
     found = [
-        ("xclkb", INV, {"A": "CLK", "Y": "CLKB"}),
-        ("xck", WL_DRIVER, {"A": "CLKB", "Y": "CK"}),
+        ("xclkb", DRIVER, {"A": "CLK", "Y": "CLKB"}),
+        ("xck0", WL_DRIVER, {"A": "CLKB", "Y": "CK"}),
+        ("xck1", WL_DRIVER, {"A": "CLKB", "Y": "CK"}),
         ("xckn", INV, {"A": "CK", "Y": "CKN"}),
     ]
 

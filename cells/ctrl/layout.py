@@ -34,7 +34,7 @@ ROWS = 14
 # width; rows 1 to 12 hold one register each with gates beside it.
 REGISTER_ROWS = [*(f"xregd{bit}" for bit in range(BITS)), "xregwe", "xregce", "xtoggle", "xfollow"]
 LOGIC = {
-    0: ["fill"] * 4 + ["xclkb", "xck", "xwenn", "xwen", "xdwln", "xdwl"] + ["fill"] * 4,
+    0: ["fill"] * 4 + ["xclkb", "xck0", "xck1", "xwenn", "xwen", "xdwln", "xdwl"],
     4: ["xpchb"] + ["fill"] * 6,
     5: ["xpchi", "xpchn"] + ["fill"] * 5,
     6: ["xwde"] + ["fill"] * 6,

@@ -1,20 +1,22 @@
 #!/usr/bin/env python3
-"""Standby leakage of rowdec16 from its off transistors, against the block's own DC supply current.
+"""Standby leakage of the periphery blocks built so far, from their off transistors, against each block's own DC
+supply current, and their total against the periphery's standby budget.
 
-Run from the project root after make (about 70 core-seconds of ngspice time):
+Run from the project root after make (about 150 core-seconds of ngspice time):
 
     python3 study/periphery/standby.py
 """
 
 import argparse
 import csv
+import math
 import os
 import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
-from typing import NamedTuple
+from typing import Callable, NamedTuple
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
@@ -24,21 +26,18 @@ from alsike import spice  # noqa: E402
 from alsike.source import commit  # noqa: E402
 
 BENCHES = ROOT / "benches"
+NETLISTS = ROOT / "build" / "netlist"
 DEVICE_DECK = BENCHES / "device_leakage.sp"
-BLOCK_DECK = BENCHES / "rowdec16_standby.sp"
-NETLIST = ROOT / "build" / "netlist" / "rowdec16.spice"
 TABLE = HERE / "standby.csv"
 BUILD = ROOT / "build" / "study" / "periphery"
-SOURCES = ("alsike", "benches", "cells/gates", "cells/rowdec16", "study/periphery/standby.py")
+SOURCES = ("alsike", "benches", "cells/gates", "cells/rowdec16", "cells/ctrl", "cells/precharge", "cells/writedrv",
+           "study/periphery/standby.py")
 
 VDD = 1.8
-BLOCK = "rowdec16"
-INSTANCE = "xdec"
 PRIMITIVE = "sky130_fd_pr__"
 
 # corner name: (model corner, temperature)
 CORNERS = {"tt": ("tt", 27), "ff85": ("ff", 85)}
-ADDRESSES = (0, 9)
 
 # figure of device_leakage.sp: (model, W, L), um; the reversed figure adds _reversed
 DEVICES = {
@@ -60,10 +59,17 @@ LEVEL = 0.9
 STATES = ("on", "off", "reversed", "stacked", "idle")
 SUMMED = ("off", "reversed")
 
+# The sum leaves out the stacked devices and runs about 1 % under the block.
+# 1.1 either way leaves room for them and still catches a doubled or halved
+# sum, or one that has lost a finger of a driver. Below the floor, half the
+# smallest figure of one device, the two only need to agree that nothing
+# leaks, as in precharge, whose pull-ups are all on.
+RATIO = 1.1
+FLOOR = 0.01
+
 # periphery budget, pA, and the device counts of the blocks not built yet
 BUDGET = {"tt": 50e3, "ff85": 800e3}
-ESTIMATED = {"precharge": 9, "writedrv": 48, "sense": 216, "replica": 10, "trimdelay": 60, "ctrl": 150}
-
+UNBUILT = {"sense": 216, "replica": 10, "trimdelay": 60}
 
 
 class StandbyError(RuntimeError):
@@ -88,6 +94,84 @@ class Transistor(NamedTuple):
     @property
     def polarity(self):
         return self.model[0]
+
+
+class Block(NamedTuple):
+    name: str
+    instance: str
+    deck: Path
+    netlist: Path
+    states: dict      # label: {deck parameter: value}
+    echoes: dict      # deck parameter: the name that the deck prints it under
+    levels: Callable  # (held parameters, port nets) -> {net: whether it is high}
+
+
+# blocks and their standby states
+
+def bits(value, width):
+    return [bool((value >> bit) & 1) for bit in range(width)]
+
+
+def rowdec16_levels(held, nets):
+    """Registers holding the address, its predecoded lines alone high, every WL and W low and every WB high."""
+    address = held["addr"]
+    high = {}
+    for bit, value in enumerate(bits(address, 4)):
+        high[f"xdec.a{bit}"] = value
+        high[f"xdec.a{bit}b"] = not value
+    for line in range(4):
+        high[f"xdec.pa{line}"] = line == address % 4
+        high[f"xdec.pb{line}"] = line == address // 4
+    for row in range(16):
+        high[nets[f"WL[{row}]"]] = False
+        high[nets[f"W[{row}]"]] = False
+        high[nets[f"WB[{row}]"]] = True
+    return high
+
+
+def ctrl_levels(held, nets):
+    """Registers holding DIN and WE, CE's register low, TB equal to TA, and CK, ACLK, WEN, DWL, PCHB and WDE low."""
+    high = {nets[port]: False for port in ("CK", "ACLK", "WEN", "DWL", "PCHB", "WDE")}
+    for bit, value in enumerate(bits(held["din"], 8)):
+        high[nets[f"D[{bit}]"]] = value
+    high["xctrl.weq"] = bool(held["we"])
+    high["xctrl.ceq"] = False
+    high["xctrl.ta"] = high["xctrl.tb"] = bool(held["ta"])
+    return high
+
+
+def precharge_levels(held, nets):
+    """PCHB low and every bitline high."""
+    high = {nets["PCHB"]: False, nets["RBL"]: True}
+    for bit in range(8):
+        high[nets[f"BL[{bit}]"]] = True
+    return high
+
+
+def writedrv_levels(held, nets):
+    """WDE low and WDEB high, each driver's output at its data bit, and every bitline high."""
+    high = {nets["WDE"]: False, "xwd.wdeb": True}
+    for bit, value in enumerate(bits(held["din"], 8)):
+        high[nets[f"D[{bit}]"]] = value
+        high[f"xwd.wd{bit}"] = value
+        high[nets[f"BL[{bit}]"]] = True
+    return high
+
+
+def block(name, instance, states, echoes, levels):
+    return Block(name, instance, BENCHES / f"{name}_standby.sp", NETLISTS / f"{name}.spice", states, echoes, levels)
+
+
+# The address and data states differ in every register and predecoder. ctrl's
+# toggle and follow registers hold equal values after the last falling edge,
+# and the two ctrl states take both.
+BLOCKS = {b.name: b for b in (
+    block("rowdec16", "xdec", {"a0": {"addr": 0}, "a9": {"addr": 9}}, {"addr": "address"}, rowdec16_levels),
+    block("ctrl", "xctrl", {"d00": {"din": 0x00, "we": 0, "ta": 0}, "d55": {"din": 0x55, "we": 1, "ta": 1}},
+          {"din": "din", "we": "we"}, ctrl_levels),
+    block("precharge", "xpre", {"standby": {}}, {}, precharge_levels),
+    block("writedrv", "xwd", {"d00": {"din": 0x00}, "d55": {"din": 0x55}}, {"din": "din"}, writedrv_levels),
+)}
 
 
 # netlists
@@ -195,35 +279,41 @@ def flatten(cells, cell, nets, path, where):
     return found
 
 
-def instance_nets(deck_text, where):
-    """Nets of the bench's rowdec16 instance, in port order."""
+def instance_nets(block, deck_text, where):
+    """Nets of the bench's instance of the block, in port order."""
     for statement in statements(deck_text, where):
         words = statement.split()
-        if words[0].lower() == INSTANCE:
-            if words[-1].lower() != BLOCK:
-                raise StandbyError(f"{where}: {INSTANCE} is a {words[-1]}, not {BLOCK}")
+        if words[0].lower() == block.instance:
+            if words[-1].lower() != block.name:
+                raise StandbyError(f"{where}: {block.instance} is a {words[-1]}, not {block.name}")
             return [word.lower() for word in words[1:-1]]
-    raise StandbyError(f"{where}: no {INSTANCE} instance")
+    raise StandbyError(f"{where}: no {block.instance} instance")
 
 
-def block_transistors(netlist=NETLIST, deck=BLOCK_DECK):
-    """Every transistor of rowdec16, named and connected as in the standby bench."""
-    netlist, deck = Path(netlist), Path(deck)
+def block_transistors(block, netlist=None, deck=None):
+    """Every transistor of the block, named and connected as in its standby bench."""
+    netlist, deck = Path(netlist or block.netlist), Path(deck or block.deck)
     if not netlist.is_file():
         raise StandbyError(f"{netlist}: not found, make netlists builds it")
     cells = subcircuits(netlist.read_text(), netlist.name)
-    if BLOCK not in cells:
-        raise StandbyError(f"{netlist.name}: no {BLOCK} subcircuit")
-    nets = instance_nets(deck.read_text(), deck.name)
-    return flatten(cells, BLOCK, nets, INSTANCE, netlist.name)
+    if block.name not in cells:
+        raise StandbyError(f"{netlist.name}: no {block.name} subcircuit")
+    nets = instance_nets(block, deck.read_text(), deck.name)
+    return flatten(cells, block.name, nets, block.instance, netlist.name)
 
 
-def port_nets(netlist=NETLIST, deck=BLOCK_DECK):
+def port_nets(block, netlist=None, deck=None):
     """port: the bench's net on it."""
-    ports = subcircuits(Path(netlist).read_text(), Path(netlist).name)[BLOCK][0]
-    nets = instance_nets(Path(deck).read_text(), Path(deck).name)
+    netlist, deck = Path(netlist or block.netlist), Path(deck or block.deck)
+    if not netlist.is_file():
+        raise StandbyError(f"{netlist}: not found, make netlists builds it")
+    cells = subcircuits(netlist.read_text(), netlist.name)
+    if block.name not in cells:
+        raise StandbyError(f"{netlist.name}: no {block.name} subcircuit")
+    ports = cells[block.name][0]
+    nets = instance_nets(block, deck.read_text(), deck.name)
     if len(ports) != len(nets):
-        raise StandbyError(f"{Path(deck).name}: {len(nets)} nets on the {len(ports)} ports of {BLOCK}")
+        raise StandbyError(f"{deck.name}: {len(nets)} nets on the {len(ports)} ports of {block.name}")
     return dict(zip(ports, nets))
 
 
@@ -281,24 +371,12 @@ def counts(transistors, states):
     return table
 
 
-def check_standby(voltages, address, nets, vdd=VDD):
-    """Registers holding address, its predecoded lines alone high, every WL and W low and every WB high."""
-    high = {}
-    for bit in range(4):
-        value = (address >> bit) & 1
-        high[f"{INSTANCE}.a{bit}"] = bool(value)
-        high[f"{INSTANCE}.a{bit}b"] = not value
-    for line in range(4):
-        high[f"{INSTANCE}.pa{line}"] = line == address % 4
-        high[f"{INSTANCE}.pb{line}"] = line == address // 4
-    for row in range(16):
-        high[nets[f"WL[{row}]"]] = False
-        high[nets[f"W[{row}]"]] = False
-        high[nets[f"WB[{row}]"]] = True
+def check_standby(voltages, high, where, vdd=VDD):
+    """Every net of high at its logic level."""
     for net, wanted in high.items():
         value = voltage(voltages, net)
         if wanted and value < LEVEL * vdd or not wanted and value > (1 - LEVEL) * vdd:
-            raise StandbyError(f"address {address}: {net} = {value:.4g} V, expected {'high' if wanted else 'low'}")
+            raise StandbyError(f"{where}: {net} = {value:.4g} V, expected {'high' if wanted else 'low'}")
 
 
 # runs
@@ -325,32 +403,33 @@ def deck_gmin(deck):
     return spice.gmin_of(deck, StandbyError)
 
 
-def deck_text(deck, corner, library, address=None, gmin=None, netlist=NETLIST):
-    """The deck with its corner, temperature and, where given, address, netlist and gmin set."""
+def deck_text(deck, corner, library, held=None, gmin=None, netlist=None):
+    """The deck with its corner, temperature and, where given, held parameters, netlist and gmin set."""
     deck = Path(deck)
     model, temperature = CORNERS[corner]
     text = deck.read_text()
     text = substitute(text, r"^\.lib .*$", f".lib {library} {model}", deck.name)
     text = substitute(text, r"^\.param vdd = .*$", f".param vdd = {VDD:g}", deck.name)
     text = substitute(text, r"^\.temp .*$", f".temp {temperature:g}", deck.name)
-    if address is not None:
+    if netlist is not None:
         text = substitute(text, r"^\.include .*$", f".include {Path(netlist).resolve()}", deck.name)
-        text = substitute(text, r"^\.param addr = .*$", f".param addr = {address:d}", deck.name)
+    for name, value in (held or {}).items():
+        text = substitute(text, rf"^\.param {name} = .*$", f".param {name} = {value:d}", deck.name)
     if gmin is not None:
         text = substitute(text, r"^\.option gmin=\S+$", f".option gmin={gmin:g}", deck.name)
     return text
 
 
-def simulate(deck, folder, corner, address=None, gmin=None, netlist=NETLIST):
+def simulate(deck, folder, corner, held=None, gmin=None, netlist=None):
     """One ngspice run in a fresh folder."""
     folder = Path(folder)
-    where = f"{Path(deck).name} at {corner}" + (f", address {address}" if address is not None else "")
+    where = f"{Path(deck).name} at {corner}" + "".join(f", {name} {value}" for name, value in (held or {}).items())
     if shutil.which("ngspice") is None:
         raise StandbyError("ngspice is not on PATH")
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    (folder / "run.sp").write_text(deck_text(deck, corner, pdk_library(), address, gmin, netlist))
+    (folder / "run.sp").write_text(deck_text(deck, corner, pdk_library(), held, gmin, netlist))
 
     # ngspice takes num_threads from spinit before the deck is read, so the
     # environment holds each run to one thread as well.
@@ -388,88 +467,203 @@ class Standby(NamedTuple):
     voltages: dict
 
 
-def block_standby(folder, address, nets):
+def block_standby(folder, block, label, nets):
     """Supply current and node voltages of one standby run, its logic state checked."""
     folder = Path(folder)
-    values = read_values(folder / "rowdec16_standby.txt")
-    require(values, ["supply", "address", "idd", "iss"], "rowdec16_standby.txt")
+    figures = f"{block.name}_standby.txt"
+    held = block.states[label]
+    values = read_values(folder / figures)
+    require(values, ["supply", *block.echoes.values(), "idd", "iss"], figures)
     if abs(values["supply"] - VDD) > 1e-9:
-        raise StandbyError(f"rowdec16_standby.txt: supply {values['supply']:g} V, expected {VDD:g} V")
-    if abs(values["address"] - address) > 1e-6:
-        raise StandbyError(f"rowdec16_standby.txt: address {values['address']:g}, expected {address}")
+        raise StandbyError(f"{figures}: supply {values['supply']:g} V, expected {VDD:g} V")
+    for parameter, name in block.echoes.items():
+        if abs(values[name] - held[parameter]) > 1e-6:
+            raise StandbyError(f"{figures}: {name} {values[name]:g}, expected {held[parameter]}")
     if values["idd"] <= 0:
-        raise StandbyError(f"rowdec16_standby.txt: idd = {values['idd']:g} A does not flow from VDD")
-    voltages = read_values(folder / "rowdec16_nodes.txt")
-    check_standby(voltages, address, nets)
+        raise StandbyError(f"{figures}: idd = {values['idd']:g} A does not flow from VDD")
+    voltages = read_values(folder / f"{block.name}_nodes.txt")
+    check_standby(voltages, block.levels(held, nets), f"{block.name} {label}")
     return Standby(values["idd"], values["iss"], voltages)
 
 
-def run_all(root, addresses=ADDRESSES, gmin_scale=None, jobs=None):
-    """Device figures by corner and standby runs by (address, corner), each in its own folder under root.
+def cores():
+    """Cores this process may run on."""
+    if hasattr(os, "sched_getaffinity"):
+        return len(os.sched_getaffinity(0))
+    return os.cpu_count() or 1
 
-    gmin_scale, if given, multiplies the gmin of both decks.
+
+def run_all(root, states=None, corners=tuple(CORNERS), gmin_scale=None, jobs=None):
+    """Device figures by corner and standby runs by (block, state, corner), each in its own folder under root.
+
+    states maps a block to the labels of its states to run, every state of every block by default.
+    gmin_scale, if given, multiplies the gmin of every deck.
     """
     root = Path(root)
-    nets = port_nets()
-    device_gmin = None if gmin_scale is None else deck_gmin(DEVICE_DECK) * gmin_scale
-    block_gmin = None if gmin_scale is None else deck_gmin(BLOCK_DECK) * gmin_scale
-    with ThreadPoolExecutor(max_workers=jobs or os.cpu_count()) as pool:
-        devices = {corner: pool.submit(simulate, DEVICE_DECK, root / f"devices_{corner}", corner, None, device_gmin)
-                   for corner in CORNERS}
-        blocks = {(address, corner): pool.submit(simulate, BLOCK_DECK, root / f"{BLOCK}_a{address}_{corner}",
-                                                 corner, address, block_gmin)
-                  for address in addresses for corner in CORNERS}
+    states = states or {name: tuple(block.states) for name, block in BLOCKS.items()}
+    nets = {name: port_nets(BLOCKS[name]) for name in states}
+
+    def gmin(deck):
+        return None if gmin_scale is None else deck_gmin(deck) * gmin_scale
+
+    # The block runs are submitted ahead of the short device runs so that two cores stay busy to the end.
+    with ThreadPoolExecutor(max_workers=jobs or cores()) as pool:
+        blocks = {}
+        for name, labels in states.items():
+            block = BLOCKS[name]
+            for label in labels:
+                for corner in corners:
+                    blocks[name, label, corner] = pool.submit(
+                        simulate, block.deck, root / f"{name}_{label}_{corner}", corner, block.states[label],
+                        gmin(block.deck), block.netlist)
+        devices = {corner: pool.submit(simulate, DEVICE_DECK, root / f"devices_{corner}", corner, None,
+                                       gmin(DEVICE_DECK))
+                   for corner in corners}
         leakage = {corner: device_leakage(future.result()) for corner, future in devices.items()}
-        standby = {key: block_standby(future.result(), key[0], nets) for key, future in blocks.items()}
+        standby = {key: block_standby(future.result(), BLOCKS[key[0]], key[1], nets[key[0]])
+                   for key, future in blocks.items()}
     return leakage, standby
 
 
 # table
 
-def rows(transistors, leakage, standby, addresses=ADDRESSES):
-    """Table rows by address: a row per kind, then the total and the block's own current, in pA."""
+def state_rows(name, label, transistors, leakage, standby):
+    """A row per kind, then the total and the block's own current, in pA, of one block in one state.
+
+    standby maps each corner to that state's run.
+    """
+    where = f"{name} {label}"
+
+    # The tt operating point decides each device's state at both corners, so
+    # every device in the sum must be in the same state at every corner.
+    states = {corner: classify(transistors, standby[corner].voltages) for corner in CORNERS}
+    for corner in CORNERS:
+        moved = [device for device, value in states[corner].items()
+                 if value != states["tt"][device] and (value in SUMMED or states["tt"][device] in SUMMED)]
+        if moved:
+            raise StandbyError(f"{where}: {moved[0]} and {len(moved) - 1} more are "
+                               f"{states['tt'][moved[0]]} at tt and {states[corner][moved[0]]} at {corner}")
+    found = counts(transistors, states["tt"])
+    unknown = [kind for kind in found if kind not in leakage["tt"]]
+    if unknown:
+        raise StandbyError(f"{where}: no device figure for {', '.join(map(str, unknown))}")
+
     table = []
-    for address in addresses:
-        # The tt operating point decides each device's state at both corners, so
-        # every device in the sum must be in the same state at every corner.
-        states = {corner: classify(transistors, standby[address, corner].voltages) for corner in CORNERS}
+    totals = dict.fromkeys(["devices", *STATES, *(f"sum_{corner}" for corner in CORNERS)], 0)
+    for kind in leakage["tt"]:
+        model, w, l = kind
+        row = {"block": name, "state": label, "model": model, "w_um": w, "l_um": l}
+        tally = found.get(kind, dict.fromkeys(STATES, 0))
+        row["devices"] = sum(tally.values())
+        row.update(tally)
         for corner in CORNERS:
-            moved = [name for name, value in states[corner].items()
-                     if value != states["tt"][name] and (value in SUMMED or states["tt"][name] in SUMMED)]
-            if moved:
-                raise StandbyError(f"address {address}: {moved[0]} and {len(moved) - 1} more are "
-                                   f"{states['tt'][moved[0]]} at tt and {states[corner][moved[0]]} at {corner}")
-        found = counts(transistors, states["tt"])
-        unknown = [kind for kind in found if kind not in leakage["tt"]]
-        if unknown:
-            raise StandbyError(f"no device figure for {', '.join(map(str, unknown))}")
-        totals = dict.fromkeys(["devices", *STATES, *(f"sum_{corner}" for corner in CORNERS)], 0)
-        for kind in leakage["tt"]:
-            model, w, l = kind
-            row = {"addr": address, "model": model, "w_um": w, "l_um": l}
-            tally = found.get(kind, dict.fromkeys(STATES, 0))
-            row["devices"] = sum(tally.values())
-            row.update(tally)
-            for corner in CORNERS:
-                row[f"sum_{corner}_pa"] = 0.0
-                for name in SUMMED:
-                    row[f"leak_{name}_{corner}_pa"] = leakage[corner][kind][name] * 1e12
-                    row[f"sum_{corner}_pa"] += tally[name] * row[f"leak_{name}_{corner}_pa"]
-                totals[f"sum_{corner}"] += row[f"sum_{corner}_pa"]
-            for name in ("devices", *STATES):
-                totals[name] += row[name]
-            table.append(row)
-        total = {"addr": address, "model": "total", "devices": totals["devices"],
-                 **{name: totals[name] for name in STATES}}
-        block = {"addr": address, "model": "block"}
-        for corner in CORNERS:
-            total[f"sum_{corner}_pa"] = totals[f"sum_{corner}"]
-            block[f"sum_{corner}_pa"] = standby[address, corner].idd * 1e12
-        table += [total, block]
+            row[f"sum_{corner}_pa"] = 0.0
+            for bias_name in SUMMED:
+                row[f"leak_{bias_name}_{corner}_pa"] = leakage[corner][kind][bias_name] * 1e12
+                row[f"sum_{corner}_pa"] += tally[bias_name] * row[f"leak_{bias_name}_{corner}_pa"]
+            totals[f"sum_{corner}"] += row[f"sum_{corner}_pa"]
+        for column in ("devices", *STATES):
+            totals[column] += row[column]
+        table.append(row)
+    total = {"block": name, "state": label, "model": "total", "devices": totals["devices"],
+             **{column: totals[column] for column in STATES}}
+    own = {"block": name, "state": label, "model": "block"}
+    for corner in CORNERS:
+        total[f"sum_{corner}_pa"] = totals[f"sum_{corner}"]
+        own[f"sum_{corner}_pa"] = standby[corner].idd * 1e12
+    return table + [total, own]
+
+
+def rows(transistors, leakage, standby):
+    """The rows of every state of every block in transistors (block: its transistors)."""
+    table = []
+    for name, devices in transistors.items():
+        for label in BLOCKS[name].states:
+            missing = [corner for corner in CORNERS if (name, label, corner) not in standby]
+            if missing:
+                raise StandbyError(f"{name} {label}: no run at {', '.join(missing)}")
+            runs = {corner: standby[name, label, corner] for corner in CORNERS}
+            table += state_rows(name, label, devices, leakage, runs)
     return table
 
 
-COLUMNS = ["addr", "model", "w_um", "l_um", "devices", *STATES,
+def figure(row, column):
+    """A figure of a row as a number; a missing or garbled one fails."""
+    value = row.get(column)
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        number = math.nan
+    if not math.isfinite(number):
+        raise StandbyError(f"{row.get('block')} {row.get('state')} {row.get('model')}: {column} is {value!r}")
+    return number
+
+
+def agrees(summed, measured, ratio=RATIO, floor=FLOOR):
+    """Whether the sum is within ratio of the block's own current either way, or both are at most floor, pA."""
+    for value in (summed, measured):
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise StandbyError(f"{value!r} is not a current")
+    if summed <= floor and measured <= floor:
+        return True
+    return measured / ratio <= summed <= measured * ratio
+
+
+def worst(table, name, corners=tuple(CORNERS)):
+    """corner: (figure, state) of the block's state with the largest sum or own current, pA."""
+    found = {}
+    for corner in corners:
+        figures = [(figure(row, f"sum_{corner}_pa"), row["state"]) for row in table
+                   if row.get("block") == name and row.get("model") in ("total", "block")]
+        if not figures:
+            raise StandbyError(f"{name}: no total or block figure at {corner}")
+        found[corner] = max(figures)
+    return found
+
+
+def verdicts(table, devices, budget=BUDGET, unbuilt=UNBUILT):
+    """(block, corner): (figure, limit, whether it is within) for every block of devices (block: its devices)
+    against its share of the budget by device count, and ("periphery", corner) for the sum of their worst
+    figures against the whole budget, pA."""
+    whole = sum(devices.values()) + sum(unbuilt.values())
+    found = {}
+    for corner, limit in budget.items():
+        total = 0.0
+        for name, count in devices.items():
+            largest, _ = worst(table, name, tuple(budget))[corner]
+            share = limit * count / whole
+            found[name, corner] = (largest, share, largest <= share)
+            total += largest
+        found["periphery", corner] = (total, limit, total <= limit)
+    return found
+
+
+def summary(table, devices, budget=BUDGET, unbuilt=UNBUILT):
+    """Rows of each block's worst figure and its share, then the periphery's total and budget, and the share of
+    the unbuilt blocks by device count and what the built ones leave of the budget, pA."""
+    found = verdicts(table, devices, budget, unbuilt)
+    whole = sum(devices.values()) + sum(unbuilt.values())
+    left = sum(unbuilt.values())
+    summary_rows = []
+    for name, count in devices.items():
+        labels = [state for _, state in worst(table, name, tuple(budget)).values()]
+        largest = {"block": name, "state": "/".join(dict.fromkeys(labels)), "model": "worst", "devices": count}
+        share = {"block": name, "state": "", "model": "share", "devices": count}
+        for corner in budget:
+            largest[f"sum_{corner}_pa"], share[f"sum_{corner}_pa"], _ = found[name, corner]
+        summary_rows += [largest, share]
+    total = {"block": "periphery", "state": "", "model": "total", "devices": sum(devices.values())}
+    limit = {"block": "periphery", "state": "", "model": "budget", "devices": whole}
+    share = {"block": "unbuilt", "state": "", "model": "share", "devices": left}
+    rest = {"block": "unbuilt", "state": "", "model": "left", "devices": left}
+    for corner, whole_budget in budget.items():
+        total[f"sum_{corner}_pa"], limit[f"sum_{corner}_pa"], _ = found["periphery", corner]
+        share[f"sum_{corner}_pa"] = whole_budget * left / whole
+        rest[f"sum_{corner}_pa"] = whole_budget - total[f"sum_{corner}_pa"]
+    return summary_rows + [total, limit, share, rest]
+
+
+COLUMNS = ["block", "state", "model", "w_um", "l_um", "devices", *STATES,
            *(f"leak_{name}_{corner}_pa" for name in SUMMED for corner in CORNERS),
            *(f"sum_{corner}_pa" for corner in CORNERS)]
 
@@ -489,55 +683,43 @@ def write_table(path, table, source):
             writer.writerow([cell(row.get(name)) for name in COLUMNS])
 
 
-def share(devices):
-    """rowdec16's fraction of the periphery's devices, and its part of each budget in pA."""
-    fraction = devices / (devices + sum(ESTIMATED.values()))
-    return fraction, {corner: fraction * budget for corner, budget in BUDGET.items()}
-
-
-def verdicts(table, budget):
-    """corner: (largest sum or block current, whether it is within the share), pA."""
-    found = {}
-    for corner, limit in budget.items():
-        figures = [row[f"sum_{corner}_pa"] for row in table if row["model"] in ("total", "block")]
-        if not figures:
-            raise StandbyError(f"no total or block figure at {corner}")
-        largest = max(figures)
-        found[corner] = (largest, largest <= limit)
-    return found
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--out", type=Path, default=TABLE, help="CSV table to write")
     parser.add_argument("--build", type=Path, default=BUILD, help="folder of the run folders")
-    parser.add_argument("--jobs", type=int, default=None, help="ngspice runs side by side (default: every core)")
+    parser.add_argument("--jobs", type=int, default=None,
+                        help="ngspice runs side by side (default: every core this process may use)")
     arguments = parser.parse_args(argv)
 
     try:
         source = commit(ROOT, SOURCES)
-        transistors = block_transistors()
+        transistors = {name: block_transistors(block) for name, block in BLOCKS.items()}
         leakage, standby = run_all(arguments.build, jobs=arguments.jobs)
         table = rows(transistors, leakage, standby)
+        devices = {name: sum(device.count for device in found) for name, found in transistors.items()}
+        table += summary(table, devices)
+        found = verdicts(table, devices)
     except (StandbyError, RuntimeError, OSError, ValueError) as error:
         print(f"standby: {error}", file=sys.stderr)
         return 1
     write_table(arguments.out, table, source)
 
-    devices = sum(device.count for device in transistors)
-    fraction, budget = share(devices)
-    print(f"standby: {devices} devices in {BLOCK}, table in {arguments.out}")
-    for address in ADDRESSES:
-        total = next(row for row in table if row["addr"] == address and row["model"] == "total")
-        block = next(row for row in table if row["addr"] == address and row["model"] == "block")
-        for corner in CORNERS:
-            summed, measured = total[f"sum_{corner}_pa"], block[f"sum_{corner}_pa"]
-            print(f"standby: address {address} at {corner}: sum {summed:.4g} pA, block {measured:.4g} pA, "
-                  f"ratio {summed / measured:.3f}")
-    print(f"standby: share {devices} / ({devices} + {sum(ESTIMATED.values())}) = {fraction:.4f}")
-    for corner, (largest, met) in verdicts(table, budget).items():
-        print(f"standby: {corner} budget {BUDGET[corner] / 1e3:g} nA, share {budget[corner] / 1e3:.2f} nA, "
-              f"largest figure {largest / 1e3:.4g} nA, {'met' if met else 'not met'}")
+    print(f"standby: table in {arguments.out}")
+    for name, block in BLOCKS.items():
+        for label in block.states:
+            total = next(row for row in table if row["block"] == name and row["state"] == label
+                         and row["model"] == "total")
+            own = next(row for row in table if row["block"] == name and row["state"] == label
+                       and row["model"] == "block")
+            for corner in CORNERS:
+                summed, measured = total[f"sum_{corner}_pa"], own[f"sum_{corner}_pa"]
+                print(f"standby: {name} {label} at {corner}: sum {summed:.4g} pA, block {measured:.4g} pA, "
+                      f"{'agree' if agrees(summed, measured) else 'disagree'}")
+    whole = sum(devices.values()) + sum(UNBUILT.values())
+    for (name, corner), (largest, limit, met) in found.items():
+        part = "budget" if name == "periphery" else f"share {devices[name]} / {whole}"
+        print(f"standby: {name} at {corner}: {largest / 1e3:.4g} nA against its {part} of {limit / 1e3:.4g} nA, "
+              f"{'met' if met else 'not met'}")
     return 0
 
 
