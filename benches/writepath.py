@@ -90,9 +90,9 @@ def cell(row, column):
     return f"xarray.xr{row}c{column}"
 
 
-# The registers of ctrl start with CE and WE low and the access-clock replica at
-# rest, as after a cycle with CE low, so that nothing opens before the first edge.
-REGISTERS = {"ceq": 0, "ceqb": 1, "weq": 0, "weqb": 1, "ta": 0, "tab": 1, "tb": 0, "tbb": 1}
+# The registers of ctrl start with WE low and the access-clock replica at rest, as
+# after a cycle with CE low, so that nothing opens before the first edge.
+REGISTERS = {"weq": 0, "weqb": 1, "ta": 0, "tab": 1, "tb": 0, "tbb": 1}
 
 
 def initial_conditions(initial=INITIAL, registers=REGISTERS):

@@ -39,8 +39,10 @@ class UnitDelay:
                 self.level[nets["Q"]], self.level[nets["QB"]] = q, 1 - q
         for net in {n["Y"] for _, g, n in self.gates if g.kind != "dff"}:
             self.level.setdefault(net, 0)
-        self.time, self.events, self.pending = 0, [], []
+        # the starting levels settle before any clock edge counts
+        self.time, self.events, self.pending, self.capture = 0, [], [], False
         self.settle()
+        self.capture, self.events = True, []
 
     def step(self):
         clocks = {nets["CK"]: self.level[nets["CK"]] for _, gate, nets in self.gates if gate.kind == "dff"}
@@ -59,7 +61,7 @@ class UnitDelay:
             self.level[net] = value
             self.events.append((self.time, net, value))
         for name, gate, nets in self.gates:
-            if gate.kind == "dff" and not clocks[nets["CK"]] and self.level[nets["CK"]]:
+            if self.capture and gate.kind == "dff" and not clocks[nets["CK"]] and self.level[nets["CK"]]:
                 d = self.level[nets["D"]]
                 self.pending += [(self.time + REGISTER_DELAY, nets["Q"], d),
                                  (self.time + REGISTER_DELAY, nets["QB"], 1 - d)]
@@ -117,7 +119,7 @@ def test_write_cycle_keeps_the_designed_order():
     cycle(model, ce=0, we=0)
     rise, fall = cycle(model, ce=1, we=1)
     aclk = model.first("ACLK", 1, rise)
-    assert model.first("WEQ", 1, rise) < aclk and model.first("CEQ", 1, rise) < aclk
+    assert model.first("WEQ", 1, rise) < aclk
     assert model.first("PCHB", 1, rise) < model.first("WDE", 1, rise)
     assert model.first("WEN", 1, rise) > aclk
 
@@ -137,18 +139,18 @@ def test_read_cycle_never_enables_the_drivers():
     assert model.first("DWL", 0, fall) < model.first("PCHB", 0, fall)
 
 
-def test_access_clock_needs_the_replica_to_toggle():
+def test_replica_toggles_only_in_an_access():
     model = fresh()
-    cycle(model, ce=0, we=0)
     levels = []
-    for _ in range(4):
-        cycle(model, ce=1, we=0)
-        levels.append((model.level["TA"], model.level["TB"]))
-    assert levels == [(1, 1), (0, 0), (1, 1), (0, 0)]
+    for enable in (0, 1, 1, 0, 0, 1):
+        rise, _ = cycle(model, ce=enable, we=0)
+        opened = any(net == "ACLK" and value == 1 for when, net, value in model.events if when > rise)
+        levels.append((model.level["TA"], model.level["TB"], opened))
+    assert levels == [(0, 0, False), (1, 1, True), (0, 0, True), (0, 0, False), (0, 0, False), (1, 1, True)]
 
 
 def test_device_count():
-    assert control.device_count() == 388
+    assert control.device_count() == 392
 
 
 def test_committed_schematic_is_the_scripts_output(tmp_path, monkeypatch):

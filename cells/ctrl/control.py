@@ -20,18 +20,21 @@ PORTS = ["CLK", "CE", "WE", *bus("DIN", BITS), "DWLF", "CK", "ACLK", "WEN", "DWL
 INPUTS = {"CLK", "CE", "WE", "DWLF", *bus("DIN", BITS)}
 DIRECTIONS = {name: "inout" if name in ("VDD", "VSS") else "in" if name in INPUTS else "out" for name in PORTS}
 
-# Replica of rowdec16's slowest address path. The toggle register TA changes every
-# cycle and TB follows it half a cycle later, so exactly one replica predecoder
-# (RA or RB) falls after each rising edge and rises again after the falling edge.
-# Each drives the load of a predecoded line: the NAND3 inputs of four rows (eight
-# gates) and the line's wiring, here three NAND3 with their inputs tied together.
+# Replica of rowdec16's slowest address path. The toggle register TA changes at a
+# rising edge only when CE is high there, and TB follows it half a cycle later, so
+# in an access exactly one replica predecoder (RA or RB, each a NAND2 and a driver
+# as in rowdec16) raises its line after the rising edge and drops it after the
+# falling edge. Each line carries the load of a predecoded line, the NAND3 inputs of
+# four rows (eight gates) and the line's wiring, here three NAND3 with their inputs
+# tied together. CE is taken at the edge by the toggle register itself, so a CE that
+# falls there cannot race the replica into a short ACLK pulse.
 REPLICA_LOADS = 3
 
 
 def gate_instances():
     """(instance, gate, {port: net}) of every gate, in schematic order."""
-    # CK drives sixteen flip-flops and the ADDR line of rowdec16, so two drivers share it
-    # to keep the registers' hold time short
+    # CK drives fifteen flip-flops and the ADDR line of rowdec16, so two drivers share
+    # it to keep the registers' hold time short
     found = [
         ("xclkb", DRIVER, {"A": "CLK", "Y": "CLKB"}),
         ("xck0", WL_DRIVER, {"A": "CLKB", "Y": "CK"}),
@@ -43,22 +46,30 @@ def gate_instances():
     for bit in range(BITS):
         found.append((f"xregd{bit}", DFF, {"D": f"DIN[{bit}]", "CK": "CK", "Q": f"D[{bit}]", "QB": f"DB{bit}"}))
     found.append(("xregwe", DFF, {"D": "WE", "CK": "CK", "Q": "WEQ", "QB": "WEQB"}))
-    found.append(("xregce", DFF, {"D": "CE", "CK": "CK", "Q": "CEQ", "QB": "CEQB"}))
 
-    # replica address path
-    found.append(("xtoggle", DFF, {"D": "TAB", "CK": "CK", "Q": "TA", "QB": "TAB"}))
-    found.append(("xfollow", DFF, {"D": "TA", "CK": "CKN", "Q": "TB", "QB": "TBB"}))
-    found.append(("xra", NAND2, {"A": "TA", "B": "TBB", "Y": "RA"}))
-    found.append(("xrb", NAND2, {"A": "TAB", "B": "TB", "Y": "RB"}))
+    # replica address path, with CE choosing between toggling and holding
+    found += [
+        ("xcen", INV, {"A": "CE", "Y": "CEN"}),
+        ("xtoggle0", NAND2, {"A": "CE", "B": "TAB", "Y": "TN0"}),
+        ("xtoggle1", NAND2, {"A": "CEN", "B": "TA", "Y": "TN1"}),
+        ("xtoggled", NAND2, {"A": "TN0", "B": "TN1", "Y": "TD"}),
+        ("xtoggle", DFF, {"D": "TD", "CK": "CK", "Q": "TA", "QB": "TAB"}),
+        ("xfollow", DFF, {"D": "TA", "CK": "CKN", "Q": "TB", "QB": "TBB"}),
+        ("xra", NAND2, {"A": "TA", "B": "TBB", "Y": "RAN"}),
+        ("xla", DRIVER, {"A": "RAN", "Y": "RA"}),
+        ("xrb", NAND2, {"A": "TAB", "B": "TB", "Y": "RBN"}),
+        ("xlb", DRIVER, {"A": "RBN", "Y": "RB"}),
+    ]
     for line in ("RA", "RB"):
         for k in range(REPLICA_LOADS):
             found.append((f"xload{line.lower()}{k}", NAND3, {"A": line, "B": line, "C": line, "Y": f"{line}L{k}"}))
 
-    # access clock: one NAND2 past the replica, then the CE gate and the driver
+    # access clock: one NOR2 past the replica lines, then two drivers for the sixteen
+    # row gates of rowdec16
     found += [
-        ("xready", NAND2, {"A": "RA", "B": "RB", "Y": "READY"}),
-        ("xaclkn", NAND2, {"A": "READY", "B": "CEQ", "Y": "ACLKN"}),
-        ("xaclk", WL_DRIVER, {"A": "ACLKN", "Y": "ACLK"}),
+        ("xaclkn", NOR2, {"A": "RA", "B": "RB", "Y": "ACLKN"}),
+        ("xaclk0", WL_DRIVER, {"A": "ACLKN", "Y": "ACLK"}),
+        ("xaclk1", WL_DRIVER, {"A": "ACLKN", "Y": "ACLK"}),
     ]
 
     # W falls with CK, well ahead of ACLK, so that the cell's loop closes before WL falls
@@ -74,13 +85,16 @@ def gate_instances():
     ]
 
     # The access window stays open until the far end of DWL has fallen. The write
-    # drivers need PCHB high to turn on, and PCHB can only fall once they are off.
+    # drivers need PCHB high to turn on, and PCHB can only fall once they are off:
+    # WDEX copies the release inside writedrv, an inverter on WDE, and PCHB waits for
+    # it and two gates more.
     found += [
         ("xopenb", NOR2, {"A": "ACLK", "B": "DWLF", "Y": "OPENB"}),
         ("xopen", INV, {"A": "OPENB", "Y": "OPEN"}),
         ("xwdeb", NAND3, {"A": "WEQ", "B": "PCHB", "C": "OPEN", "Y": "WDEB"}),
         ("xwde", DRIVER, {"A": "WDEB", "Y": "WDE"}),
-        ("xpchi", NAND2, {"A": "OPENB", "B": "WDEB", "Y": "PCHI"}),
+        ("xwdex", INV, {"A": "WDE", "Y": "WDEX"}),
+        ("xpchi", NAND2, {"A": "OPENB", "B": "WDEX", "Y": "PCHI"}),
         ("xpchn", INV, {"A": "PCHI", "Y": "PCHN"}),
         ("xpchb", DRIVER, {"A": "PCHN", "Y": "PCHB"}),
     ]

@@ -24,7 +24,7 @@ REGISTERS_X = 3.2
 LOGIC_X = REGISTERS_X + 15.0
 WIDTH = LOGIC_X + 8.0
 CK_X = REGISTERS_X + 2.2                 # the registers' clock pads, on one met2 line
-# The toggle and follow registers take D from row 13 on met2 beside the straps,
+# The toggle and follow registers take D from the row above them on met2 beside the straps,
 # because their own rows are closed on met3 by the flip-flops' wiring.
 D_FROM_ABOVE = {"xtoggle": 2.1, "xfollow": 2.65}
 LABEL = 0.3
@@ -32,24 +32,27 @@ ROWS = 14
 
 # Placement: row: [(instance or None for a filler, x)]. Row 0 and 13 run the full
 # width; rows 1 to 12 hold one register each with gates beside it.
-REGISTER_ROWS = [*(f"xregd{bit}" for bit in range(BITS)), "xregwe", "xregce", "xtoggle", "xfollow"]
+REGISTER_ROWS = [*(f"xregd{bit}" for bit in range(BITS)), "xregwe", "xtoggle", "xfollow"]
+ABOVE = len(REGISTER_ROWS) + 1          # the full row over the registers
 LOGIC = {
     0: ["fill"] * 4 + ["xclkb", "xck0", "xck1", "xwenn", "xwen", "xdwln", "xdwl"],
-    4: ["xpchb"] + ["fill"] * 6,
-    5: ["xpchi", "xpchn"] + ["fill"] * 5,
-    6: ["xwde"] + ["fill"] * 6,
-    7: ["xwdeb"] + ["fill"] * 5,
-    8: ["xopenb", "xopen"] + ["fill"] * 5,
-    9: ["xaclk"] + ["fill"] * 5,
-    10: ["xaclkn", "xloadrb2"] + ["fill"] * 3,
-    11: ["xready", "xloadra2"] + ["fill"] * 3,
-    12: ["xra", "xrb"] + ["fill"] * 4,
-    13: ["fill"] * 3 + ["xckn", "xloadra0", "xloadra1", "xloadrb0", "xloadrb1"] + ["fill"] * 7,
+    3: ["xpchb"] + ["fill"] * 6,
+    4: ["xpchi", "xpchn"] + ["fill"] * 5,
+    5: ["xwde", "xwdex"] + ["fill"] * 5,
+    6: ["xwdeb"] + ["fill"] * 5,
+    7: ["xopenb", "xopen"] + ["fill"] * 5,
+    8: ["xaclk0", "xaclk1"] + ["fill"] * 2,
+    9: ["xaclkn"] + ["fill"] * 6,
+    10: ["xrb", "xlb"] + ["fill"] * 4,
+    11: ["xra", "xla"] + ["fill"] * 4,
+    12: ["fill"] * 3 + ["xckn", "xcen", "xtoggle0", "xtoggle1", "xtoggled", "xloadra0", "xloadra1", "xloadra2"]
+        + ["fill"] * 3,
+    13: ["fill"] * 3 + ["xloadrb0", "xloadrb1", "xloadrb2"] + ["fill"] * 11,
 }
-LOADS = {"xloadra0", "xloadra1", "xloadra2", "xloadrb0", "xloadrb1", "xloadrb2"}
+LOADS = {f"xload{line}{k}" for line in ("ra", "rb") for k in range(3)}
 TIED_HIGH = {"xdwln": ("A", "B")}
-UNUSED = {"CEQB", "WEQB", *(f"DB{bit}" for bit in range(BITS))}
-EDGES = {"CK": ("top",), "ACLK": ("top",), "WEN": ("top",), "CLK": ("left",), "DWL": ("right",),
+UNUSED = {"WEQB", *(f"DB{bit}" for bit in range(BITS))}
+EDGES = {"CK": ("top",), "ACLK": ("top",), "WEN": ("top",), "CLK": ("left",), "CE": ("left",), "DWL": ("right",),
          "DWLF": ("right",), "PCHB": ("right",), "WDE": ("right",),
          **{f"D[{bit}]": ("right",) for bit in range(BITS)}}
 
@@ -220,11 +223,11 @@ def register_pin(name, port, net, r, x, box):
         if name not in D_FROM_ABOVE:
             return None
         pin_x = D_FROM_ABOVE[name]
-        return Pin(r, pin_x, "met1", y=TRACK_N, track_row=ROWS - 1)
+        return Pin(r, pin_x, "met1", y=TRACK_N, track_row=ABOVE)
     if port == "CK":
         if name != "xfollow":
             return None
-        return Pin(r, x + (box[0] + box[2]) / 2, "pad", track_row=ROWS - 1)
+        return Pin(r, x + (box[0] + box[2]) / 2, "pad", track_row=ABOVE)
     if port == "Q":
         return Pin(r, x + 14.2, "met3", y=0.55)
     return Pin(r, x + (box[0] + box[2]) / 2, "spine", tracks=(3.07,))
