@@ -42,9 +42,9 @@ xctrl clk ce we din0 din1 din2 din3 din4 din5 din6 din7 dwlf ck aclk wen dwl pch
 + d0 d1 d2 d3 d4 d5 d6 d7 vdd vss ctrl
 
 * held register state
-* With CK low the slave latches of the data, WE, CE and toggle registers are
-* closed and keep the value last taken, which for the data, WE and CE is the
-* value still on their inputs. The follow register is clocked by CKN, so its
+* With CK low the slave latches of the data, WE and toggle registers are closed
+* and keep the value last taken, which for the data and WE is the value still on
+* their inputs, and with CE low the toggle register takes TA back. The follow register is clocked by CKN, so its
 * master latch is the closed one, and it holds TA from the last falling edge.
 * A DC solution exists for either value of each latch, so the nodeset picks it.
 .nodeset v(xctrl.xregd0.s)={vdd * (1 - d0)} v(d0)={vdd * d0} v(xctrl.xregd0.x2)={vdd * (1 - d0)}
@@ -56,7 +56,6 @@ xctrl clk ce we din0 din1 din2 din3 din4 din5 din6 din7 dwlf ck aclk wen dwl pch
 .nodeset v(xctrl.xregd6.s)={vdd * (1 - d6)} v(d6)={vdd * d6} v(xctrl.xregd6.x2)={vdd * (1 - d6)}
 .nodeset v(xctrl.xregd7.s)={vdd * (1 - d7)} v(d7)={vdd * d7} v(xctrl.xregd7.x2)={vdd * (1 - d7)}
 .nodeset v(xctrl.xregwe.s)={vdd * (1 - we)} v(xctrl.weq)={vdd * we} v(xctrl.xregwe.x2)={vdd * (1 - we)}
-.nodeset v(xctrl.xregce.s)={vdd} v(xctrl.ceq)=0 v(xctrl.xregce.x2)={vdd}
 .nodeset v(xctrl.xtoggle.s)={vdd * (1 - ta)} v(xctrl.ta)={vdd * ta} v(xctrl.xtoggle.x2)={vdd * (1 - ta)}
 .nodeset v(xctrl.xfollow.m)={vdd * ta} v(xctrl.xfollow.mb)={vdd * (1 - ta)} v(xctrl.xfollow.x1)={vdd * ta}
 

@@ -26,7 +26,7 @@ LOGIC = {
     "precharge": load("precharge_logic", "cells/precharge/precharge.py"),
     "writedrv": load("writedrv_logic", "cells/writedrv/writedrv.py"),
 }
-DEVICE_COUNTS = {"rowdec16": 568, "ctrl": 380, "precharge": 18, "writedrv": 52}
+DEVICE_COUNTS = {"rowdec16": 568, "ctrl": 388, "precharge": 18, "writedrv": 52}
 
 MARGIN, VDD, StandbyError, Transistor = standby.MARGIN, standby.VDD, standby.StandbyError, standby.Transistor
 BLOCKS, CORNERS, RATIO, FLOOR = standby.BLOCKS, standby.CORNERS, standby.RATIO, standby.FLOOR
@@ -122,7 +122,7 @@ def test_every_deck_sets_gmin_far_below_its_currents():
 
 def test_sum_of_off_devices_matches_each_block(fresh):
     for row in fresh:
-        if row["model"] == "total":
+        if row["block"] in BLOCKS and row["model"] == "total":
             own = next(other for other in fresh if other["model"] == "block"
                        and (other["block"], other["state"]) == (row["block"], row["state"]))
             for corner in CORNERS:
@@ -147,13 +147,13 @@ def test_every_block_is_within_its_share_and_the_periphery_within_the_budget(fre
         assert met, (key, largest, limit)
 
 
-def test_budget_counts_the_unbuilt_blocks(fresh, devices):
-    whole = sum(devices.values()) + sum(standby.UNBUILT.values())
-    assert whole == 1304
-    rest = next(row for row in fresh if row["block"] == "unbuilt" and row["model"] == "left")
-    total = next(row for row in fresh if row["block"] == "periphery" and row["model"] == "total")
+def test_budget_counts_the_unbuilt_blocks(fresh):
+    summary = {(row["block"], row["model"]): row for row in fresh if row["block"] in ("periphery", "unbuilt")}
+    assert summary["unbuilt", "left"]["devices"] == summary["unbuilt", "share"]["devices"] == 286
+    assert summary["periphery", "budget"]["devices"] == summary["periphery", "total"]["devices"] + 286
     for corner, budget in standby.BUDGET.items():
-        assert rest[f"sum_{corner}_pa"] == pytest.approx(budget - total[f"sum_{corner}_pa"])
+        left = budget - summary["periphery", "total"][f"sum_{corner}_pa"]
+        assert summary["unbuilt", "left"][f"sum_{corner}_pa"] == pytest.approx(left)
 
 
 # standby states
@@ -173,7 +173,7 @@ def test_standby_check_refuses_another_state(runs, nets, name, label, other):
 @pytest.mark.parametrize("name, label, net, level", [
     ("rowdec16", "a0", "wl3", "low"), ("rowdec16", "a0", "w3", "low"), ("rowdec16", "a0", "wb3", "high"),
     ("ctrl", "d00", "pchb", "low"), ("ctrl", "d00", "xctrl.tb", "low"), ("ctrl", "d55", "xctrl.tb", "high"),
-    ("ctrl", "d55", "xctrl.weq", "high"), ("ctrl", "d55", "xctrl.ceq", "low"),
+    ("ctrl", "d55", "xctrl.weq", "high"), ("ctrl", "d55", "aclk", "low"),
     ("precharge", "standby", "rbl", "high"),
     ("writedrv", "d00", "xwd.wdeb", "high"), ("writedrv", "d55", "xwd.wd1", "low"),
 ])
@@ -300,8 +300,8 @@ def summary_rows(figures):
 @pytest.mark.parametrize("first, second", [(20.0, 30.0), (30.0, 20.0)])
 def test_worst_state_is_the_larger(first, second):
     table = summary_rows({("ctrl", "d00", "total"): first, ("ctrl", "d55", "total"): second})
-    expected = ("d00", first) if first > second else ("d55", second)
-    assert standby.worst(table, "ctrl", ("tt",)) == {"tt": (expected[1], expected[0])}
+    expected = (first, "d00") if first > second else (second, "d55")
+    assert standby.worst(table, "ctrl", ("tt",)) == {"tt": expected}
 
 
 @pytest.mark.parametrize("total, block", [(30e3, 20e3), (20e3, 30e3)])

@@ -130,12 +130,11 @@ def rowdec16_levels(held, nets):
 
 
 def ctrl_levels(held, nets):
-    """Registers holding DIN and WE, CE's register low, TB equal to TA, and CK, ACLK, WEN, DWL, PCHB and WDE low."""
+    """Registers holding DIN and WE, TB equal to TA, and CK, ACLK, WEN, DWL, PCHB and WDE low."""
     high = {nets[port]: False for port in ("CK", "ACLK", "WEN", "DWL", "PCHB", "WDE")}
     for bit, value in enumerate(bits(held["din"], 8)):
         high[nets[f"D[{bit}]"]] = value
     high["xctrl.weq"] = bool(held["we"])
-    high["xctrl.ceq"] = False
     high["xctrl.ta"] = high["xctrl.tb"] = bool(held["ta"])
     return high
 

@@ -1,21 +1,33 @@
 # Standby leakage of the periphery
 
-`standby.csv` holds the standby leakage of `rowdec16` worked out two ways. The first is a
-count: every transistor of the schematic netlist is classified at the block's standby operating
-point, and the devices that leak from VDD to VSS are multiplied by the leakage of one device of
-their kind. The second is the supply current of the whole block at the same operating point. The
-count tells us where the current goes, and the block's own figure checks the count.
+`standby.csv` holds the standby leakage of every periphery block built so far (`rowdec16`,
+`ctrl`, `precharge` and `writedrv`), worked out two ways. The first is a count: every
+transistor of a block's schematic netlist is classified at the block's standby operating point,
+and the devices that leak from VDD to VSS are multiplied by the leakage of one device of their
+kind. The second is the supply current of the whole block at the same operating point. The count
+tells us where the current goes, and the block's own figure checks the count. The table ends
+with the sum of the blocks against the periphery's standby budget.
 
-In standby the clock is stopped and the registers hold the last address they took, which is
-still on their inputs. We ran two addresses, 0 and 9, because the register and predecoder states
-differ between them.
+## Standby state
 
-| Input | Standby level |
-|---|---|
-| `CK` | low |
-| `ACLK`, `WEN` | low |
-| `ADDR[3:0]` | the held address |
-| `VDD` | 1.8 V |
+In standby CLK is stopped low and CE is low. After the last falling edge of CLK, `ctrl` holds
+ACLK, WEN, DWL, WDE and PCHB low, so the row decoder is idle, the write drivers are released and
+the precharge holds every bitline at VDD. The registers keep the last value they took, which is
+still on their inputs, so each block is run in at least two held states wherever it has
+registers or data.
+
+| Block | Inputs in standby | States in the table |
+|---|---|---|
+| `rowdec16` | `CK`, `ACLK`, `WEN` low, `ADDR[3:0]` at the held address | `a0`, `a9` (address 0 and 9) |
+| `ctrl` | `CLK`, `CE` low, `DWLF` low (DWL's level), `WE` and `DIN[7:0]` at the held values | `d00` (DIN 00, WE 0, TA 0), `d55` (DIN 55, WE 1, TA 1) |
+| `precharge` | `PCHB` low, bitlines and `RBL` left to the pull-ups | `standby` |
+| `writedrv` | `WDE` low, `D[7:0]` at the registered data, bitlines at VDD | `d00`, `d55` (D 00 and 55) |
+
+In `ctrl` the toggle register TA and the follow register TB hold equal values, because TB
+takes TA on every falling edge and TA only toggles at an edge where CE is high. The two states of `ctrl` take
+both values of TA. For `writedrv`, `d00` is the worst of all 256 data words, because a column
+with D at 0 leaks more than one with D at 1 at both corners (its pass gate then has VDD
+across it).
 
 ## Benches
 
@@ -26,16 +38,28 @@ bulk's rail. This is the bias of the pfet of an open transmission gate whose sid
 (and of the nfet when they are both high). The deck also measures the regular `pfet_01v8` at
 0.42/0.15 um, which the library does not use, to show what the hvt pfets save.
 
-`benches/rowdec16_standby.sp` is the DC operating point of the whole schematic in standby. It
-prints the current from VDD and writes every node voltage. The register state is set with a
-`.nodeset` on the slave latch of each flip-flop, and `standby.py` refuses an operating point in
-which a register, a predecoded line (`PA0` to `PB3`), a `WL` or a `W` is not at the level that
-the address gives, or a `WB` is not high.
+Each block has its own bench, `benches/<block>_standby.sp`, which is the DC operating point of
+the block's schematic alone in standby. It prints the current from VDD and writes every node
+voltage. `standby.py` refuses an operating point in which a register or an output is not at the
+level that the state gives.
 
-Both decks set gmin to 1e-18 S. At the default 1e-12 S, gmin adds 1.8 pA at every reversed
-junction, which is forty times the off current of a 0.42 um nfet at tt. `tests/test_standby.py`
-reruns the device deck and the block at address 0 with a tenth of the gmin and requires every
-figure within 1 %.
+| Bench | Held state | Checked nodes |
+|---|---|---|
+| `rowdec16_standby.sp` | `.nodeset` on the slave latch of each register | registers, `PA0` to `PB3`, every `WL`, `W` and `WB` |
+| `ctrl_standby.sp` | `.nodeset` on the slave latches of the data, WE and toggle registers and on the master latch of the follow register | `D[7:0]`, `WEQ`, `TA`, `TB`, `CK`, `ACLK`, `WEN`, `DWL`, `PCHB`, `WDE` |
+| `precharge_standby.sp` | none | `PCHB`, every bitline and `RBL` |
+| `writedrv_standby.sp` | none | `WDE`, `WDEB`, each driver's output `WD`, every bitline |
+
+The follow register of `ctrl` is clocked by CKN, which is high in standby, so its master latch
+is the closed one and carries the nodeset. In `writedrv_standby.sp` the bitlines sit on their
+own source at VDD, which stands in for the precharge. Its current is added to the current from
+VDD, because in the macro the pull-ups supply it from VDD.
+
+Every deck sets gmin to 1e-18 S. At the default 1e-12 S, gmin adds 1.8 pA at every reversed
+junction, which is forty times the off current of a 0.42 um nfet at tt.
+`tests/test_standby.py` reruns the device deck, `rowdec16` at `a0` and `ctrl` at `d00` with a
+tenth of the gmin and requires every figure within 1 %. It does so at tt only, because gmin adds
+the same current at every corner and the tt figures are the smaller ones.
 
 ## Classification
 
@@ -56,12 +80,17 @@ intermediate node on their source or drain. As an example, take the WL gate of r
 0, with `PA1` and `ACLK` low and `PB0` high. Its two inner nodes sit at 39 mV at tt, so the
 device gated by `ACLK` sees a gate drive of -39 mV and the one gated by `PA1` has only 39 mV
 across it. A stack carries one current, and with two or three off devices in series it is far
-below that of a single off device, so the stacked devices are counted but not summed. The sum
-falls short of the block's figure by about 1 %, which bounds what the stacks carry.
+below that of a single off device, so the stacked devices are counted but not summed.
 
 The states are taken from the tt operating point for both corners. `standby.py` requires every
-device in the sum to be in the same state at ff, 85 C, and at both addresses the only changes
-there are 18 stack bottoms that go from idle to stacked.
+device in the sum to be in the same state at ff, 85 C. The only changes there are stack bottoms
+that go from idle to stacked (18 in `rowdec16` at both addresses and 2 in `ctrl` at `d00`).
+
+The sum must agree with the block's own current within a factor of 1.1 either way. The sum
+leaves out the stacked devices and runs about 1 % under the block, and 1.1 still catches a
+doubled or halved sum. Where both figures are 0.01 pA or less they agree as they stand. This is
+half the smallest figure of one device, and it covers `precharge`, which has no device in the
+sum.
 
 ## Results
 
@@ -69,21 +98,27 @@ The table was made with
 
     python3 study/periphery/standby.py
 
-on the commit named in its first line, with the flip-flop's pfets at 0.63 um (`dff_n420_p630`).
-The six ngspice runs took 78 core-seconds and 21 s of wall time on 8 cores.
-`tests/test_standby.py` takes about 23 s and reruns all of them, so the table must be remade
-whenever a bench, a gate or the decoder changes.
+on the commit named in its first line. The sixteen ngspice runs took 130 core-seconds and 87 s of
+wall time on two cores. `tests/test_standby.py` reruns all of them and three more at the lower
+gmin in about 86 s on two cores, so the table must be remade whenever a bench, a gate or a block
+changes.
 
 | Column | Content |
 |---|---|
-| `addr` | held address |
-| `model`, `w_um`, `l_um` | device kind, or `total` and `block` for the address's two summary rows |
-| `devices` | devices of the kind in `rowdec16` |
+| `block`, `state` | block and held state, as in the first table |
+| `model`, `w_um`, `l_um` | device kind, or `total` and `block` for the state's two summary rows |
+| `devices` | devices of the kind in the block |
 | `on`, `off`, `reversed`, `stacked`, `idle` | devices in each state at the tt operating point |
 | `leak_off_*_pa`, `leak_reversed_*_pa` | one device's leakage from `device_leakage.sp`, at tt and at ff, 85 C |
 | `sum_*_pa` | off and reversed devices times their figures; in the `block` row, the block's own current from VDD |
 
-Device figures (the same at both addresses):
+The last rows hold the budget. A block's `worst` row gives the larger of the sum and the block's
+own current in its worst state (two states separated by `/` are the worst at tt and at ff, 85 C
+in this order), and its `share` row the block's part of the budget. The `periphery` rows give
+the sum of the `worst` rows and the budget, and the `unbuilt` rows the share of the blocks not
+built yet and what the built ones leave of the budget.
+
+Device figures (the same in every run):
 
 | Device | W/L (um) | Off, tt (pA) | Off, ff 85 C (pA) | Reversed, tt (pA) | Reversed, ff 85 C (pA) |
 |---|---|---|---|---|---|
@@ -98,30 +133,62 @@ more than the 0.63 um one). The schematic netlists give no diffusion areas, so e
 diffusion leaks a fixed 10 fA in the models instead of a current scaled to the drawn diffusion,
 as the two nfet rows show. No extracted netlist was run.
 
-Block totals (568 devices, of which 276 on, 164 off, 8 reversed, 66 stacked and 54 idle at both
-addresses):
+Block totals:
 
-| Address | Corner | Sum (pA) | Block (pA) | Sum / block |
-|---|---|---|---|---|
-| 0 | tt, 27 C | 173.5 | 175.2 | 0.990 |
-| 0 | ff, 85 C | 4515 | 4567 | 0.989 |
-| 9 | tt, 27 C | 176.3 | 177.9 | 0.991 |
-| 9 | ff, 85 C | 4565 | 4617 | 0.989 |
+| Block | State | Devices on, off, reversed, stacked, idle | Sum tt (pA) | Block tt (pA) | Sum ff 85 C (pA) | Block ff 85 C (pA) |
+|---|---|---|---|---|---|---|
+| `rowdec16` | `a0` | 276, 164, 8, 66, 54 | 173.5 | 175.2 | 4515 | 4567 |
+| `rowdec16` | `a9` | 276, 164, 8, 66, 54 | 176.3 | 177.9 | 4565 | 4617 |
+| `ctrl` | `d00` | 170, 135, 23, 7, 53 | 165.1 | 165.8 | 3086 | 3097 |
+| `ctrl` | `d55` | 171, 135, 23, 7, 52 | 177.8 | 178.3 | 3264 | 3277 |
+| `precharge` | `standby` | 18, 0, 0, 0, 0 | 0 | 0.0026 | 0 | 0.0027 |
+| `writedrv` | `d00` | 18, 34, 0, 0, 0 | 24.68 | 24.68 | 838.8 | 838.8 |
+| `writedrv` | `d55` | 18, 26, 4, 0, 4 | 18.80 | 18.81 | 647.6 | 647.6 |
 
-The off pfets of the WL and W drivers, which hold their outputs low, carry about two thirds of
-the sum at both corners, and the four registers about a sixth. The test requires the sum within
-a factor of 1.1 of the block either way.
+In `rowdec16` the off pfets of the WL and W drivers, which hold their outputs low, carry about
+two thirds of the sum at both corners, and the four registers about a sixth.
+
+In `ctrl` the twelve registers carry 53 to 56 % of the sum at tt and 63 to 65 % at ff, 85 C.
+The six NAND3 gates that load the replica lines RA and RB come next. Both lines are high in
+standby, so the loads' outputs are low and their 18 pfets (0.42 um hvt) are off with VDD across
+them. They leak 40.7 pA at tt, a quarter of the block, and 292 pA at ff, 85 C. The seven clock
+and timing drivers (two for CK, and ACLK, DWL, WEN, WDE and PCHB) add about a fifth at ff, 85 C.
+
+In `precharge` every pull-up is on and the bitlines sit at VDD, so no device is in the sum and
+the block's own current is 2.6 fA. The bitline leakage of the array flows from VDD through these
+pull-ups, but it is counted in the array's budget, because `benches/cell_leakage.sp` holds the
+cell's bitline at VDD and counts every path from VDD and from the bitline. The part of
+`writedrv`'s leakage that enters from the bitlines is counted with `writedrv`.
+
+In `writedrv` each column with D at 0 has its pass gate off with VDD across it, and the pfet of
+its output inverter off. At `d00` these carry 98 % of the sum at tt and 86 % at ff, 85 C. Of
+the block's current at `d00`, 1.2 pA at tt and 422 pA at ff, 85 C (half) enter from the
+bitlines.
 
 ## Budget
 
 The periphery's standby budget is 50 nA at tt and 800 nA at ff, 85 C, for every periphery block
-together. `rowdec16` takes the fraction of it that its devices make of the periphery's. The
-blocks not built yet are estimated at 9 devices (precharge), 48 (writedrv), 216 (sense with
-output registers), 10 (replica periphery), 60 (trimdelay) and 150 (ctrl), 493 in all.
+together. Each block takes the fraction of it that its devices make of the periphery's. The
+blocks not built yet are estimated at 216 devices (sense with output registers), 10 (replica
+periphery) and 60 (trimdelay), 286 in all. With the 1026 devices built so far the periphery
+holds 1312, so for example
 
-    share = 568 / (568 + 493) = 0.5353
-    tt:        0.5353 x  50 nA =  26.77 nA
-    ff, 85 C:  0.5353 x 800 nA = 428.3 nA
+    share of rowdec16 = 568 / 1312 = 0.4329
+    tt:        0.4329 x  50 nA =  21.65 nA
+    ff, 85 C:  0.4329 x 800 nA = 346.3 nA
 
-The largest figure of the table, sum or block, is 0.178 nA at tt and 4.62 nA at ff, 85 C, so
-`rowdec16` meets its share at both corners, by a factor of about 150 at tt and 90 at ff, 85 C.
+A block's figure is the larger of its sum and its own current in its worst state.
+
+| Block | Devices | Worst state | Figure tt (nA) | Share tt (nA) | Figure ff 85 C (nA) | Share ff 85 C (nA) |
+|---|---|---|---|---|---|---|
+| `rowdec16` | 568 | `a9` | 0.178 | 21.65 | 4.617 | 346.3 |
+| `ctrl` | 388 | `d55` | 0.178 | 14.79 | 3.277 | 236.6 |
+| `precharge` | 18 | `standby` | 2.6e-6 | 0.686 | 2.7e-6 | 10.98 |
+| `writedrv` | 52 | `d00` | 0.025 | 1.982 | 0.839 | 31.71 |
+| periphery so far | 1026 | | 0.381 | 50 | 8.733 | 800 |
+| sense, replica, trimdelay | 286 | | | 10.90 | | 174.4 |
+
+Every block meets its share at both corners, by a factor of 37 or more (`writedrv` at ff,
+85 C). The built periphery uses 0.381 nA at tt and 8.73 nA at ff, 85 C, so 49.6 nA and
+791.3 nA of the budget are left for sense, replica and trimdelay, well over their shares by
+device count.
