@@ -101,3 +101,11 @@ def symbol(ports, note):
     lines.append(f"T {{@name}} -70 -35 0 0 0.2 0.2 {{}}")
     lines.append(f"T {{{note}}} -70 {height + 55} 0 0 0.1 0.1 {{}}")
     return "\n".join(lines) + "\n"
+
+
+def write_block(folder, name, ports, directions, instances, note):
+    """NAME.sch and NAME.sym of a block of gates from its [(instance, gate, {pin: net})]."""
+    pins = [(port, directions[port]) for port in ports]
+    placed = [(f"gates/{gate.name}.sym", f"name={instance}", nets) for instance, gate, nets in instances]
+    (Path(folder) / f"{name}.sch").write_text(schematic(pins, placed, note))
+    (Path(folder) / f"{name}.sym").write_text(symbol(pins, note))

@@ -83,10 +83,11 @@ built yet" and the item stands in ``signoff/pending``.
        and the hold leakage of each DOE candidate at ff and 85 C.
      - The flavour study gives the ff 85 C hold leakage of every candidate and bounds
        the cell to its share of the array budget (``doc/doe.rst``). Every pfet of the
-       gate library is hvt, and ``rowdec16`` leaks 0.18 nA at tt and 4.6 nA at ff and
-       85 C against its share of 26.8 and 428 nA (``doc/periphery.rst``, section
-       "Standby", checked by ``tests/test_standby.py``). The standby bench and the rest
-       of the periphery are not built yet.
+       gate library is hvt. ``rowdec16``, ``ctrl``, ``precharge`` and ``writedrv`` leak
+       0.34 nA at tt and 8.6 nA at ff and 85 C together, against the periphery's 50 and
+       800 nA (``doc/periphery.rst``, section "Standby", checked by
+       ``tests/test_standby.py``). The standby bench of the macro and the read-side blocks
+       are not built yet.
    * - 8
      - With M1 four times wider the butterfly crosses once. An unsigned largest square
        reports 123 to 320 mV and lets the fault through.
@@ -122,9 +123,12 @@ built yet" and the item stands in ``signoff/pending``.
        so an input that changes after its hold time never reaches the decoder or the
        write drivers while a row is open. The pattern bench changes every input right
        after its hold time.
-     - ``rowdec16`` takes ADDR in edge-triggered registers (``tests/test_dff.py`` holds
-       the flip-flop to D at the rising edge only). Not built yet: ctrl with the WE, CE
-       and DIN registers, and the pattern bench, whose pending row keeps the rule.
+     - ``rowdec16`` takes ADDR and ``ctrl`` takes WE and DIN in edge-triggered registers, and
+       CE through the replica's toggle register (``tests/test_dff.py`` holds the flip-flop to
+       D at the rising edge only). The write-path bench changes CE, WE, ADDR and DIN 0.5 ns
+       after every rising edge, the macro's input hold time, and writes and reads with 0 bit
+       errors on the extracted blocks at all five corners (``doc/periphery.rst``, section
+       "Write path"). Not built yet: the pattern bench, whose pending row keeps the rule.
    * - 12
      - At ss and 1.62 V an access bench left at TRIM = 0 reports about 4.6 ns where
        the chip needs code 7 and about 8.5 ns. Timed on a read of 1, it also passes
@@ -181,7 +185,13 @@ built yet" and the item stands in ``signoff/pending``.
      - CI calibration reads codes only up to the one above the first clean code, the
        retention bench writes only the corner words, and the budget is taken from a
        timed extracted transient once the write side exists.
-     - Not built yet (pattern and retention benches).
+     - Measured on the write-path bench (``doc/periphery.rst``, section "Write path"): the
+       extracted write side takes about 1.6 core-seconds per simulated ns, 25.9
+       core-minutes for 190 ns at five corners. At that rate the macro's calibration and
+       24-cycle pattern, about 840 ns a corner, would take about 25 core-minutes a corner
+       and two hours for five corners, against 4 a corner in the budget. Still open: the
+       pattern bench must be cut (fewer cycles or corners in CI, a larger quiet step)
+       before it can run in CI. The retention bench is not built yet.
    * - R2-5
      - At about 3.1 nA for each off pfet_01v8 at ff and 85 C, regular-Vt periphery
        logic leaks about 1 uA, and 16 lvt replica access devices with Q at VSS add 25%
@@ -192,7 +202,9 @@ built yet" and the item stands in ``signoff/pending``.
        cells with Q at VDD, and a periphery budget by device count before layout.
      - The load-only replica cells hold Q at VDD with the access gate at VSS
        (``bitcell7t_replica_load``, ``doc/array.rst``). The gate primitives take their
-       flavours, every pfet of the library is hvt, and the standby table of ``rowdec16``
-       sums its off devices by kind (``study/periphery/standby.csv``). An off nfet_01v8
-       of 0.42 um leaks 11.4 pA at ff and 85 C, so no nfet needed stacking or a longer
-       gate. Not built yet: the rest of the periphery and the standby bench.
+       flavours, every pfet of the library is hvt, and the standby table sums the off
+       devices of ``rowdec16``, ``ctrl``, ``precharge`` and ``writedrv`` by kind
+       (``study/periphery/standby.csv``). The four blocks leak 0.34 nA at tt and 8.6 nA at
+       ff and 85 C. An off nfet_01v8 of 0.42 um leaks 11.4 pA at ff and 85 C, so no nfet
+       needed stacking or a longer gate. Not built yet: the read-side blocks and the
+       standby bench of the macro.

@@ -305,35 +305,37 @@ where time can be bought back, at the cost of leakage that the standby share lea
 ctrl
 ----
 
-``ctrl`` orders every cycle. CLK is buffered by an inverter and a 3-finger driver into CK,
-which clocks the registers of CE, WE and DIN[7:0] here and the ADDR registers of ``rowdec16``.
-Every other signal of the block starts from ACLK, the internal access clock, so nothing acts on
-a register output before it has settled (second architecture review, R2-1).
+``ctrl`` orders every cycle. CLK is buffered by a 2-finger inverter and two 3-finger drivers in
+parallel into CK, which clocks the registers of WE and DIN[7:0] here and the ADDR registers of
+``rowdec16``. Every other signal of the block starts from ACLK, the internal access clock, so
+nothing acts on a register output before it has settled (second architecture review, R2-1).
 
-ACLK comes from a replica of the slowest path of ``rowdec16``, the ADDR register and a
-predecoded line. The toggle register TA takes its own complement at every rising edge of CK, and
-the follow register TB copies TA at every falling edge, so TA and TB differ during the high half
-of the clock and agree during the low half. Two NAND2 replica predecoders, RA on TA and TB
-inverted and RB on TA inverted and TB, are the same gate as the predecoders of ``rowdec16``, so
-exactly one of them falls after each rising edge, one clock-to-Q and one NAND2 after the edge, as
-the slowest predecoded line does. Each drives three NAND3 gates with their inputs tied together,
-which stand for the eight row-gate inputs and the wiring of a predecoded line. A NAND2 of RA and
-RB then gives READY, a second NAND2 gates it with the registered CE, and a 3-finger driver gives
-ACLK. READY, the CE gate and the driver are the margin after the replica. Taking CE after the
-replica, rather than in the replica predecoders, keeps a CE that falls at an edge from racing the
-toggle register into a short ACLK pulse.
+ACLK comes from a replica of the slowest path of ``rowdec16``, an ADDR register and a predecoded
+line. The toggle register TA takes its own complement at a rising edge of CK when CE is high
+there, and holds its value when CE is low, so it is also the register of CE. The follow register
+TB copies TA at every falling edge. In an access TA and TB therefore differ during the high half
+of the clock and agree again after it. Two replica predecoders, RA on TA and TB inverted and RB on
+TA inverted and TB, are each a NAND2 and a 2-finger driver as in ``rowdec16``, so exactly one
+replica line rises after each rising edge that starts an access, one clock-to-Q, a NAND2 and a
+driver after the edge, as the slowest predecoded line does. Each line carries three NAND3 gates
+with their inputs tied together, which stand for the eight row-gate inputs and the wiring of a
+predecoded line. A NOR2 of the two lines and two 3-finger drivers in parallel give ACLK, so the
+margin after the replica is the NOR2 and the drivers. Because CE acts through the toggle register,
+a CE that falls at an edge cannot race the replica into a short ACLK pulse.
 
 ACLK falls when TB catches up with TA, after the clock buffer, an inverter, a clock-to-Q and four
-gates. WEN, which opens the W gates of ``rowdec16``, is a NAND3 of the registered WE, CK and ACLK
-with a driver, so WEN falls two gates after CK while ACLK is still high. This makes W fall and WB rise before WL
-falls. DWL is driven by a copy of the WL gate and driver of ``rowdec16`` (a NAND3 with two inputs
-tied high and a 3-finger driver), so it loads and falls like the slowest WL.
+gates. WEN, which opens the W gates of ``rowdec16``, is a NAND3 of the registered WE, CK and
+ACLK with a driver, so WEN falls two gates after CK while ACLK is still high. This makes W fall
+and WB rise before WL falls. DWL is driven by a copy of the WL gate and driver of ``rowdec16``
+(a NAND3 with two inputs tied high and a 3-finger driver), so it loads and falls like the
+slowest WL.
 
 The access window OPEN is ACLK or DWLF, where DWLF is the far end of DWL, so the window closes
-only when the dummy row has closed. The write drivers are enabled by WDE, which is high only while
-OPEN, the registered WE and PCHB are all high, and PCHB is high while OPEN or WDE is high.
-The write drivers therefore cannot turn on before precharge is off, and precharge cannot start
-before they are released, whatever the wiring delays.
+only when the dummy row has closed. The write drivers are enabled by WDE, which is high only
+while OPEN, the registered WE and PCHB are all high. PCHB is high while OPEN is high or while an
+inverter on WDE, a copy of the one that makes WDEB inside ``writedrv``, is still low. The write
+drivers therefore cannot turn on before precharge is off, and precharge starts two gates after
+they are released, whatever the wiring delays.
 
 .. list-table::
    :header-rows: 1
@@ -347,7 +349,8 @@ before they are released, whatever the wiring delays.
      - clock of the macro, an access starts at the rising edge
    * - CE, WE
      - input
-     - chip enable and write enable, taken at the rising edge
+     - chip enable and write enable, taken at the rising edge (hold time 0.5 ns, as for
+       DIN and ADDR)
    * - DIN[7:0]
      - input
      - write data, taken at the rising edge
@@ -379,11 +382,11 @@ before they are released, whatever the wiring delays.
      - supply
      -
 
-The block has 380 transistors, 264 of them in its 12 flip-flops. Its schematic is typed out by
+The block has 392 transistors, 242 of them in its 11 flip-flops. Its schematic is typed out by
 ``cells/ctrl/schematic.py`` from the gate list in ``cells/ctrl/control.py``. The layout,
-``cells/ctrl/layout.py``, is 26.53 um by 48.79 um (1294.4 um2 as sign-off reports it). The
+``cells/ctrl/layout.py``, is 26.75 um by 48.79 um (1305.1 um2 as sign-off reports it). The
 registers sit in a column beside the VDD and VSS straps, one to a row, with gates to their right
-and in a full row below and above them. ``alsike/layout/rows.py`` wires the gates: each pin drops
+and in a full row below and two above them. ``alsike/layout/rows.py`` wires the gates: each pin drops
 on met2 to one of five met3 tracks of its row, and a net that spans rows joins its tracks on a
 vertical met4 line. The flip-flops' own met3 keeps the tracks out of the register column, so the
 toggle and follow registers take D on met2 from the row above, beside the straps. The clock pads
@@ -393,7 +396,7 @@ enter at the left edge, and DWL, DWLF, PCHB, WDE and D[7:0] are at the right edg
 ``tests/test_ctrl.py`` runs a unit-delay model of the gate list, in which every gate switches one
 step after its inputs and a flip-flop three steps after its clock. It requires the start and end
 order above in a write, no WEN or WDE in a read, every output low in standby, and TA and TB
-toggling in every access.
+toggling in an access and holding when CE is low.
 
 precharge
 ---------
@@ -457,6 +460,104 @@ met2, WDE and WDEB run along the row on met3, and the bitlines cross it on met2 
 
 ``ctrl``, ``precharge`` and ``writedrv`` are ``[[cell]]`` entries of ``signoff/sram16x8.toml``
 and pass DRC, LVS and extraction there.
+
+Write path
+----------
+
+``benches/writepath.py`` types out a deck in which the extracted ``ctrl``, ``rowdec16``,
+``precharge`` and ``writedrv`` work the extracted ``array16x8``, clocked at the bench period of
+20 ns with a 50% duty cycle. After a first cycle with CE low it writes w0 = 55 and w15 = AA,
+reads w0, writes 00 to both words, reads w15 and writes FF to both. Every input (CE, WE, ADDR and
+DIN) takes the next cycle's value 0.5 ns after each rising edge of CLK, which is the input hold
+time of the macro, and in the reads DIN carries the inverse of the last data written. Every other
+row starts from its own stored word, so a write into a wrong row or column shows. DWLF is the
+array's DWL pin, since the far end of DWL and its pin are one node in an extraction without
+resistance. The post script ``alsike/measure/writepath.py`` reads Q of all 128 cells 0.5 ns
+before every rising edge and counts every cell that differs from the stored words. After each
+access it takes the times at which W falls, WB rises, WL falls, the write drivers are released
+(WDE low and WDEB high inside ``writedrv``) and PCHB falls, and it gives the smallest gap of each
+pair over the accesses. It also gives the slack from the last predecoded line of ``rowdec16`` at
+half supply to ACLK at half supply, in every access whose address changes.
+``tests/test_writepath.py`` holds the post script to synthetic waveforms.
+
+``make periphery`` runs the bench at the five corners with ``signoff sim`` through
+``study/periphery/writepath.py``. The table is ``study/periphery/writepath.csv``, made on commit
+``2577797``, where the five corners took 5.7 minutes side by side and 25.9 core-minutes, or
+about 5.2 core-minutes a corner for 190 ns. No cell was wrong at any corner.
+
+.. list-table:: Write path on the extracted blocks, smallest gap over the accesses (ps)
+   :header-rows: 1
+
+   * - Corner
+     - Bit errors
+     - W falls to WL falls
+     - WB rises to WL falls
+     - WL falls to drivers released
+     - Drivers released to PCHB falls
+     - WL falls to PCHB falls
+     - Last predecoded line to ACLK
+     - CLK to last predecoded line
+   * - tt
+     - 0
+     - 1144
+     - 952
+     - 1007
+     - 285
+     - 801
+     - 267
+     - 1335
+   * - ss
+     - 0
+     - 1556
+     - 1315
+     - 1353
+     - 374
+     - 1064
+     - 347
+     - 1754
+   * - ff
+     - 0
+     - 880
+     - 730
+     - 777
+     - 241
+     - 621
+     - 192
+     - 1078
+   * - sf
+     - 0
+     - 1303
+     - 1082
+     - 1143
+     - 264
+     - 863
+     - 204
+     - 1455
+   * - fs
+     - 0
+     - 1047
+     - 874
+     - 917
+     - 326
+     - 742
+     - 340
+     - 1245
+
+The end of every access keeps the designed order at every corner, with at least 729 ps from WB
+rising to WL falling and 241 ps from the release of the drivers to precharge. ACLK reaches the
+row gates 192 ps (ff) to 347 ps (ss) after the last predecoded line has settled. CLK to the last
+predecoded line includes the clock buffer of ``ctrl``, about 0.28 ns at tt. The order and the
+slack were not right in the first runs of the bench, whose tables were not kept. On commit
+``0668d3a``, with the inputs changed 0.3 ns after CLK, the registers took the next cycle's values
+at every corner, because CLK to CK alone was 0.28 ns at tt and 0.37 ns at ss on the extracted
+``ctrl``. On commit ``976a4a0``, with CE gated after the replica and PCHB timed from ctrl's own
+WDEB, PCHB fell 6 ps ahead of the drivers' release at sf and the slack was 611 to 1048 ps.
+
+The bench's cost sets the budget of the pattern bench (second architecture review, R2-4). The
+extracted write side simulates at about 1.6 core-seconds per ns of a 20 ns cycle with a 100 ps
+maximum step. The macro adds the sense, replica and trim blocks, so its calibration and
+24-cycle pattern, about 840 ns a corner, would take about 25 core-minutes a corner and two hours
+for the five corners, against 4 core-minutes a corner in the architecture's budget.
 
 Standby
 -------
@@ -528,11 +629,61 @@ it leaks into the well. The 66 nfets in NAND stacks with an inner node are not s
 whole block's current (175.2 pA at tt, 4567 pA at ff, 85 C) is within 1.1% of the sum. The off
 pfets of the WL and W drivers carry about two thirds of it.
 
-The periphery's budget is 50 nA at tt and 800 nA at ff, 85 C, for every block together.
-``rowdec16`` takes the fraction of it that its devices make of the periphery's estimated
-devices: 568 of 1061, with the blocks not built yet estimated at 9 (precharge), 48 (writedrv),
-216 (sense with output registers), 10 (replica), 60 (trimdelay) and 150 (ctrl). Its share is
-26.77 nA at tt and 428.3 nA at ff, 85 C, and its largest figure, 0.178 nA at tt and 4.62 nA
-at ff, 85 C, is far below it. With the hvt pfets no nfet had to be stacked or lengthened for
-standby, because an off nfet_01v8 of 0.42 um leaks only 11.4 pA at ff, 85 C. A regular pfet
-of the same size would leak 3138 pA there.
+The study covers ``ctrl``, ``precharge`` and ``writedrv`` in the same way, each in its own
+deck and held state (``benches/ctrl_standby.sp``, ``benches/precharge_standby.sp`` and
+``benches/writedrv_standby.sp``), and the sum agrees with each block's own current within 1%.
+The precharge pull-ups are on in standby and leak 2.6 fA themselves. The bitline leakage of the
+array that flows through them belongs to the array's budget. Half of the current of
+``writedrv`` at ff, 85 C enters from the bitlines, which in the macro are fed by the precharge.
+
+The periphery's budget is 50 nA at tt and 800 nA at ff, 85 C, for every block together. Each
+block takes the fraction of it that its devices make of the periphery's devices, counted from
+the netlists of the blocks built so far and estimated for the rest (216 for sense with its output
+registers, 10 for the replica and 60 for trimdelay), 1316 in all. The table gives the worst held
+state of each block (``study/periphery/standby.csv``, commit ``36aa9e8``).
+
+.. list-table:: Standby current of the periphery built so far
+   :header-rows: 1
+
+   * - Block
+     - Devices
+     - Worst state
+     - tt (pA)
+     - ff 85 C (pA)
+     - Share, tt / ff 85 C (nA)
+   * - ``rowdec16``
+     - 568
+     - address 9
+     - 177.9
+     - 4617
+     - 21.58 / 345.3
+   * - ``ctrl``
+     - 392
+     - DIN 55, WE 1
+     - 139.2
+     - 3095
+     - 14.89 / 238.3
+   * - ``precharge``
+     - 18
+     - standby
+     - 0.0026
+     - 0.0027
+     - 0.684 / 10.94
+   * - ``writedrv``
+     - 52
+     - D 00
+     - 24.68
+     - 838.8
+     - 1.976 / 31.61
+   * - periphery so far
+     - 1030
+     -
+     - 341.8
+     - 8551
+     - 50 / 800
+
+The periphery built so far uses 0.34 nA of its 50 nA at tt and 8.6 nA of its 800 nA at ff,
+85 C, which leaves 49.7 nA and 791 nA for sense, replica and trimdelay. In ``ctrl`` the eleven
+flip-flops carry more than half of the current. With the hvt
+pfets no nfet had to be stacked or lengthened for standby, because an off nfet_01v8 of 0.42 um
+leaks only 11.4 pA at ff, 85 C. A regular pfet of the same size would leak 3138 pA there.

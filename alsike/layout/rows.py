@@ -2,8 +2,8 @@
 
 import klayout.db as db
 
-from . import draw, tech
-from .gates import ROW_HEIGHT as H, TRACK_N, TRACK_P
+from . import draw, ports, tech
+from .gates import RAIL, ROW_HEIGHT as H, TRACK_N, TRACK_P
 from .via_stack import via_stack
 
 
@@ -49,6 +49,23 @@ class Row:
 
     def track(self, x0, x1, local, layer="met3", half=0.165):
         self.box(layer, min(x0, x1) - 0.165, local - half, max(x0, x1) + 0.165, local + half)
+
+
+def supply_straps(top, rails, straps, height, label=0.3):
+    """Vertical met2 straps, {net: (left, right)}, with the rails of every (row, first gate x) run
+    out to them on met1 and tied by one array of vias for each band of rails."""
+    bands = {"VDD": db.Region(), "VSS": db.Region()}
+    for row, start in rails:
+        for net, (low, high) in (("VSS", (0, RAIL)), ("VDD", (H - RAIL, H))):
+            a, b = sorted((row.y(low), row.y(high)))
+            draw.box(top, "met1", 0, a, start, b)
+            bands[net].insert(db.Box(0, tech.um(a), 1, tech.um(b)))
+    for net, (left, right) in straps.items():
+        draw.box(top, "met2", left, 0, right, height)
+        ports.label(top, "met2", net, (left, 0, right, label))
+        for band in bands[net].merged().each():
+            a, b = band.bbox().bottom / 1000, band.bbox().top / 1000
+            via_stack(top, "met1", "met2", (left, a, right, b))
 
 
 # Routing between gates in rows: a pin reaches a met3 track of its row (or of the

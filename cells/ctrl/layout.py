@@ -13,8 +13,7 @@ sys.path.insert(0, str(HERE))
 
 from alsike.layout import draw, gates, ports, tech  # noqa: E402
 from alsike.layout.gates import GATE_Y, RAIL, ROW_HEIGHT as H, TRACK_N  # noqa: E402
-from alsike.layout.rows import Pin, Router, Row  # noqa: E402
-from alsike.layout.via_stack import via_stack  # noqa: E402
+from alsike.layout.rows import Pin, Router, Row, supply_straps  # noqa: E402
 from control import BITS, PORTS, gate_instances  # noqa: E402
 from library import FILL  # noqa: E402
 
@@ -196,19 +195,7 @@ def build(path):
                 x0 = 0 if side == "left" else WIDTH - LABEL
                 ports.label(top, "met3", net, (x0, a, x0 + LABEL, b))
 
-    # supply straps, with every rail run out to them
-    bands = {"VDD": db.Region(), "VSS": db.Region()}
-    for row in rows:
-        for net, (low, high) in (("VSS", (0, RAIL)), ("VDD", (H - RAIL, H))):
-            a, b = sorted((row.y(low), row.y(high)))
-            draw.box(top, "met1", 0, a, REGISTERS_X, b)
-            bands[net].insert(db.Box(0, tech.um(a), 1, tech.um(b)))
-    for net, (left, right) in STRAPS.items():
-        draw.box(top, "met2", left, 0, right, ROWS * H)
-        ports.label(top, "met2", net, (left, 0, right, LABEL))
-        for band in bands[net].merged().each():
-            a, b = band.bbox().bottom / 1000, band.bbox().top / 1000
-            via_stack(top, "met1", "met2", (left, a, right, b))
+    supply_straps(top, [(row, REGISTERS_X) for row in rows], STRAPS, ROWS * H, LABEL)
 
     ports.check_labelled(top, PORTS)
     path.parent.mkdir(parents=True, exist_ok=True)

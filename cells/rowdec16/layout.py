@@ -10,11 +10,10 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parents[1]))
 sys.path.insert(0, str(HERE))
 
-from alsike.layout import draw, gates, ports, tech  # noqa: E402
-from alsike.layout.rows import Row  # noqa: E402
-from alsike.layout.gates import GATE_Y, RAIL, ROW_HEIGHT as H, TRACK_N  # noqa: E402
+from alsike.layout import draw, gates, ports  # noqa: E402
+from alsike.layout.rows import Row, supply_straps  # noqa: E402
+from alsike.layout.gates import GATE_Y, ROW_HEIGHT as H, TRACK_N  # noqa: E402
 from alsike.layout.strap_row import HEIGHT as STRAP_HEIGHT  # noqa: E402
-from alsike.layout.via_stack import via_stack  # noqa: E402
 from decoder import (BITS, LINE_NETS, PORTS, PREDECODE, REGISTER_ROWS, ROWS, STRAP_AFTER,  # noqa: E402
                      row_select)
 from library import DFF, DRIVER, FILL, NAND2, NAND3, WL_DRIVER  # noqa: E402
@@ -177,20 +176,7 @@ def build(path):
         x = lines[net]
         draw.box(top, "met4", x - 0.15, min(ys) - 0.165, x + 0.15, max(ys) + 0.165)
 
-    # supply straps, with every rail run out to them
-    top_y = row_base(ROWS - 1)[0] + H
-    bands = {"VDD": db.Region(), "VSS": db.Region()}
-    for row, start in rails:
-        for net, (low, high) in (("VSS", (0, RAIL)), ("VDD", (H - RAIL, H))):
-            a, b = sorted((row.y(low), row.y(high)))
-            draw.box(top, "met1", 0, a, start, b)
-            bands[net].insert(db.Box(0, tech.um(a), 1, tech.um(b)))
-    for net, (left, right) in STRAPS.items():
-        draw.box(top, "met2", left, 0, right, top_y)
-        ports.label(top, "met2", net, (left, 0, right, LABEL))
-        for band in bands[net].merged().each():
-            a, b = band.bbox().bottom / 1000, band.bbox().top / 1000
-            via_stack(top, "met1", "met2", (left, a, right, b))
+    supply_straps(top, rails, STRAPS, row_base(ROWS - 1)[0] + H, LABEL)
 
     ports.check_labelled(top, PORTS)
     path.parent.mkdir(parents=True, exist_ok=True)
