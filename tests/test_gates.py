@@ -162,10 +162,11 @@ def test_gate_layout_is_a_whole_number_of_columns_at_the_row_height(name):
 
 def test_gap_has_no_taps_and_keeps_the_rails():
     path = ROOT / "build" / "scratch" / "gap_test.gds"
-    drawn = gates.build(gates.gap(0.27), path)
+    gap = gates.gap(0.27)
+    gates.build(gap, path)
     layout = db.Layout()
     layout.read(str(path))
-    cell = layout.cell(drawn.cell.name)
+    cell = layout.cell(gap.name)
     assert db.Region(cell.begin_shapes_rec(tech.layer(layout, "tap"))).is_empty()
     assert db.Region(cell.begin_shapes_rec(tech.layer(layout, "met1"))).merged().count() == 2
     assert not db.Region(cell.begin_shapes_rec(tech.layer(layout, "nwell"))).is_empty()
