@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from . import draw, ports, tech
-from .gates import RAIL, ROW_HEIGHT as H, TRACK_N, TRACK_P
+from .gates import GATE_Y, RAIL, ROW_HEIGHT as H, TRACK_N, TRACK_P
 from .via_stack import via_stack
 
 
@@ -178,7 +178,7 @@ class Router:
             # a spine's via at the gate contacts' height would crowd the next gate's input
             if any(p.kind == "spine" and p.track_row == p.row for p in row_pins):
                 tracks.discard(1.81)
-            for track in sorted(tracks, key=lambda t: (abs(t - 1.745), t)):
+            for track in sorted(tracks, key=lambda t: (abs(t - GATE_Y), t)):
                 if self._free(row, track, x0, x1, net, anchor):
                     placed[row] = (track, x0, x1)
                     break
@@ -205,9 +205,10 @@ class Router:
             by_row.setdefault(self.edge_rows[net], [])
             candidates = [None]
             if len(by_row) > 1 or {"top", "bottom"} & set(edges):
-                ys = [self.rows[r].y(1.745) for r in by_row]
+                ys = [self.rows[r].y(GATE_Y) for r in by_row]
                 low = 0.0 if "bottom" in edges else min(ys) - 2
-                high = max(r.base for r in self.rows) + 3.485 if "top" in edges else max(ys) + 2
+                high = max(r.base for r in self.rows) + H if "top" in edges else max(ys) + 2
+
                 def length(bus):
                     total = 0.0
                     for row_pins in by_row.values():
@@ -248,7 +249,7 @@ class Router:
             if bus is not None:
                 ys = [self.rows[r].y(t) for r, (t, _, _) in placed.items()]
                 low = 0.0 if "bottom" in edges else min(ys) - PAD_HALF
-                high = max(r.base for r in self.rows) + 3.485 if "top" in edges else max(ys) + PAD_HALF
+                high = max(r.base for r in self.rows) + H if "top" in edges else max(ys) + PAD_HALF
                 draw.box(self.rows[0].top, "met4", bus - BUS_HALF, low, bus + BUS_HALF, high)
 
     def _draw_pin(self, pin, track):
@@ -260,13 +261,13 @@ class Router:
             target.via("met2", "met3", pin.x, track)
             return
         if pin.kind == "pad":
-            start = row.y(1.745)
-            row.via("met1", "met2", pin.x, 1.745)
+            start = row.y(GATE_Y)
+            row.via("met1", "met2", pin.x, GATE_Y)
         elif pin.kind == "met1":
             start = row.y(pin.y)
             row.via("met1", "met2", pin.x, pin.y)
         else:
-            local = min(max(track if pin.track_row == pin.row else 1.745, TRACK_N), TRACK_P)
+            local = min(max(track if pin.track_row == pin.row else GATE_Y, TRACK_N), TRACK_P)
             start = row.y(local)
             row.spine_via(pin.x, local, "met2")
         a, b = sorted((start, ty))

@@ -13,7 +13,7 @@ sys.path.insert(0, str(HERE))
 
 from alsike.layout import draw, gates, ports, tech  # noqa: E402
 from alsike.layout.gates import GATE_Y, RAIL, ROW_HEIGHT as H, TRACK_N  # noqa: E402
-from alsike.layout.rows import Pin, Router, Row, supply_straps  # noqa: E402
+from alsike.layout.rows import BUS_PITCH, Pin, Router, Row, supply_straps  # noqa: E402
 from control import BITS, PORTS, gate_instances  # noqa: E402
 from library import FILL  # noqa: E402
 
@@ -108,8 +108,9 @@ def build(path):
             else:
                 x += lookup[name].width
 
-    router = Router(rows, buses=[0.5, 1.2] + [REGISTERS_X + 0.3 + 0.7 * k for k in range(30)
-                                               if REGISTERS_X + 0.3 + 0.7 * k < WIDTH - 0.2], width=WIDTH)
+    # met4 lines over the straps, and on a pitch from the register column to the right edge
+    lines = [0.5, 1.2] + [x for x in (REGISTERS_X + 0.3 + BUS_PITCH * k for k in range(40)) if x < WIDTH - 0.2]
+    router = Router(rows, buses=lines, width=WIDTH)
     met3 = tech.layer(layout, "met3")
     for r in range(ROWS):
         band = db.Box(0, tech.um(r * H), tech.um(WIDTH), tech.um((r + 1) * H))
