@@ -26,7 +26,7 @@ LOGIC = {
     "precharge": load("precharge_logic", "cells/precharge/precharge.py"),
     "writedrv": load("writedrv_logic", "cells/writedrv/writedrv.py"),
 }
-DEVICE_COUNTS = {"rowdec16": 568, "ctrl": 388, "precharge": 18, "writedrv": 52}
+DEVICE_COUNTS = {"rowdec16": 568, "ctrl": 392, "precharge": 18, "writedrv": 52}
 
 MARGIN, VDD, StandbyError, Transistor = standby.MARGIN, standby.VDD, standby.StandbyError, standby.Transistor
 BLOCKS, CORNERS, RATIO, FLOOR = standby.BLOCKS, standby.CORNERS, standby.RATIO, standby.FLOOR
