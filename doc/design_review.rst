@@ -55,9 +55,13 @@ built yet" and the item stands in ``signoff/pending``.
      - medium
      - A fixed end-of-cycle order, with PCHB timed from a dummy WL at the far end of
        the rows. The pattern bench prints the gap.
-     - The dummy row on DWL is drawn in array16x8 (``doc/array.rst``). Not built yet:
-       ctrl, the pattern bench, and the schematic test that brings PCHB forward by 0, 100
-       and 200 ps.
+     - ``ctrl`` times PCHB from the far end of DWL and holds it until the write drivers are
+       released (``doc/periphery.rst``, section "ctrl"). The write-path bench on the extracted
+       blocks gives at least 598 ps from WL falling to PCHB falling and 218 ps from the
+       drivers' release to PCHB, at every corner (section "Write path"). ``tests/test_hazards.py``
+       brings PCHB 0, 100 and 200 ps forward after a write of 0 on the schematic at tt, and
+       every 0 is kept, 200 ps ahead included. Not built yet: the pattern bench, which prints
+       the gap in sign-off.
    * - 5
      - A mirror-biased delay needs 16 to 42 ns after CE rises to settle, but the first
        read after standby needs SAE about 1.5 ns after the edge.
@@ -157,11 +161,14 @@ built yet" and the item stands in ``signoff/pending``.
      - An internal access clock from a replica of the slowest register and predecode
        path, with one gate of margin, ends precharge and enables the row gates, RWL,
        DWL and the write drivers.
-     - In ``rowdec16`` only ACLK opens the WL gates and only WEN the W gates; the decode
-       bench prints the time from the clock edge to the last predecoded line (1.04 ns at
-       tt on the extracted block, ``doc/periphery.rst``). Not built yet: ctrl, which
-       makes ACLK from a copy of that path, the pattern bench that prints the slack, and
-       the schematic test that moves the enable 0, 100 and 200 ps earlier.
+     - ``ctrl`` makes ACLK from a replica of the ADDR register and a predecoded line, with a
+       NOR2 and the ACLK drivers after it, and only ACLK opens the row gates, DWL, the write
+       drivers and the end of precharge (``doc/periphery.rst``, section "ctrl"). On the
+       extracted blocks ACLK reaches the row gates 195 ps (ff) to 346 ps (ss) after the last
+       predecoded line (section "Write path"). ``tests/test_hazards.py`` moves ACLK 0, 100 and
+       200 ps earlier over cycles 10 to 13 on the schematic at tt, and every bit of w0 and w15
+       is kept. Not built yet: RWL, which waits for the read side, and the pattern bench that
+       prints the slack in sign-off.
    * - R2-2
      - With parallel binary-weighted starving devices the delay goes as 1/(a + 7 -
        code), so with 3 ns at code 7 the smallest step at ff is 52 to 64 ps.
@@ -186,10 +193,10 @@ built yet" and the item stands in ``signoff/pending``.
        retention bench writes only the corner words, and the budget is taken from a
        timed extracted transient once the write side exists.
      - Measured on the write-path bench (``doc/periphery.rst``, section "Write path"): the
-       extracted write side takes about 1.6 core-seconds per simulated ns, 25.9
+       extracted write side takes about 2.3 core-seconds per simulated ns, 36.1
        core-minutes for 190 ns at five corners. At that rate the macro's calibration and
-       24-cycle pattern, about 840 ns a corner, would take about 25 core-minutes a corner
-       and two hours for five corners, against 4 a corner in the budget. Still open: the
+       24-cycle pattern, about 840 ns a corner, would take at least 32 core-minutes a corner
+       and about 2.7 hours for five corners, against 4 a corner in the budget. Still open: the
        pattern bench must be cut (fewer cycles or corners in CI, a larger quiet step)
        before it can run in CI. The retention bench is not built yet.
    * - R2-5

@@ -482,8 +482,12 @@ half supply to ACLK at half supply, in every access whose address changes.
 
 ``make periphery`` runs the bench at the five corners with ``signoff sim`` through
 ``study/periphery/writepath.py``. The table is ``study/periphery/writepath.csv``, made on commit
-``2577797``, where the five corners took 5.7 minutes side by side and 25.9 core-minutes, or
-about 5.2 core-minutes a corner for 190 ns. No cell was wrong at any corner.
+``7791bbb``, where the five corners took 7.7 minutes side by side and 36.1 core-minutes, or
+about 7.2 core-minutes a corner for 190 ns. No cell was wrong at any corner. The deck sets
+chgtol to 0.1 fC, because at ngspice's default of 10 fC the error control never shortens a step
+on these small gates and the edges came out 60 to 130 ps late at a 100 ps maximum step. With it
+the edges agree with a fixed 10 ps step within 4 ps (the schematic at tt, in runs that were not
+kept), and the maximum step of 250 ps only bounds the quiet stretches.
 
 .. list-table:: Write path on the extracted blocks, smallest gap over the accesses (ps)
    :header-rows: 1
@@ -499,65 +503,93 @@ about 5.2 core-minutes a corner for 190 ns. No cell was wrong at any corner.
      - CLK to last predecoded line
    * - tt
      - 0
-     - 1144
-     - 952
-     - 1007
-     - 285
-     - 801
-     - 267
-     - 1335
+     - 1124
+     - 942
+     - 989
+     - 274
+     - 778
+     - 257
+     - 1319
    * - ss
      - 0
-     - 1556
-     - 1315
-     - 1353
-     - 374
-     - 1064
-     - 347
-     - 1754
+     - 1529
+     - 1291
+     - 1340
+     - 366
+     - 1060
+     - 346
+     - 1740
    * - ff
      - 0
-     - 880
-     - 730
-     - 777
-     - 241
-     - 621
-     - 192
-     - 1078
+     - 858
+     - 712
+     - 757
+     - 218
+     - 598
+     - 195
+     - 1047
    * - sf
      - 0
-     - 1303
+     - 1299
      - 1082
-     - 1143
-     - 264
-     - 863
-     - 204
-     - 1455
+     - 1128
+     - 260
+     - 858
+     - 205
+     - 1442
    * - fs
      - 0
-     - 1047
-     - 874
-     - 917
+     - 1022
+     - 863
+     - 906
+     - 305
+     - 734
      - 326
-     - 742
-     - 340
-     - 1245
+     - 1234
 
-The end of every access keeps the designed order at every corner, with at least 729 ps from WB
-rising to WL falling and 241 ps from the release of the drivers to precharge. ACLK reaches the
-row gates 192 ps (ff) to 347 ps (ss) after the last predecoded line has settled. CLK to the last
+The end of every access keeps the designed order at every corner, with at least 712 ps from WB
+rising to WL falling and 218 ps from the release of the drivers to precharge. ACLK reaches the
+row gates 195 ps (ff) to 346 ps (ss) after the last predecoded line has settled. CLK to the last
 predecoded line includes the clock buffer of ``ctrl``, about 0.28 ns at tt. The order and the
-slack were not right in the first runs of the bench, whose tables were not kept. On commit
+slack were not right in the first runs of the bench, made with the default chgtol, whose tables
+were not kept. On commit
 ``0668d3a``, with the inputs changed 0.3 ns after CLK, the registers took the next cycle's values
 at every corner, because CLK to CK alone was 0.28 ns at tt and 0.37 ns at ss on the extracted
 ``ctrl``. On commit ``976a4a0``, with CE gated after the replica and PCHB timed from ctrl's own
 WDEB, PCHB fell 6 ps ahead of the drivers' release at sf and the slack was 611 to 1048 ps.
 
 The bench's cost sets the budget of the pattern bench (second architecture review, R2-4). The
-extracted write side simulates at about 1.6 core-seconds per ns of a 20 ns cycle with a 100 ps
-maximum step. The macro adds the sense, replica and trim blocks, so its calibration and
-24-cycle pattern, about 840 ns a corner, would take about 25 core-minutes a corner and two hours
-for the five corners, against 4 core-minutes a corner in the architecture's budget.
+extracted write side simulates at about 2.3 core-seconds per ns. The macro adds the sense,
+replica and trim blocks, so its calibration and 24-cycle pattern, about 840 ns a corner, would
+take at least 32 core-minutes a corner and about 2.7 hours for the five corners, against 4
+core-minutes a corner in the architecture's budget.
+
+Hazard tests
+~~~~~~~~~~~~
+
+``tests/test_hazards.py`` runs two short decks of the schematic write path at tt, each first with
+the designed timing and then with one edge replayed by a PWL source from the designed waveform and
+moved earlier by 0, 100 and 200 ps. The decks set chgtol as the write-path deck does, and read the
+kit's models from a copy that keeps only the bins of our device sizes, which gives the same
+operating-point currents and capacitances and cuts the time to read the deck from about three
+minutes to seconds.
+
+The first deck writes 00 into w0 over FF and replays PCHB at the precharge row, while ctrl still
+sees its own PCHB (finding 4 of the design review). The designed PCHB falls 488 ps after WL0 and
+132 ps after the drivers' release. Brought forward by 200 ps it falls 64 ps before the release and
+still 289 ps after WL0, and every written 0 stays below 0.02 V, because the drivers hold the
+bitlines low until WL0 has fallen. The test requires the 0s with the designed timing and the 0 ps
+replay, and records the earlier edges.
+
+The second deck runs cycles 10 to 13 of the pattern (write w15 = AA, read w0, read w15, write w0 =
+01) from the registers as cycle 9 leaves them (second architecture review, R2-1), and replays
+ACLK everywhere it is used with its rising edges 0, 100 and 200 ps earlier. The designed ACLK rises
+677 to 703 ps after CLK. Every bit of w0 and w15 is kept at every shift, and the stored 0 nearest
+to flipping reaches 0.30 V in a read. Shifts of up to 650 ps, in runs of the same deck outside the test that were not kept, flipped no
+bit either: with ACLK 650 ps early, bit 0 of w0 dipped to 1.25 V in cycle 11, because row 15 pulled
+BL0 low with precharge off, and the write drivers never turned on. Neither review finding's
+failure shows at tt, so the tests hold the designed timing and show its margin. The two tests take
+277 s of wall time and 366 core-seconds on two cores.
 
 Standby
 -------
