@@ -52,9 +52,9 @@ With the default, three quarters of the tt figure is gmin.
 The standby bench of the macro measures a current of the same kind and will follow the same
 rule, with its own rerun at a lower gmin.
 
-The leakage decks of the periphery (``benches/device_leakage.sp`` and
-``benches/rowdec16_standby.sp``) set gmin to 1e-18 S, and ``tests/test_standby.py`` reruns
-them at a tenth of it in the same way.
+The leakage decks of the periphery (``benches/device_leakage.sp`` and the standby deck of each
+block) set gmin to 1e-18 S, and ``tests/test_standby.py`` reruns the device deck and the decks of
+``rowdec16`` and ``ctrl`` at tt at a tenth of it in the same way.
 
 Periphery benches
 -----------------
@@ -79,9 +79,11 @@ Periphery benches
      - the extracted ``ctrl``, ``rowdec16``, ``precharge`` and ``writedrv`` around the extracted
        ``array16x8``, at every corner, for ``make periphery``; its post script is
        ``alsike/measure/writepath.py``
-   * - ``benches/device_leakage.sp``, ``benches/rowdec16_standby.sp``
-     - the off leakage of each device kind, and the standby current of the schematic
-       ``rowdec16``, for ``study/periphery/standby.py``
+   * - ``benches/device_leakage.sp``, ``benches/rowdec16_standby.sp``,
+       ``benches/ctrl_standby.sp``, ``benches/precharge_standby.sp``,
+       ``benches/writedrv_standby.sp``
+     - the off leakage of each device kind, and the standby current of each schematic
+       block, for ``study/periphery/standby.py``
 
 The three decode decks are typed out by ``benches/decode.py``, and the write-path deck by
 ``benches/writepath.py``. They are design aids that no row of the specification uses, so ``signoff run`` lists them as not run, and ``signoff sim``

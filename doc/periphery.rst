@@ -1,11 +1,13 @@
 Periphery
 =========
 
-The periphery of ``sram16x8`` is built from the gate primitives of ``alsike``. The first
-block is the row decoder ``rowdec16``, which takes the address at the rising edge of the
-buffered clock and drives WL, W and WB of the 16 rows of ``array16x8``. Precharge, write
-drivers, sense, the replica periphery, the trim delay and the control block follow, and are
-listed in ``signoff/pending`` until they exist.
+The periphery of ``sram16x8`` is built from the gate primitives of ``alsike``. The row decoder
+``rowdec16`` takes the address at the rising edge of the buffered clock and drives WL, W and WB
+of the 16 rows of ``array16x8``. The control block ``ctrl`` buffers the clock, registers the
+other inputs and times every access, ``precharge`` holds the bitlines at VDD between accesses,
+and ``writedrv`` drives them in a write. The read side (sense, the replica periphery and the
+trim delay, with the read pulse and RWL in ``ctrl``) is listed in ``signoff/pending`` until it
+exists.
 
 Gate primitives
 ---------------
@@ -291,7 +293,10 @@ is specified. The table is ``study/periphery/wl_timing.csv``, made by
 
 The rise times are from 10% to 90% of VDD at the selected row, and the WB dip is the deepest
 fall of WB below VDD on a row that is not written. WL[0] rose the slowest of the 16 rows at
-every corner, about 15 ps slower than WL[15] at tt, and the cause was not looked into.
+every corner, about 15 ps slower than WL[15] at tt, and the cause was not looked into. These runs
+used ngspice's default chgtol, which on the write path put the edges 60 to 130 ps late at a
+100 ps maximum step (section "Write path"). The decode deck's 50 ps step was not rechecked with
+the smaller chgtol, so its times may be late by a similar amount.
 
 The clock edge to the last predecoded line takes most of the decoder's part of the access
 time, and the control block must raise ACLK after it, from a copy of the register and
