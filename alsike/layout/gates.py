@@ -421,21 +421,24 @@ class _Builder:
         return Drawn(self.cell, self.width, self.ports)
 
 
-def _draw_inv(b):
+def _draw_fingers(b, bands=("n", "p")):
+    """Parallel columns from the rails to Y, one gate line each: the inverter, or the pull-up with its pfets alone."""
+    tracks = {"n": TRACK_N, "p": TRACK_P}
     for c in range(len(b.columns)):
-        b.to_rail("n", b.columns[c].stripe("n", "left"))
-        b.to_rail("p", b.columns[c].stripe("p", "left"))
-        b.strap(c)
-        b.mcon(b.columns[c].strap_x("n"), TRACK_N)
-        b.mcon(b.columns[c].strap_x("p"), TRACK_P)
+        for band in bands:
+            b.to_rail(band, b.columns[c].stripe(band, "left"))
+            b.mcon(b.columns[c].strap_x(band), tracks[band])
+        if len(bands) == 2:
+            b.strap(c)
     last = len(b.columns) - 1
-    pads = [b.gate_pad(c, "A" if c == 0 else f"A{c}") for c in range(len(b.columns))]
+    pads = [b.gate_pad(c, "A" if c == 0 else f"A{c}", bands=bands) for c in range(len(b.columns))]
     for c in range(1, len(b.columns)):
         del b.ports[f"A{c}"]
     if last:
+        joined, track = bands[0], tracks[bands[0]]
         b.box("met1", pads[0][0], pads[0][1], pads[-1][2], pads[-1][3])
-        b.box("met1", b.columns[0].strap_x("n") - 0.145, TRACK_N - 0.115, b.columns[last].strap_x("n") + 0.145,
-              TRACK_N + 0.115)
+        b.box("met1", b.columns[0].strap_x(joined) - 0.145, track - 0.115, b.columns[last].strap_x(joined) + 0.145,
+              track + 0.115)
     b.port("Y", "met1", b.spine(last))
 
 
@@ -512,23 +515,8 @@ def _draw_tg(b):
     b.gate_pad(1, "ENB", bands=("p",))
 
 
-def _draw_pullup(b):
-    for c in range(len(b.columns)):
-        b.to_rail("p", b.columns[c].stripe("p", "left"))
-        b.mcon(b.columns[c].strap_x("p"), TRACK_P)
-    last = len(b.columns) - 1
-    pads = [b.gate_pad(c, "A" if c == 0 else f"A{c}", bands=("p",)) for c in range(len(b.columns))]
-    for c in range(1, len(b.columns)):
-        del b.ports[f"A{c}"]
-    if last:
-        b.box("met1", pads[0][0], pads[0][1], pads[-1][2], pads[-1][3])
-        b.box("met1", b.columns[0].strap_x("p") - 0.145, TRACK_P - 0.115, b.columns[last].strap_x("p") + 0.145,
-              TRACK_P + 0.115)
-    b.port("Y", "met1", b.spine(last))
-
-
-_DRAW = {"fill": lambda b: None, "inv": _draw_inv, "nand2": _draw_nand2, "nand3": _draw_nand3, "nor2": _draw_nor2,
-         "tg": _draw_tg, "pullup": _draw_pullup}
+_DRAW = {"fill": lambda b: None, "inv": _draw_fingers, "nand2": _draw_nand2, "nand3": _draw_nand3,
+         "nor2": _draw_nor2, "tg": _draw_tg, "pullup": lambda b: _draw_fingers(b, bands=("p",))}
 
 
 def draw_gate(layout, gate, labels=True):

@@ -1,6 +1,5 @@
 """Post script of the decode bench: which row lines rose in each cycle, and the WL edge times."""
 
-import importlib.util
 import math
 import os
 import sys
@@ -8,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[2]
+from .bench import script as bench_script
+
 LOW = 0.1            # V, the most that an unselected WL or W may reach
 HIGH = 0.9           # of VDD, the least that a selected line must reach
 # WB of a row that is not written may dip this far below VDD. A falling WL in the
@@ -22,10 +22,7 @@ class DecodeError(ValueError):
 
 
 def schedule():
-    spec = importlib.util.spec_from_file_location("decode_bench", ROOT / "benches" / "decode.py")
-    bench = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(bench)
-    return bench
+    return bench_script("decode")
 
 
 def load(path, probes):

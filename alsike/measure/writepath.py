@@ -1,15 +1,14 @@
 """Post script of the write-path bench: bit errors at the end of every cycle, the end-of-cycle order of W, WL,
 the write drivers and PCHB, and the slack from the predecoded lines to the access clock."""
 
-import importlib.util
 import math
 import os
 import sys
 from pathlib import Path
 
+from .bench import script as bench_script
 from .decode import DecodeError, crossing, load
 
-ROOT = Path(__file__).resolve().parents[2]
 SAMPLE_BEFORE_EDGE = 0.5   # ns; Q is read this long before the next rising edge
 
 
@@ -18,10 +17,7 @@ class WritePathError(ValueError):
 
 
 def schedule():
-    spec = importlib.util.spec_from_file_location("writepath_bench", ROOT / "benches" / "writepath.py")
-    bench = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(bench)
-    return bench
+    return bench_script("writepath")
 
 
 def flattened(probe):
