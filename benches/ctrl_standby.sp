@@ -5,7 +5,6 @@ ctrl standby supply current
 .param din = 0
 .param we = 0
 .param ta = 0
-.temp 27
 
 * The default gmin of 1e-12 S would add 1.8 pA at each reversed junction,
 * more than an off nfet leaks at tt, so gmin is set far below the currents
@@ -44,9 +43,9 @@ xctrl clk ce we din0 din1 din2 din3 din4 din5 din6 din7 dwlf ck aclk wen dwl pch
 * held register state
 * With CK low the slave latches of the data, WE and toggle registers are closed
 * and keep the value last taken, which for the data and WE is the value still on
-* their inputs, and with CE low the toggle register takes TA back. The follow register is clocked by CKN, so its
-* master latch is the closed one, and it holds TA from the last falling edge.
-* A DC solution exists for either value of each latch, so the nodeset picks it.
+* their inputs, and with CE low the toggle register takes TA back. The follow latch
+* is open while CK is low, so TB is TA and needs no nodeset.
+* A DC solution exists for either value of each closed latch, so the nodeset picks it.
 .nodeset v(xctrl.xregd0.s)={vdd * (1 - d0)} v(d0)={vdd * d0} v(xctrl.xregd0.x2)={vdd * (1 - d0)}
 .nodeset v(xctrl.xregd1.s)={vdd * (1 - d1)} v(d1)={vdd * d1} v(xctrl.xregd1.x2)={vdd * (1 - d1)}
 .nodeset v(xctrl.xregd2.s)={vdd * (1 - d2)} v(d2)={vdd * d2} v(xctrl.xregd2.x2)={vdd * (1 - d2)}
@@ -57,7 +56,6 @@ xctrl clk ce we din0 din1 din2 din3 din4 din5 din6 din7 dwlf ck aclk wen dwl pch
 .nodeset v(xctrl.xregd7.s)={vdd * (1 - d7)} v(d7)={vdd * d7} v(xctrl.xregd7.x2)={vdd * (1 - d7)}
 .nodeset v(xctrl.xregwe.s)={vdd * (1 - we)} v(xctrl.weq)={vdd * we} v(xctrl.xregwe.x2)={vdd * (1 - we)}
 .nodeset v(xctrl.xtoggle.s)={vdd * (1 - ta)} v(xctrl.ta)={vdd * ta} v(xctrl.xtoggle.x2)={vdd * (1 - ta)}
-.nodeset v(xctrl.xfollow.m)={vdd * ta} v(xctrl.xfollow.mb)={vdd * (1 - ta)} v(xctrl.xfollow.x1)={vdd * ta}
 
 .control
 set num_threads=1

@@ -2,7 +2,6 @@ precharge standby supply current
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/netlist/precharge.spice
 .param vdd = 1.8
-.temp 27
 
 * The pull-ups are on in standby and leak next to nothing themselves, so gmin
 * is set far below the currents measured in the other blocks.

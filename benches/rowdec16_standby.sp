@@ -3,7 +3,6 @@ rowdec16 standby supply current
 .include ../build/netlist/rowdec16.spice
 .param vdd = 1.8
 .param addr = 0
-.temp 27
 
 * The default gmin of 1e-12 S would add 1.8 pA at each reversed junction,
 * which over the block's hundreds of devices is more than its whole standby

@@ -3,7 +3,6 @@ writedrv standby supply current
 .include ../build/netlist/writedrv.spice
 .param vdd = 1.8
 .param din = 0
-.temp 27
 
 * The default gmin of 1e-12 S would add 1.8 pA at each reversed junction,
 * more than an off nfet leaks at tt, so gmin is set far below the currents

@@ -28,16 +28,19 @@ REGISTER_DELAY = 3
 
 
 class UnitDelay:
-    """Every gate switches one step after its inputs, a flip-flop three steps after its clock rises."""
+    """Every gate and latch switches one step after its inputs, a flip-flop three steps after its clock rises.
+
+    registers gives the starting Q of flip-flops and latches by instance. The levels that the gates then settle
+    to stand for the operating point."""
 
     def __init__(self, inputs, registers):
         self.gates = control.gate_instances()
         self.level = {"VDD": 1, "VSS": 0, **inputs}
         for name, gate, nets in self.gates:
-            if gate.kind == "dff":
+            if gate.kind in ("dff", "latch"):
                 q = registers.get(name, 0)
                 self.level[nets["Q"]], self.level[nets["QB"]] = q, 1 - q
-        for net in {n["Y"] for _, g, n in self.gates if g.kind != "dff"}:
+        for net in {n["Y"] for _, g, n in self.gates if "Y" in n}:
             self.level.setdefault(net, 0)
         # the starting levels settle before any clock edge counts
         self.time, self.events, self.pending, self.capture = 0, [], [], False
@@ -49,6 +52,11 @@ class UnitDelay:
         new = {}
         for name, gate, nets in self.gates:
             if gate.kind == "dff":
+                continue
+            if gate.kind == "latch":
+                q = self.level[nets["Q"]] if self.level[nets["CK"]] else self.level[nets["D"]]
+                if q != self.level[nets["Q"]] or q == self.level[nets["QB"]]:
+                    new[nets["Q"]], new[nets["QB"]] = q, 1 - q
                 continue
             value = FUNCTIONS[gate.kind]({port: self.level[net] for port, net in nets.items()})
             if value != self.level[nets["Y"]]:
@@ -149,8 +157,30 @@ def test_replica_toggles_only_in_an_access():
     assert levels == [(0, 0, False), (1, 1, True), (0, 0, True), (0, 0, False), (0, 0, False), (1, 1, True)]
 
 
+@pytest.mark.parametrize("ta, tb", [(0, 1), (1, 0), (1, 1)])
+@pytest.mark.parametrize("we", [0, 1])
+def test_any_start_with_clk_low_keeps_the_row_closed(ta, tb, we):
+    # the registers as an operating point may leave them, TA and TB unequal included
+    inputs = {"CLK": 0, "CE": 0, "WE": we, "DWLF": 0, **{f"DIN[{b}]": 1 for b in range(control.BITS)}}
+    model = UnitDelay(inputs, {"xtoggle": ta, "xfollow": tb, "xregwe": we})
+    assert [model.level[net] for net in ("TB", "ACLK", "WEN", "DWL", "WDE")] == [ta, 0, 0, 0, 0]
+    rise, _ = cycle(model, ce=0, we=we)
+    assert all(not (net in ("ACLK", "WEN", "DWL", "WDE") and value) for when, net, value in model.events)
+
+
+def test_follow_latch_holds_while_clk_is_high():
+    model = fresh()
+    cycle(model, ce=0, we=0)
+    model.drive(CE=1)
+    model.drive(CLK=1)
+    assert (model.level["TA"], model.level["TB"], model.level["ACLK"]) == (1, 0, 1)
+    model.drive(CLK=0)
+    assert (model.level["TA"], model.level["TB"], model.level["ACLK"]) == (1, 1, 0)
+
+
 def test_device_count():
-    assert control.device_count() == 392
+    # ten input registers with four hold inverters each, the follow latch and the gates
+    assert control.device_count() == 462
 
 
 def test_committed_schematic_is_the_scripts_output(tmp_path, monkeypatch):

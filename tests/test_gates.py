@@ -110,6 +110,62 @@ def test_transmission_gate_passes_only_when_enabled():
         assert settle(tg, {"A": data, "EN": 0, "ENB": 1}).get("B") is None
 
 
+def clocked(gate, levels, inputs):
+    """Levels of a flip-flop or latch after inputs, by its parts: an inverter drives Y, a closed
+    transmission gate drives B from A, and an open one leaves B as it was."""
+    levels = {**levels, **inputs}
+    for _ in range(4 * len(gate.parts)):
+        for _, part, nets in gate.parts:
+            if part.kind == "inv" and nets["A"] in levels:
+                levels[nets["Y"]] = 1 - levels[nets["A"]]
+            elif part.kind == "tg" and levels.get(nets["EN"]) == 1 and nets["A"] in levels:
+                levels[nets["B"]] = levels[nets["A"]]
+    return levels
+
+
+@pytest.mark.parametrize("gate", [gates.dff(), gates.dff(hold=4)])
+def test_flip_flop_takes_d_only_at_the_rising_edge(gate):
+    for data in (0, 1):
+        levels = clocked(gate, {}, {"CK": 0, "D": 1 - data})
+        levels = clocked(gate, levels, {"CK": 1})
+        levels = clocked(gate, levels, {"CK": 0, "D": data})
+        assert levels["Q"] == 1 - data
+        levels = clocked(gate, levels, {"CK": 1})
+        assert (levels["Q"], levels["QB"]) == (data, 1 - data)
+        levels = clocked(gate, levels, {"D": 1 - data})
+        assert levels["Q"] == data
+
+
+def test_latch_follows_d_while_ck_is_low_and_holds_while_it_is_high():
+    latch = gates.latch()
+    for data in (0, 1):
+        levels = clocked(latch, {}, {"CK": 0, "D": data})
+        assert (levels["Q"], levels["QB"]) == (data, 1 - data)
+        levels = clocked(latch, levels, {"CK": 1})
+        levels = clocked(latch, levels, {"D": 1 - data})
+        assert (levels["Q"], levels["QB"]) == (data, 1 - data)
+        levels = clocked(latch, levels, {"CK": 0})
+        assert levels["Q"] == 1 - data
+
+
+def test_hold_delay_is_an_even_chain_in_front_of_the_master():
+    gate = gates.dff(wp=0.63, hold=4)
+    assert gate.name == "dff_n420_p630_h4" and gates.dff_hold(gate) == 4
+    assert gate.width == gates.dff(wp=0.63).width + 4
+    chain = [(instance, nets["A"], nets["Y"]) for instance, part, nets in gate.parts if instance.startswith("H")]
+    assert chain == [("H0", "D", "DH1"), ("H1", "DH1", "DH2"), ("H2", "DH2", "DH3"), ("H3", "DH3", "DH4")]
+    master = next(nets for instance, _, nets in gate.parts if instance == "TM")
+    assert master["A"] == "DH4"
+    assert [nets for _, _, nets in gate.parts if "D" in nets.values()] == [
+        {"A": "D", "Y": "DH1", "VDD": "VDD", "VSS": "VSS"}]
+
+
+@pytest.mark.parametrize("hold", [-2, 1, 3])
+def test_odd_or_negative_hold_delay_fails(hold):
+    with pytest.raises(GateError, match=f"even count of inverters, not {hold}"):
+        gates.dff(hold=hold)
+
+
 def test_inverter_fingers_repeat_the_device_pair():
     inv = gates.inverter(wp=0.63, fingers=3)
     assert [t.name for t in inv.transistors] == ["N0", "P0", "N1", "P1", "N2", "P2"]

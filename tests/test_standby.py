@@ -2,6 +2,7 @@
 
 import csv
 import importlib.util
+import re
 import shutil
 from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
@@ -26,7 +27,7 @@ LOGIC = {
     "precharge": load("precharge_logic", "cells/precharge/precharge.py"),
     "writedrv": load("writedrv_logic", "cells/writedrv/writedrv.py"),
 }
-DEVICE_COUNTS = {"rowdec16": 568, "ctrl": 392, "precharge": 18, "writedrv": 52}
+DEVICE_COUNTS = {"rowdec16": 600, "ctrl": 462, "precharge": 18, "writedrv": 52}
 
 MARGIN, VDD, StandbyError, Transistor = standby.MARGIN, standby.VDD, standby.StandbyError, standby.Transistor
 BLOCKS, CORNERS, RATIO, FLOOR = standby.BLOCKS, standby.CORNERS, standby.RATIO, standby.FLOOR
@@ -397,6 +398,43 @@ def test_classify_refuses_a_bulk_off_its_rail():
     device = Transistor("xdec.xm", "pfet_01v8_hvt", 0.42, 0.15, "y", "a", "vdd", "nw", 1)
     with pytest.raises(StandbyError, match="bulk"):
         standby.classify([device], {"y": 0.0, "a": 1.8, "vdd": 1.8, "nw": 1.7})
+
+
+# deck text
+
+def temperatures(text):
+    return re.findall(r"^\.temp (\S+)$", text, flags=re.MULTILINE | re.IGNORECASE)
+
+
+@pytest.mark.parametrize("name", list(BLOCKS))
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_runner_sets_the_corner_temperature(name, corner):
+    block = BLOCKS[name]
+    label = next(iter(block.states))
+    text = standby.deck_text(block.deck, corner, "kit.lib.spice", block.states[label], 1e-18, block.netlist)
+    _, temperature = CORNERS[corner]
+    assert temperatures(text) == [f"{temperature:g}"]
+    lines = text.splitlines()
+    assert lines[lines.index(f".temp {temperature:g}") - 1].startswith(".lib kit.lib.spice ")
+
+
+def test_every_run_holds_one_temperature(runs):
+    folders = sorted((runs["root"] / "nominal").iterdir())
+    assert len(folders) == len(CORNERS) * (1 + sum(len(block.states) for block in BLOCKS.values()))
+    for folder in folders:
+        corner = folder.name.rsplit("_", 1)[1]
+        _, temperature = CORNERS[corner]
+        assert temperatures((folder / "run.sp").read_text()) == [f"{temperature:g}"], folder.name
+
+
+@pytest.mark.parametrize("line", [".temp 27", ".TEMP 85"])
+def test_block_deck_with_its_own_temperature_fails(tmp_path, line):
+    text = BLOCKS["ctrl"].deck.read_text().splitlines()
+    text.insert(2, line)
+    deck = tmp_path / "ctrl_standby.sp"
+    deck.write_text("\n".join(text) + "\n")
+    with pytest.raises(StandbyError, match="own .temp"):
+        standby.deck_text(deck, "tt", "kit.lib.spice", BLOCKS["ctrl"].states["d00"])
 
 
 # readers

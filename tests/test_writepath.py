@@ -88,7 +88,21 @@ class Waves:
 
 
 def measure(waves):
-    return writepath.measure(waves, BENCH, VDD)
+    """Bit errors and figures of a run that passes every other check."""
+    errors, figures, failures = writepath.measure(waves, BENCH, VDD)
+    assert failures == []
+    return errors, figures
+
+
+def failures(waves):
+    return writepath.measure(waves, BENCH, VDD)[2]
+
+
+def write_run(folder, waves):
+    """The bench's waveform file, every 20th sample (200 ps) to keep it small."""
+    names = ["time", *BENCH.probes()]
+    table = np.column_stack([waves[name][::20] for name in names])
+    np.savetxt(folder / BENCH.WAVES, table, header=" ".join(names), comments="")
 
 
 # bit errors
@@ -154,8 +168,43 @@ def test_w_falling_after_wl_gives_a_negative_gap():
 def test_missing_precharge_edge_fails():
     waves = Waves()
     waves.edges["v(pchb)"] = [(0.0, 0)]
-    with pytest.raises(writepath.WritePathError, match="pchb"):
-        measure(waves.sampled())
+    found = failures(waves.sampled())
+    assert "cycle 1: no falling edge of pchb before the next cycle" in found
+
+
+def test_gaps_come_from_the_accesses_that_have_every_edge():
+    waves = Waves()
+    fall = BENCH.PERIOD * 0.5e-9
+    waves.move(f"v(wl{BENCH.CYCLES[7][2]})", 7, fall + 0.9e-9, 3 * BENCH.PERIOD * 1e-9)
+    waves.move(f"v(w{BENCH.CYCLES[2][2]})", 2, fall + 0.3e-9, fall + 0.7e-9)
+    errors, figures, found = writepath.measure(waves.sampled(), BENCH, VDD)
+    assert found == ["cycle 7: no falling edge of wl before the next cycle"]
+    assert errors == []
+    assert figures["gap_w_wl_ps"] == pytest.approx(200, abs=2)
+    assert figures["idle_line_max_mv"] == 0
+
+
+def test_bit_errors_are_printed_before_a_missing_edge_fails(tmp_path, monkeypatch, capsys):
+    # row 0 holds 0x55 through cycle 3, so column 0 is a 1 when cycle 2 ends
+    waves = Waves()
+    fall = BENCH.PERIOD * 0.5e-9
+    waves.move(f"v(wl{BENCH.CYCLES[7][2]})", 7, fall + 0.9e-9, 3 * BENCH.PERIOD * 1e-9)
+    end = BENCH.edge(3) * 1e-9
+    write_run(tmp_path, waves.sampled({"v(xarray.xr0c0.q)": (end - 1e-9, end - 0.2e-9, 0.0)}))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert writepath.main() == 1
+    out, err = capsys.readouterr()
+    assert out.startswith("error: cycle 2, row 0, column 0: Q = 0.000 V\nerrors = 1\n")
+    assert "cycle 7: no falling edge of wl before the next cycle" in err
+
+
+def test_clean_run_passes_through_main(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, Waves().sampled())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert writepath.main() == 0
+    out, err = capsys.readouterr()
+    assert "errors = 0\n" in out and "idle_line_max_mv = 0\n" in out and "idle_wb_min_mv = 1800\n" in out
+    assert err == ""
 
 
 # access-clock slack
@@ -166,6 +215,70 @@ def test_slack_is_the_least_over_cycles_in_either_order(early):
     waves.move("v(aclk)", early, 1.0e-9, 0.45e-9)
     _, figures = measure(waves.sampled())
     assert figures["slack_aclk_ps"] == pytest.approx(-50, abs=2)
+
+
+# row lines while no access runs
+
+def test_idle_windows_are_the_start_and_every_cycle_with_ce_low():
+    cycles = [(1, 1, 0, 0), (0, 1, 3, 0), (1, 0, 3, 0), (0, 0, 5, 0)]
+    assert writepath.idle_windows(cycles, [10, 30, 50, 70], 20) == [(0.0, 10), (30, 50), (70, 90)]
+
+
+def test_clean_run_holds_every_line_at_its_rail():
+    _, figures = measure(Waves().sampled())
+    assert figures["idle_line_max_mv"] == 0
+    assert figures["idle_wb_min_mv"] == pytest.approx(1e3 * VDD)
+
+
+def test_middle_row_selected_for_two_nanoseconds_in_a_cycle_with_ce_low_fails():
+    waves = Waves()
+    waves.add("v(wl7)", 15e-9, 1, 17e-9, 0)
+    found = failures(waves.sampled())
+    assert len(found) == 1 and found[0].startswith("WL7 at 1800 mV at 15.0")
+
+
+def test_first_row_selected_at_the_start_fails():
+    waves = Waves()
+    waves.edges["v(wl0)"][0] = (0.0, 1)
+    waves.add("v(wl0)", 1e-9, 0)
+    assert failures(waves.sampled()) == ["WL0 at 1800 mV at 0.000 ns while no access runs, limit 180 mV"]
+
+
+@pytest.mark.parametrize("probe, name", [("v(dwl)", "DWL"), ("v(wde)", "WDE")])
+def test_dummy_row_and_driver_enable_raised_before_the_first_access_fail(probe, name):
+    start = BENCH.edge(0) * 1e-9 + 12e-9
+    found = failures(Waves().sampled({probe: (start, start + 1e-9, VDD)}))
+    assert len(found) == 1 and found[0].startswith(f"{name} at 1800 mV")
+
+
+@pytest.mark.parametrize("probe, level, fails", [
+    ("v(w3)", IDLE_LOW := 0.1 * VDD, True), ("v(w3)", IDLE_LOW + 1e-3, True), ("v(w3)", IDLE_LOW - 1e-3, False),
+    ("v(wb3)", IDLE_HIGH := 0.9 * VDD, True), ("v(wb3)", IDLE_HIGH - 1e-3, True),
+    ("v(wb3)", IDLE_HIGH + 1e-3, False)])
+def test_limits_at_ten_and_ninety_percent_of_supply(probe, level, fails):
+    waves = Waves().sampled({probe: (20e-9, 22e-9, level)})
+    _, figures, found = writepath.measure(waves, BENCH, VDD)
+    name = "idle_line_max_mv" if probe.startswith("v(w3") else "idle_wb_min_mv"
+    assert figures[name] == pytest.approx(1e3 * level)
+    assert bool(found) == fails
+
+
+@pytest.mark.parametrize("first, second", [(0.5, 0.8), (0.8, 0.5)])
+def test_highest_low_line_and_lowest_wb_whichever_comes_first(first, second):
+    waves = Waves().sampled({"v(wl2)": (14e-9, 15e-9, first), "v(w9)": (25e-9, 26e-9, second),
+                             "v(wb4)": (14e-9, 15e-9, VDD - first), "v(wb11)": (25e-9, 26e-9, VDD - second)})
+    _, figures, found = writepath.measure(waves, BENCH, VDD)
+    assert figures["idle_line_max_mv"] == pytest.approx(800)
+    assert figures["idle_wb_min_mv"] == pytest.approx(1e3 * (VDD - 0.8))
+    assert [message.split()[0] for message in found] == ["WL2", "W9", "WB4", "WB11"]
+
+
+def test_a_line_left_out_of_the_waveforms_fails():
+    waves = Waves().sampled()
+    del waves["v(wde)"]
+    with pytest.raises(writepath.WritePathError, match=r"no v\(wde\) in the waveforms"):
+        writepath.measure(waves, BENCH, VDD)
+    assert writepath.idle_lines(waves, [(0.0, 1e-9)], BENCH.ROWS, VDD) == ({}, ["no v(wde) in the waveforms"])
 
 
 # inputs

@@ -1,4 +1,4 @@
-"""Logic gates at one row height: inverter, NAND2, NAND3, NOR2, transmission gate, pull-up and D flip-flop."""
+"""Logic gates at one row height: inverter, NAND2, NAND3, NOR2, transmission gate, pull-up, D latch and D flip-flop."""
 
 from dataclasses import dataclass, field
 
@@ -191,16 +191,46 @@ DFF_PARTS = (
 DFF_COLUMNS = 15
 
 
-def dff(wn=0.42, wp=0.42, nmodel="nfet_01v8", pmodel="pfet_01v8_hvt"):
-    """Master-slave D flip-flop of transmission gates, taking D at the rising edge of CK."""
+def dff(wn=0.42, wp=0.42, nmodel="nfet_01v8", pmodel="pfet_01v8_hvt", hold=0):
+    """Master-slave D flip-flop of transmission gates, taking D at the rising edge of CK.
+
+    hold inverters, an even count, delay D in front of the master, so that an input that changes
+    right after the edge reaches the master only once it has closed."""
+    if hold < 0 or hold % 2:
+        raise GateError(f"a flip-flop's hold delay is an even count of inverters, not {hold}")
     inv = inverter(wn, wp, 1, nmodel, pmodel)
     tg = tgate(wn, wp, nmodel, pmodel)
     parts = []
+    chain = ["D", *(f"DH{k}" for k in range(1, hold + 1))]
+    for k in range(hold):
+        parts.append((f"H{k}", inv, {"A": chain[k], "Y": chain[k + 1], "VDD": "VDD", "VSS": "VSS"}))
     for instance, kind, _, nets in DFF_PARTS:
         part = inv if kind == "inv" else tg
+        nets = {port: chain[-1] if net == "D" else net for port, net in nets.items()}
         parts.append((instance, part, {**nets, "VDD": "VDD", "VSS": "VSS"}))
-    return Gate("dff", _name("dff", wn, wp, 0.15, 0.15, nmodel, pmodel), ("D", "CK", "Q", "QB", "VDD", "VSS"),
-                parts=tuple(parts), columns=DFF_COLUMNS)
+    name = _name("dff", wn, wp, 0.15, 0.15, nmodel, pmodel) + (f"_h{hold}" if hold else "")
+    return Gate("dff", name, ("D", "CK", "Q", "QB", "VDD", "VSS"), parts=tuple(parts), columns=DFF_COLUMNS + hold)
+
+
+def dff_hold(gate):
+    """Inverters of a flip-flop's hold delay."""
+    return gate.columns - DFF_COLUMNS
+
+
+# latch: the flip-flop's master, whose inverted node is QB, with an output inverter
+LATCH_PARTS = tuple((instance, kind, column, {port: "QB" if net == "MB" else net for port, net in nets.items()})
+                    for instance, kind, column, nets in DFF_PARTS[:6]) + (("IQ", "inv", 8, {"A": "QB", "Y": "Q"}),)
+LATCH_COLUMNS = 9
+
+
+def latch(wn=0.42, wp=0.42, nmodel="nfet_01v8", pmodel="pfet_01v8_hvt"):
+    """D latch of transmission gates, transparent while CK is low and holding while it is high."""
+    inv = inverter(wn, wp, 1, nmodel, pmodel)
+    tg = tgate(wn, wp, nmodel, pmodel)
+    parts = tuple((instance, inv if kind == "inv" else tg, {**nets, "VDD": "VDD", "VSS": "VSS"})
+                  for instance, kind, _, nets in LATCH_PARTS)
+    return Gate("latch", _name("latch", wn, wp, 0.15, 0.15, nmodel, pmodel), ("D", "CK", "Q", "QB", "VDD", "VSS"),
+                parts=parts, columns=LATCH_COLUMNS)
 
 
 def filler(columns=1):
@@ -219,6 +249,7 @@ def gap(width):
 
 
 KINDS = {"inv": inverter, "nand2": nand2, "nand3": nand3, "nor2": nor2, "tg": tgate, "pullup": pullup, "dff": dff,
+         "latch": latch,
          "fill": filler}
 
 
@@ -524,7 +555,7 @@ def draw_gate(layout, gate, labels=True):
     existing = layout.cell(gate.name)
     if existing is not None:
         return _drawn_cache[(id(layout), gate.name)]
-    if gate.kind == "dff":
+    if gate.kind in ("dff", "latch"):
         drawn = _draw_dff(layout, gate, labels)
     else:
         b = _Builder(layout, gate, labels)
@@ -544,9 +575,14 @@ DFF_TRACKS = {"CKB": 2.95, "CKP": 2.25, "M": 1.25, "S": 1.25, "MB": 0.55, "Q": 0
 
 
 def _draw_dff(layout, gate, labels):
+    """A flip-flop or a latch: its parts in a row, wired on met1 and on met3 tracks."""
     cell = layout.create_cell(gate.name)
+    latched = gate.kind == "latch"
+    hold = 0 if latched else dff_hold(gate)
+    table = LATCH_PARTS if latched else DFF_PARTS
+    columns = list(range(hold)) + [column + hold for _, _, column, _ in table]
     placed = {}
-    for (instance, part, nets), (_, _, column, _) in zip(gate.parts, DFF_PARTS):
+    for (instance, part, nets), column in zip(gate.parts, columns):
         drawn = draw_gate(layout, part, labels=True)
         x = column * PITCH
         cell.insert(db.CellInstArray(drawn.cell.cell_index(), db.Trans(tech.um(x), 0)))
@@ -562,19 +598,21 @@ def _draw_dff(layout, gate, labels):
         return (centre(box), GATE_Y)
 
     # neighbours joined on met1 in the gate row
-    joined = {"CKB": ("IC", "IP"), "MB": ("IM", "IK"), "Q": ("IS", "IL")}
+    joined = {"CKB": ("IC", "IP"), "QB": ("IM", "IK")} if latched else \
+        {"CKB": ("IC", "IP"), "MB": ("IM", "IK"), "Q": ("IS", "IL")}
     for net, (first, second) in joined.items():
         a = next(b for i, p, b in placed[net] if i == first and p == "Y")
         z = next(b for i, p, b in placed[net] if i == second and p == "A")
         draw.box(cell, "met1", centre(a) - 0.115, GATE_Y - 0.115, z[2], GATE_Y + 0.115)
 
     # inverter outputs to the keeper gates on the nfet track
-    for net, (inv, tg) in {"X1": ("IK", "TK"), "X2": ("IL", "TL")}.items():
+    for net, (inv, tg) in ({"X1": ("IK", "TK")} if latched else {"X1": ("IK", "TK"), "X2": ("IL", "TL")}).items():
         a = next(b for i, p, b in placed[net] if i == inv)
         z = next(b for i, p, b in placed[net] if i == tg)
         draw.box(cell, "met1", centre(a) - 0.115, TRACK_N - 0.115, centre(z), TRACK_N + 0.115)
 
-    for net, y in DFF_TRACKS.items():
+    tracks = {"CKB": 2.95, "CKP": 2.25, "M": 1.25, "QB": 0.55} if latched else DFF_TRACKS
+    for net, y in tracks.items():
         points = []
         for instance, port, box in placed[net]:
             if net in joined and (instance, port) == (joined[net][0], "Y"):
@@ -587,14 +625,31 @@ def _draw_dff(layout, gate, labels):
             draw.box(cell, "met2", x - 0.13, low, x + 0.13, high)
         draw.box(cell, "met3", min(points) - 0.165, y - 0.15, max(points) + 0.165, y + 0.15)
 
+    # hold delay: each inverter into the next in the gate row, the last into the master on the nfet track
+    for k in range(1, hold):
+        a = next(b for i, p, b in placed[f"DH{k}"] if p == "Y")
+        z = next(b for i, p, b in placed[f"DH{k}"] if p == "A")
+        draw.box(cell, "met1", centre(a) - 0.115, GATE_Y - 0.115, z[2], GATE_Y + 0.115)
+    if hold:
+        a = next(b for i, p, b in placed[f"DH{hold}"] if p == "Y")
+        z = next(b for i, p, b in placed[f"DH{hold}"] if i == "TM")
+        draw.box(cell, "met1", centre(a) - 0.115, TRACK_N - 0.115, centre(z), TRACK_N + 0.115)
+
     found = {}
     d = next(b for i, p, b in placed["D"])
     # D reaches the cell's left edge on met1 along the nfet track
     found["D"] = ("met1", (0.05, TRACK_N - 0.115, d[2], TRACK_N + 0.115))
     draw.box(cell, "met1", *found["D"][1])
+    if hold:
+        draw.box(cell, "met1", d[0], TRACK_N, d[2], GATE_Y)
     found["CK"] = ("met1", placed["CK"][0][2])
-    found["Q"] = ("met1", next(b for i, p, b in placed["Q"] if i == "IS"))
-    found["QB"] = ("met1", placed["QB"][0][2])
+    if latched:
+        # QB is the output inverter's input, at the right end of the row beside Q
+        found["Q"] = ("met1", placed["Q"][0][2])
+        found["QB"] = ("met1", next(b for i, p, b in placed["QB"] if i == "IQ"))
+    else:
+        found["Q"] = ("met1", next(b for i, p, b in placed["Q"] if i == "IS"))
+        found["QB"] = ("met1", placed["QB"][0][2])
     found["VSS"] = ("met1", (0, 0, gate.width, RAIL))
     found["VDD"] = ("met1", (0, ROW_HEIGHT - RAIL, gate.width, ROW_HEIGHT))
     if labels:

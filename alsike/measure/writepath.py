@@ -1,15 +1,20 @@
 """Post script of the write-path bench: bit errors at the end of every cycle, the end-of-cycle order of W, WL,
-the write drivers and PCHB, and the slack from the predecoded lines to the access clock."""
+the write drivers and PCHB, the slack from the predecoded lines to the access clock, and the row lines while
+no access runs."""
 
 import math
 import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from .bench import script as bench_script
 from .decode import DecodeError, crossing, load
 
 SAMPLE_BEFORE_EDGE = 0.5   # ns; Q is read this long before the next rising edge
+IDLE_LOW = 0.1             # of VDD, the most that WL, W, DWL and WDE may reach while no access runs
+IDLE_HIGH = 0.9            # of VDD, the least that WB may fall to then
 
 
 class WritePathError(ValueError):
@@ -63,8 +68,10 @@ def bit_errors(waves, cycles, expected, edges, period, vdd, rows, columns):
     return found
 
 
-def end_order(waves, cycles, edges, period, vdd):
-    """Edge times after CLK falls in each access: {cycle: {event: seconds}}."""
+def end_order(waves, cycles, edges, period, vdd, late=None):
+    """Edge times after CLK falls in each access: {cycle: {event: seconds}}.
+
+    An access that misses an edge raises, or, when late is a list, adds its message there and is left out."""
     time = waves["time"]
     found = {}
     for cycle, (enable, write, address, _) in enumerate(cycles):
@@ -82,9 +89,13 @@ def end_order(waves, cycles, edges, period, vdd):
             wde = crossing(time, waves["v(wde)"], vdd / 2, fall, rising=False)
             wdeb = crossing(time, waves["v(xwd.wdeb)"], vdd / 2, fall, rising=True)
             events["release"] = None if None in (wde, wdeb) else max(wde, wdeb)
-        late = [name for name, when in events.items() if when is None or when > edges[cycle] + period]
-        if late:
-            raise WritePathError(f"cycle {cycle}: no falling edge of {', '.join(late)} before the next cycle")
+        missing = [name for name, when in events.items() if when is None or when > edges[cycle] + period]
+        if missing:
+            message = f"cycle {cycle}: no falling edge of {', '.join(missing)} before the next cycle"
+            if late is None:
+                raise WritePathError(message)
+            late.append(message)
+            continue
         found[cycle] = events
     return found
 
@@ -132,18 +143,63 @@ def access_slack(waves, cycles, edges, vdd):
         settle = max(settle, last - clock)
     if slack == math.inf:
         raise WritePathError("no access changes the address")
-    return 1e12 * slack, 1e12 * settle
+    return {"slack_aclk_ps": 1e12 * slack, "t_clk_predecode_ps": 1e12 * settle}
+
+
+def idle_windows(cycles, edges, period):
+    """(start, end) in seconds of the time before the first edge and of every cycle with CE low."""
+    return [(0.0, edges[0])] + [(edges[cycle], edges[cycle] + period)
+                                for cycle, (enable, *_) in enumerate(cycles) if not enable]
+
+
+def idle_lines(waves, windows, rows, vdd):
+    """Highest WL, W, DWL or WDE and lowest WB in the windows, in mV, and a message for each line past its limit."""
+    low = ["v(dwl)", "v(wde)", *(f"v({kind}{row})" for kind in ("wl", "w") for row in range(rows))]
+    high = [f"v(wb{row})" for row in range(rows)]
+    missing = [probe for probe in low + high if probe not in waves]
+    if missing:
+        return {}, [f"no {', '.join(missing)} in the waveforms"]
+    time = waves["time"]
+    outside = [start for start, end in windows if start < time[0] or end > time[-1]]
+    if outside:
+        return {}, [f"no samples from {outside[0] * 1e9:.3f} ns, where no access runs"]
+
+    # the levels at the ends of each window count as well as the samples inside
+    times = np.unique(np.concatenate([np.r_[start, time[(time > start) & (time < end)], end]
+                                      for start, end in windows]))
+    figures, failures = {}, []
+    for name, probes, sign, limit in (("idle_line_max_mv", low, 1, IDLE_LOW * vdd),
+                                      ("idle_wb_min_mv", high, -1, IDLE_HIGH * vdd)):
+        worst = -math.inf
+        for probe in probes:
+            levels = sign * np.interp(times, time, waves[probe])
+            index = int(levels.argmax())
+            worst = max(worst, levels[index])
+            if levels[index] >= sign * limit:
+                failures.append(f"{probe[2:-1].upper()} at {sign * levels[index] * 1e3:.0f} mV at "
+                                f"{times[index] * 1e9:.3f} ns while no access runs, limit {limit * 1e3:.0f} mV")
+        figures[name] = sign * worst * 1e3
+    return figures, failures
 
 
 def measure(waves, bench, vdd):
+    """Bit errors, figures and failures. A check that fails leaves out its own figures, not the others'."""
+    missing = [probe for probe in bench.probes() if probe not in waves]
+    if missing:
+        raise WritePathError(f"no {', '.join(missing)} in the waveforms")
     edges = [bench.edge(cycle) * 1e-9 for cycle in range(len(bench.CYCLES))]
     period = bench.PERIOD * 1e-9
     errors = bit_errors(waves, bench.CYCLES, bench.expected(), edges, period, vdd, bench.ROWS, bench.COLUMNS)
-    figures = {"errors": len(errors)}
-    order = end_order(waves, bench.CYCLES, edges, period, vdd)
-    figures.update(gaps(order))
-    figures["slack_aclk_ps"], figures["t_clk_predecode_ps"] = access_slack(waves, bench.CYCLES, edges, vdd)
-    return errors, figures
+    figures, failures = {"errors": len(errors)}, []
+    order = end_order(waves, bench.CYCLES, edges, period, vdd, late=failures)
+    for check in (lambda: gaps(order), lambda: access_slack(waves, bench.CYCLES, edges, vdd)):
+        try:
+            figures.update(check())
+        except WritePathError as error:
+            failures.append(str(error))
+    idle, broken = idle_lines(waves, idle_windows(bench.CYCLES, edges, period), bench.ROWS, vdd)
+    figures.update(idle)
+    return errors, figures, failures + broken
 
 
 def main():
@@ -152,7 +208,7 @@ def main():
     bench = schedule()
     try:
         waves = load_waves(folder / bench.WAVES, bench.probes())
-        errors, figures = measure(waves, bench, vdd)
+        errors, figures, failures = measure(waves, bench, vdd)
     except (DecodeError, WritePathError) as error:
         print(f"writepath: {error}", file=sys.stderr)
         return 1
@@ -160,7 +216,9 @@ def main():
         print(f"error: cycle {cycle}, row {row}, column {column}: Q = {q:.3f} V")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    return 0
+    for failure in failures:
+        print(f"writepath: {failure}", file=sys.stderr)
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":

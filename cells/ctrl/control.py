@@ -6,7 +6,7 @@ from pathlib import Path
 CELLS = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(CELLS / "gates"))
 
-from library import DFF, DRIVER, INV, NAND2, NAND3, NOR2, WL_DRIVER  # noqa: E402
+from library import DRIVER, INPUT_DFF, INV, LATCH, NAND2, NAND3, NOR2, WL_DRIVER  # noqa: E402
 
 BITS = 8
 
@@ -21,10 +21,11 @@ INPUTS = {"CLK", "CE", "WE", "DWLF", *bus("DIN", BITS)}
 DIRECTIONS = {name: "inout" if name in ("VDD", "VSS") else "in" if name in INPUTS else "out" for name in PORTS}
 
 # Replica of rowdec16's slowest address path. The toggle register TA changes at a
-# rising edge only when CE is high there, and TB follows it half a cycle later, so
-# in an access exactly one replica predecoder (RA or RB, each a NAND2 and a driver
-# as in rowdec16) raises its line after the rising edge and drops it after the
-# falling edge. Each line carries the load of a predecoded line, the NAND3 inputs of
+# rising edge only when CE is high there. TB is a latch that follows TA while CK is
+# low and holds while CK is high, so in an access exactly one replica predecoder (RA
+# or RB, each a NAND2 and a driver as in rowdec16) raises its line after the rising
+# edge and drops it after the falling edge. With CK low TB equals TA, so RA, RB and
+# ACLK are low whatever TA came up as, from the operating point on. Each line carries the load of a predecoded line, the NAND3 inputs of
 # four rows (eight gates) and the line's wiring, here three NAND3 with their inputs
 # tied together. CE is taken at the edge by the toggle register itself, so a CE that
 # falls there cannot race the replica into a short ACLK pulse.
@@ -39,13 +40,12 @@ def gate_instances():
         ("xclkb", DRIVER, {"A": "CLK", "Y": "CLKB"}),
         ("xck0", WL_DRIVER, {"A": "CLKB", "Y": "CK"}),
         ("xck1", WL_DRIVER, {"A": "CLKB", "Y": "CK"}),
-        ("xckn", INV, {"A": "CK", "Y": "CKN"}),
     ]
 
     # input registers
     for bit in range(BITS):
-        found.append((f"xregd{bit}", DFF, {"D": f"DIN[{bit}]", "CK": "CK", "Q": f"D[{bit}]", "QB": f"DB{bit}"}))
-    found.append(("xregwe", DFF, {"D": "WE", "CK": "CK", "Q": "WEQ", "QB": "WEQB"}))
+        found.append((f"xregd{bit}", INPUT_DFF, {"D": f"DIN[{bit}]", "CK": "CK", "Q": f"D[{bit}]", "QB": f"DB{bit}"}))
+    found.append(("xregwe", INPUT_DFF, {"D": "WE", "CK": "CK", "Q": "WEQ", "QB": "WEQB"}))
 
     # replica address path, with CE choosing between toggling and holding
     found += [
@@ -53,8 +53,8 @@ def gate_instances():
         ("xtoggle0", NAND2, {"A": "CE", "B": "TAB", "Y": "TN0"}),
         ("xtoggle1", NAND2, {"A": "CEN", "B": "TA", "Y": "TN1"}),
         ("xtoggled", NAND2, {"A": "TN0", "B": "TN1", "Y": "TD"}),
-        ("xtoggle", DFF, {"D": "TD", "CK": "CK", "Q": "TA", "QB": "TAB"}),
-        ("xfollow", DFF, {"D": "TA", "CK": "CKN", "Q": "TB", "QB": "TBB"}),
+        ("xtoggle", INPUT_DFF, {"D": "TD", "CK": "CK", "Q": "TA", "QB": "TAB"}),
+        ("xfollow", LATCH, {"D": "TA", "CK": "CK", "Q": "TB", "QB": "TBB"}),
         ("xra", NAND2, {"A": "TA", "B": "TBB", "Y": "RAN"}),
         ("xla", DRIVER, {"A": "RAN", "Y": "RA"}),
         ("xrb", NAND2, {"A": "TAB", "B": "TB", "Y": "RBN"}),

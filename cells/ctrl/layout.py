@@ -15,26 +15,30 @@ from alsike.layout import draw, gates, ports, tech  # noqa: E402
 from alsike.layout.gates import GATE_Y, RAIL, ROW_HEIGHT as H, TRACK_N  # noqa: E402
 from alsike.layout.rows import BUS_PITCH, Pin, Router, Row, supply_straps  # noqa: E402
 from control import BITS, PORTS, gate_instances  # noqa: E402
-from library import FILL  # noqa: E402
+from library import FILL, INPUT_DFF, LATCH  # noqa: E402
 
 # x, um
 STRAPS = {"VDD": (0.2, 0.8), "VSS": (1.1, 1.7)}
 REGISTERS_X = 3.2
-LOGIC_X = REGISTERS_X + 15.0
+HOLD = gates.dff_hold(INPUT_DFF)         # inverters in front of each register's master
+LOGIC_X = REGISTERS_X + INPUT_DFF.width
 WIDTH = LOGIC_X + 8.0
-CK_X = REGISTERS_X + 2.2                 # the registers' clock pads, on one met2 line
-# The toggle and follow registers take D from the row above them on met2 beside the straps,
-# because their own rows are closed on met3 by the flip-flops' wiring.
+CK_X = REGISTERS_X + HOLD + 2.2          # the registers' clock pads, on one met2 line
+# The toggle register and the follow latch take D from the row above them on met2 beside
+# the straps, because their own rows are closed on met3 by their wiring.
 D_FROM_ABOVE = {"xtoggle": 2.1, "xfollow": 2.65}
 LABEL = 0.3
 ROWS = 14
 
 # Placement: row: [(instance or None for a filler, x)]. Row 0 and 13 run the full
-# width; rows 1 to 12 hold one register each with gates beside it.
-REGISTER_ROWS = [*(f"xregd{bit}" for bit in range(BITS)), "xregwe", "xtoggle", "xfollow"]
-ABOVE = len(REGISTER_ROWS) + 1          # the full row over the registers
+# width; rows 1 to 10 hold one register each with gates beside it, and row 11 the
+# follow latch under the registers' clock line.
+REGISTER_ROWS = [*(f"xregd{bit}" for bit in range(BITS)), "xregwe", "xtoggle"]
+FOLLOW_ROW = len(REGISTER_ROWS) + 1
+FOLLOW = ["fill"] * HOLD + ["xfollow"] + ["fill"] * round(INPUT_DFF.width - HOLD - LATCH.width)
+ABOVE = FOLLOW_ROW + 1                   # the full row over the registers
 LOGIC = {
-    0: ["fill"] * 4 + ["xclkb", "xck0", "xck1", "xwenn", "xwen", "xdwln", "xdwl"],
+    0: ["fill"] * (4 + HOLD) + ["xclkb", "xck0", "xck1", "xwenn", "xwen", "xdwln", "xdwl"],
     3: ["xpchb"] + ["fill"] * 6,
     4: ["xpchi", "xpchn"] + ["fill"] * 5,
     5: ["xwde", "xwdex"] + ["fill"] * 5,
@@ -44,9 +48,9 @@ LOGIC = {
     9: ["xaclkn"] + ["fill"] * 6,
     10: ["xrb", "xlb"] + ["fill"] * 4,
     11: ["xra", "xla"] + ["fill"] * 4,
-    12: ["fill"] * 3 + ["xckn", "xcen", "xtoggle0", "xtoggle1", "xtoggled", "xloadra0", "xloadra1", "xloadra2"]
-        + ["fill"] * 3,
-    13: ["fill"] * 3 + ["xloadrb0", "xloadrb1", "xloadrb2"] + ["fill"] * 11,
+    12: ["fill"] * 4 + ["xcen", "xtoggle0", "xtoggle1", "xtoggled", "xloadra0", "xloadra1", "xloadra2"]
+        + ["fill"] * (3 + HOLD),
+    13: ["fill"] * 3 + ["xloadrb0", "xloadrb1", "xloadrb2"] + ["fill"] * (11 + HOLD),
 }
 LOADS = {f"xload{line}{k}" for line in ("ra", "rb") for k in range(3)}
 TIED_HIGH = {"xdwln": ("A", "B")}
@@ -66,14 +70,14 @@ def placements():
     for index, name in enumerate(REGISTER_ROWS):
         found[name] = (index + 1, REGISTERS_X)
     instances = {name: gate for name, gate, _ in gate_instances()}
-    for r, names in LOGIC.items():
-        x = LOGIC_X if 1 <= r <= len(REGISTER_ROWS) else REGISTERS_X
+    rows = [(r, names, LOGIC_X if 1 <= r <= FOLLOW_ROW else REGISTERS_X, WIDTH) for r, names in LOGIC.items()]
+    for r, names, x, end in rows + [(FOLLOW_ROW, FOLLOW, REGISTERS_X, LOGIC_X)]:
         for name in names:
             if name != "fill":
                 found[name] = (r, x)
             x += FILL.width if name == "fill" else instances[name].width
-        if abs(x - WIDTH) > 1e-6:
-            raise ValueError(f"row {r} ends at {x:.3f} um, not {WIDTH} um")
+        if abs(x - end) > 1e-6:
+            raise ValueError(f"row {r} ends at {x:.3f} um, not {end} um")
     missing = set(instances) - set(found)
     if missing:
         raise ValueError(f"not placed: {', '.join(sorted(missing))}")
@@ -95,12 +99,12 @@ def build(path):
         r, x = where[name]
         rows[r].place(drawn[gate.name].cell, x)
     lookup = {n: g for n, g, _ in instances}
-    for r in range(1, len(REGISTER_ROWS) + 1):
+    for r in range(1, FOLLOW_ROW + 1):
         if r not in LOGIC:
             for k in range(round(WIDTH - LOGIC_X)):
                 rows[r].place(drawn[FILL.name].cell, LOGIC_X + k)
-    for r, names in LOGIC.items():
-        x = LOGIC_X if 1 <= r <= len(REGISTER_ROWS) else REGISTERS_X
+    fillers = [(r, names, LOGIC_X if 1 <= r <= FOLLOW_ROW else REGISTERS_X) for r, names in LOGIC.items()]
+    for r, names, x in fillers + [(FOLLOW_ROW, FOLLOW, REGISTERS_X)]:
         for name in names:
             if name == "fill":
                 rows[r].place(drawn[FILL.name].cell, x)
@@ -130,8 +134,8 @@ def build(path):
                 continue
             _, box = gate_ports[port]
             centre = x + (box[0] + box[2]) / 2
-            if gate.kind == "dff":
-                pin = register_pin(name, port, net, r, x, box)
+            if gate.kind in ("dff", "latch"):
+                pin = register_pin(name, gate, port, r, x, box)
                 if pin is None:
                     continue
             elif port in ("Y", "Q", "QB"):
@@ -142,7 +146,7 @@ def build(path):
 
     # register clock line, reached from row 0
     nets["CK"].append(Pin(0, CK_X, "met2"))
-    clock_rows = [where[n][0] for n in REGISTER_ROWS if n != "xfollow"]
+    clock_rows = [where[n][0] for n in REGISTER_ROWS + ["xfollow"]]
     draw.box(top, "met2", CK_X - 0.13, 0, CK_X + 0.13, rows[max(clock_rows)].y(GATE_Y) + 0.13)
     for r in clock_rows:
         rows[r].via("met1", "met2", CK_X, GATE_Y)
@@ -172,7 +176,7 @@ def build(path):
         rows[r].via("met1", "met2", pad, H - RAIL / 2)
 
     # register inputs from the left edge on met1, and the toggle loop from above
-    for name in REGISTER_ROWS:
+    for name in REGISTER_ROWS + ["xfollow"]:
         r, x = where[name]
         net = dict(next(c for n, _, c in instances if n == name))["D"]
         if name in D_FROM_ABOVE:
@@ -205,19 +209,19 @@ def build(path):
     return box.width() / 1000, box.height() / 1000
 
 
-def register_pin(name, port, net, r, x, box):
-    """Pin of a flip-flop port, or None where the block wires it itself."""
+def register_pin(name, gate, port, r, x, box):
+    """Pin of a flip-flop or latch port, or None where the block wires it itself."""
     if port == "D":
         if name not in D_FROM_ABOVE:
             return None
         pin_x = D_FROM_ABOVE[name]
         return Pin(r, pin_x, "met1", y=TRACK_N, track_row=ABOVE)
     if port == "CK":
-        if name != "xfollow":
-            return None
-        return Pin(r, x + (box[0] + box[2]) / 2, "pad", track_row=ABOVE)
+        return None
+    if gate.kind == "latch":
+        return Pin(r, x + (box[0] + box[2]) / 2, "spine" if port == "Q" else "pad")
     if port == "Q":
-        return Pin(r, x + 14.2, "met3", y=0.55)
+        return Pin(r, x + HOLD + 14.2, "met3", y=0.55)
     return Pin(r, x + (box[0] + box[2]) / 2, "spine", tracks=(3.07,))
 
 

@@ -10,7 +10,9 @@ from alsike.layout import gates  # noqa: E402
 # Off the read path the pfets are hvt, the library default.
 INV = gates.inverter(wp=0.63)                # inside the flip-flop
 TG = gates.tgate(wp=0.63)                    # inside the flip-flop
-DFF = gates.dff(wp=0.63)                     # ADDR registers
+DFF = gates.dff(wp=0.63)
+INPUT_DFF = gates.dff(wp=0.63, hold=4)       # ADDR, DIN, WE and CE registers
+LATCH = gates.latch(wp=0.63)                 # follow latch of the access clock in ctrl
 NAND2 = gates.nand2()                        # predecoders
 NAND3 = gates.nand3(wn=0.65, wp=0.42)        # row gates
 DRIVER = gates.inverter(wp=0.63, fingers=2)  # predecoded lines, W and WB
@@ -23,7 +25,7 @@ FILL = gates.filler(1)
 FILL2 = gates.filler(2)
 COLUMN_GAP = gates.gap(0.27)                 # array column pitch 4.27 um past whole columns
 
-GATES = {g.name: g for g in (INV, TG, DFF, NAND2, NAND3, NOR2, DRIVER, WL_DRIVER, PRECHARGE, WRITE_INV, WRITE_TG,
+GATES = {g.name: g for g in (INV, TG, DFF, INPUT_DFF, LATCH, NAND2, NAND3, NOR2, DRIVER, WL_DRIVER, PRECHARGE, WRITE_INV, WRITE_TG,
                              FILL, FILL2, COLUMN_GAP)}
 # cells that sign-off checks on their own; a filler has no devices to compare
 SIGNED = [name for name, g in GATES.items() if g.kind != "fill"]

@@ -47,12 +47,12 @@ def write(gate, folder=HERE):
 
 
 def main():
+    # a gate made of gates after its parts
     for gate in GATES.values():
-        if gate.kind == "dff":
-            continue
-        write(gate)
+        if not gate.parts:
+            write(gate)
     for gate in GATES.values():
-        if gate.kind == "dff":
+        if gate.parts:
             write(gate)
 
 

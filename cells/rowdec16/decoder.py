@@ -7,7 +7,7 @@ from pathlib import Path
 CELLS = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(CELLS / "gates"))
 
-from library import DFF, DRIVER, NAND2, NAND3, WL_DRIVER  # noqa: E402
+from library import DRIVER, INPUT_DFF, NAND2, NAND3, WL_DRIVER  # noqa: E402
 
 _spec = importlib.util.spec_from_file_location("array16x8_floorplan", CELLS / "array16x8" / "floorplan.py")
 array = importlib.util.module_from_spec(_spec)
@@ -49,7 +49,7 @@ def gate_instances():
     """(instance, gate, {port: net}) of every gate, in schematic order."""
     found = []
     for bit in range(BITS):
-        found.append((f"xreg{bit}", DFF, {"D": f"ADDR[{bit}]", "CK": "CK", "Q": f"A{bit}", "QB": f"A{bit}B"}))
+        found.append((f"xreg{bit}", INPUT_DFF, {"D": f"ADDR[{bit}]", "CK": "CK", "Q": f"A{bit}", "QB": f"A{bit}B"}))
     for line, (a, b) in PREDECODE.items():
         found.append((f"xpre{line.lower()}", NAND2, {"A": a, "B": b, "Y": f"{line}N"}))
         found.append((f"xbuf{line.lower()}", DRIVER, {"A": f"{line}N", "Y": line}))

@@ -16,7 +16,7 @@ from alsike.layout.gates import GATE_Y, ROW_HEIGHT as H, TRACK_N  # noqa: E402
 from alsike.layout.strap_row import HEIGHT as STRAP_HEIGHT  # noqa: E402
 from decoder import (BITS, LINE_NETS, PORTS, PREDECODE, REGISTER_ROWS, ROWS, STRAP_AFTER,  # noqa: E402
                      row_select)
-from library import DFF, DRIVER, FILL, NAND2, NAND3, WL_DRIVER  # noqa: E402
+from library import DRIVER, FILL, INPUT_DFF as DFF, NAND2, NAND3, WL_DRIVER  # noqa: E402
 
 # x, um
 STRAPS = {"VDD": (0.2, 0.8), "VSS": (1.1, 1.7)}
@@ -26,7 +26,8 @@ PREDECODE_X = REGISTERS_X + DFF.width
 WIDTH = PREDECODE_X + 9.0
 GATES_X = WIDTH - 13.0
 BUS_X = REGISTERS_X + 0.5                             # first of ten met4 lines, 1 um apart
-CK_X = REGISTERS_X + 2.2
+HOLD = gates.dff_hold(DFF)                            # inverters in front of each register's master
+CK_X = REGISTERS_X + HOLD + 2.2
 
 # y in a row, before any flip
 Q_TRACK, QB_TRACK, QB_VIA = 0.55, 3.05, 2.42
@@ -94,10 +95,10 @@ def build(path):
         q_index = nets.index(f"A{bit}")
         qb_indices = [i for i, net in enumerate(nets) if net == f"A{bit}B"]
         q_x = PREDECODE_X + q_index + 0.2
-        row.track(REGISTERS_X + 14.2, q_x, Q_TRACK)
+        row.track(REGISTERS_X + HOLD + 14.2, q_x, Q_TRACK)
         row.via("met2", "met3", q_x, Q_TRACK)
         a_lines.setdefault((group, q_index), []).append(row.y(Q_TRACK))
-        qb_out = REGISTERS_X + 14.72
+        qb_out = REGISTERS_X + HOLD + 14.72
         row.via("met1", "met2", qb_out, QB_VIA)
         row.box("met2", qb_out - 0.13, QB_VIA, qb_out + 0.13, QB_TRACK)
         row.via("met2", "met3", qb_out, QB_TRACK)

@@ -11,6 +11,7 @@ import argparse
 import csv
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -162,8 +163,8 @@ def block(name, instance, states, echoes, levels):
 
 
 # The address and data states differ in every register and predecoder. ctrl's
-# toggle and follow registers hold equal values after the last falling edge,
-# and the two ctrl states take both.
+# follow latch is open while CK is low, so TB equals TA, and the two ctrl states
+# take both values.
 BLOCKS = {b.name: b for b in (
     block("rowdec16", "xdec", {"a0": {"addr": 0}, "a9": {"addr": 9}}, {"addr": "address"}, rowdec16_levels),
     block("ctrl", "xctrl", {"d00": {"din": 0x00, "we": 0, "ta": 0}, "d55": {"din": 0x55, "we": 1, "ta": 1}},
@@ -407,9 +408,19 @@ def deck_text(deck, corner, library, held=None, gmin=None, netlist=None):
     deck = Path(deck)
     model, temperature = CORNERS[corner]
     text = deck.read_text()
-    text = substitute(text, r"^\.lib .*$", f".lib {library} {model}", deck.name)
+    lib = f".lib {library} {model}"
+    temp = f".temp {temperature:g}"
+
+    # The device deck still carries .temp 27, so its line is replaced, while a
+    # block's deck must leave the temperature to the runner.
+    if deck.resolve() == DEVICE_DECK.resolve():
+        text = substitute(text, r"^\.temp .*$", temp, deck.name)
+    elif re.search(r"^\s*\.temp\b", text, flags=re.MULTILINE | re.IGNORECASE):
+        raise StandbyError(f"{deck.name}: holds its own .temp line, the runner sets the temperature")
+    else:
+        lib = f"{lib}\n{temp}"
+    text = substitute(text, r"^\.lib .*$", lib, deck.name)
     text = substitute(text, r"^\.param vdd = .*$", f".param vdd = {VDD:g}", deck.name)
-    text = substitute(text, r"^\.temp .*$", f".temp {temperature:g}", deck.name)
     if netlist is not None:
         text = substitute(text, r"^\.include .*$", f".include {Path(netlist).resolve()}", deck.name)
     for name, value in (held or {}).items():
