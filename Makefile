@@ -69,10 +69,13 @@ column: all
 	$(PYTHON) study/array/run.py --replicas 1,2,3,4 --samples 40
 
 # periphery outside CI: WL timing into the extracted array at five corners (about 40 core-minutes),
-# the write path at five corners, and the standby leakage by device count
+# the write path at five corners and four low-supply points, the input hold sweep, the row lines
+# from an operating point and through a supply ramp, and the standby leakage by device count
 periphery: all
 	$(PYTHON) study/periphery/wl_timing.py
 	$(PYTHON) study/periphery/writepath.py
+	$(PYTHON) study/periphery/hold.py
+	$(PYTHON) study/periphery/powerup.py
 	$(PYTHON) study/periphery/standby.py
 
 clean:

@@ -13,6 +13,7 @@ from .decode import DecodeError, crossing, load
 HOLD_TIME = 500.0    # ps after CLK, the input hold time that the datasheet gives
 BEFORE = 2.0         # ns before an edge, the earliest change that the sweep may place there
 AFTER = 1.7          # ns after it, the latest
+SETTLED = 0.1        # of VDD, the farthest a register output may be from its rail at the sample
 
 
 class HoldError(ValueError):
@@ -66,7 +67,12 @@ def taken(waves, bench, vdd):
     for cycle, clock, moved in changes(waves, bench, vdd):
         sample = bench.edge(cycle) * 1e-9 + bench.SAMPLE * 1e-9
         for name, (offset, rising) in moved.items():
-            after = level_at(time, waves[bench.REGISTERS[name]], sample) > vdd / 2
+            level = level_at(time, waves[bench.REGISTERS[name]], sample)
+            # a register still between the rails at the sample has not resolved
+            if SETTLED * vdd < level < (1 - SETTLED) * vdd:
+                raise HoldError(f"cycle {cycle}: the register of {name} is at {level:.3f} V "
+                                f"{bench.SAMPLE} ns after the edge, between its rails")
+            after = level > vdd / 2
             old = bool(bench.level(name, cycle))
             if name in bench.TOGGLED:
                 held = (after != before[name]) == old
