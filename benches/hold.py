@@ -9,7 +9,9 @@ OUTPUT = HERE / "hold.sp"
 PERIOD = 4.0         # ns, 50% duty
 FIRST_EDGE = 4.0     # ns
 EDGE = 0.02          # ns, input and clock ramps
-SAMPLE = 1.8         # ns after a rising edge, when every register has settled
+# Register outputs are read just before the next edge. TA drives the replica predecoder and
+# the follow latch, and at ss, 1.62 V and -40 C it reaches 90% of VDD only about 1.9 ns after CLK.
+SAMPLE = 3.8         # ns after a rising edge
 # Swept change times, each run once rising and once falling. The post script reads each
 # change from the input's own waveform, and every change must fall between the samples
 # around its edge, from 2.0 ns before the edge to 1.7 ns after it.

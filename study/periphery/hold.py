@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Input hold of the registers in ctrl and rowdec16, extracted, at the supply and temperature corners.
 
-Writes hold.csv in this folder. Run from the project root after make, outside CI. Each of the four
+Writes hold.csv in this folder. Run from the project root after make, outside CI. Each of the six
 points takes two runs of the hold bench (about 280 core-seconds each at tt), three runs at a time:
 
     python3 study/periphery/hold.py
