@@ -58,8 +58,12 @@ def changes(waves, bench, vdd):
     return found
 
 
-def taken(waves, bench, vdd):
-    """{(input, sense): [(offset in ps, held)]}, held meaning that the edge took the value from before the change."""
+def taken(waves, bench, vdd, unresolved=None):
+    """{(input, sense): [(offset in ps, held)]}, held meaning that the edge took the value from before the change.
+
+    A register still between its rails at the sample has not resolved, which counts as not held, and
+    so does the next turn of a toggled register after it. Each such sample is added to unresolved
+    as (cycle, input, volts) when a list is given."""
     time = waves["time"]
     first = bench.edge(0) * 1e-9
     before = {name: level_at(time, waves[probe], first - 0.1e-9) > vdd / 2 for name, probe in bench.REGISTERS.items()}
@@ -68,17 +72,16 @@ def taken(waves, bench, vdd):
         sample = bench.edge(cycle) * 1e-9 + bench.SAMPLE * 1e-9
         for name, (offset, rising) in moved.items():
             level = level_at(time, waves[bench.REGISTERS[name]], sample)
-            # a register still between the rails at the sample has not resolved
-            if SETTLED * vdd < level < (1 - SETTLED) * vdd:
-                raise HoldError(f"cycle {cycle}: the register of {name} is at {level:.3f} V "
-                                f"{bench.SAMPLE} ns after the edge, between its rails")
+            settled = not SETTLED * vdd < level < (1 - SETTLED) * vdd
             after = level > vdd / 2
             old = bool(bench.level(name, cycle))
             if name in bench.TOGGLED:
-                held = (after != before[name]) == old
+                held = settled and before[name] is not None and (after != before[name]) == old
             else:
-                held = after == old
-            before[name] = after
+                held = settled and after == old
+            before[name] = after if settled else None
+            if not settled and unresolved is not None:
+                unresolved.append((cycle, name, level))
             found.setdefault((name, "rise" if rising else "fall"), []).append((1e12 * offset, held))
     return found
 
@@ -98,10 +101,11 @@ def requirement(points, name):
 
 
 def measure(waves, bench, vdd):
-    """Figures: each input's hold requirement by sense, the worst of each sense, and the margin to HOLD_TIME."""
-    figures = {}
+    """Figures: each input's hold requirement by sense, the worst of each sense, the margin to HOLD_TIME, and
+    the count of register samples that had not resolved."""
+    figures, unresolved = {}, []
     worst = {"rise": -np.inf, "fall": -np.inf}
-    for (name, sense), points in sorted(taken(waves, bench, vdd).items()):
+    for (name, sense), points in sorted(taken(waves, bench, vdd, unresolved).items()):
         held, taken_at = requirement(points, f"{name} {sense}")
         figures[f"hold_{name}_{sense}_ps"] = held
         figures[f"taken_{name}_{sense}_ps"] = taken_at
@@ -109,6 +113,7 @@ def measure(waves, bench, vdd):
     figures["hold_rise_ps"] = worst["rise"]
     figures["hold_fall_ps"] = worst["fall"]
     figures["hold_margin_ps"] = HOLD_TIME - max(worst.values())
+    figures["unresolved"] = len(unresolved)
     return figures
 
 

@@ -37,9 +37,9 @@ COARSE = (-1000, 100)    # ps, hold_start and hold_step
 GRAIN = 5                # ps, the fine step is a multiple of it
 JOBS = 3
 SENSES = ("rise", "fall")
-HEADER = ["corner", "vdd", "temp", "sense", "hold_ps", "input", "resolution_ps", "hold_margin_ps"]
+HEADER = ["corner", "vdd", "temp", "sense", "hold_ps", "input", "resolution_ps", "hold_margin_ps", "unresolved"]
 NAMES = [f"{kind}_{name}_{sense}_ps" for kind in ("hold", "taken") for name in BENCH.INPUTS for sense in SENSES]
-NAMES += ["hold_rise_ps", "hold_fall_ps", "hold_margin_ps"]
+NAMES += ["hold_rise_ps", "hold_fall_ps", "hold_margin_ps", "unresolved"]
 PER_INPUT = re.compile(r"^(hold|taken)_(\w+)_(rise|fall)_ps$")
 
 # Every input of a run sees the same offsets, so requirements that differ by less
@@ -113,14 +113,16 @@ def picoseconds(value):
     return f"{round(value, 1) + 0:.1f}"
 
 
-def rows(point, found, step):
+def rows(point, found, step, unresolved=0):
+    """The table's rows of a point; unresolved counts the register samples of both sweeps that sat
+    between their rails."""
     corner, vdd, temp = point
     result = []
     for sense in SENSES:
         worst = found[f"hold_{sense}_ps"]
         setting = [name for name in BENCH.INPUTS if found[f"hold_{name}_{sense}_ps"] >= worst - TIE]
         result.append([corner, f"{vdd:g}", f"{temp:g}", sense, picoseconds(worst), " ".join(setting), step,
-                       picoseconds(hold.HOLD_TIME - worst)])
+                       picoseconds(hold.HOLD_TIME - worst), unresolved])
     return result
 
 
@@ -130,7 +132,7 @@ def sweep(point):
     print(f"{label(point)}: coarse hold {coarse['hold_rise_ps']:.0f} ps rising, {coarse['hold_fall_ps']:.0f} ps "
           f"falling; fine sweep from {start} ps in {step} ps steps", flush=True)
     found = simulate(point, start, step)
-    result = rows(point, found, step)
+    result = rows(point, found, step, round(coarse["unresolved"] + found["unresolved"]))
     for row in result:
         print(f"{label(point)}: {row[3]} {row[4]} ps ({row[5]}), margin {row[7]} ps", flush=True)
     return result
