@@ -98,8 +98,8 @@ The table was made with
 
     python3 study/periphery/standby.py
 
-on the commit named in its first line. The sixteen ngspice runs took 130 core-seconds and 87 s of
-wall time on two cores. `tests/test_standby.py` reruns all of them and three more at the lower
+on the commit named in its first line. On commit `e5f67e9` the sixteen ngspice runs and the
+script took 111 core-seconds and 23 s of wall time on eight cores. `tests/test_standby.py` reruns all of them and three more at the lower
 gmin in about 86 s on two cores, so the table must be remade whenever a bench, a gate or a block
 changes.
 
@@ -137,19 +137,20 @@ Block totals:
 
 | Block | State | Devices on, off, reversed, stacked, idle | Sum tt (pA) | Block tt (pA) | Sum ff 85 C (pA) | Block ff 85 C (pA) |
 |---|---|---|---|---|---|---|
-| `rowdec16` | `a0` | 276, 164, 8, 66, 54 | 173.5 | 175.2 | 4515 | 4567 |
-| `rowdec16` | `a9` | 276, 164, 8, 66, 54 | 176.3 | 177.9 | 4565 | 4617 |
-| `ctrl` | `d00` | 170, 135, 23, 7, 53 | 165.1 | 165.8 | 3086 | 3097 |
-| `ctrl` | `d55` | 171, 135, 23, 7, 52 | 177.8 | 178.3 | 3264 | 3277 |
+| `rowdec16` | `a0` | 292, 180, 8, 66, 54 | 185.4 | 187.2 | 4898 | 4949 |
+| `rowdec16` | `a9` | 292, 180, 8, 66, 54 | 188.2 | 190.0 | 4948 | 4999 |
+| `ctrl` | `d00` | 210, 157, 21, 18, 56 | 158.4 | 159.3 | 3824 | 3849 |
+| `ctrl` | `d55` | 211, 156, 21, 19, 55 | 161.1 | 163.4 | 3910 | 3964 |
 | `precharge` | `standby` | 18, 0, 0, 0, 0 | 0 | 0.0026 | 0 | 0.0027 |
 | `writedrv` | `d00` | 18, 34, 0, 0, 0 | 24.68 | 24.68 | 838.8 | 838.8 |
 | `writedrv` | `d55` | 18, 26, 4, 0, 4 | 18.80 | 18.81 | 647.6 | 647.6 |
 
 In `rowdec16` the off pfets of the WL and W drivers, which hold their outputs low, carry about
-two thirds of the sum at both corners, and the four registers about a sixth.
+three fifths of the sum at both corners. Each register's four hold inverters have one device off
+whatever the address.
 
-In `ctrl` the twelve registers carry 53 to 56 % of the sum at tt and 63 to 65 % at ff, 85 C.
-The six NAND3 gates that load the replica lines RA and RB come next. Both lines are high in
+In `ctrl` the ten input registers with their hold inverters and the follow latch hold 314 of the
+462 devices. The six NAND3 gates that load the replica lines RA and RB come next. Both lines are high in
 standby, so the loads' outputs are low and their 18 pfets (0.42 um hvt) are off with VDD across
 them. They leak 40.7 pA at tt, a quarter of the block, and 292 pA at ff, 85 C. The seven clock
 and timing drivers (two for CK, and ACLK, DWL, WEN, WDE and PCHB) add about a fifth at ff, 85 C.
@@ -170,25 +171,25 @@ bitlines.
 The periphery's standby budget is 50 nA at tt and 800 nA at ff, 85 C, for every periphery block
 together. Each block takes the fraction of it that its devices make of the periphery's. The
 blocks not built yet are estimated at 216 devices (sense with output registers), 10 (replica
-periphery) and 60 (trimdelay), 286 in all. With the 1026 devices built so far the periphery
-holds 1312, so for example
+periphery) and 60 (trimdelay), 286 in all. With the 1132 devices built so far the periphery
+holds 1418, so for example
 
-    share of rowdec16 = 568 / 1312 = 0.4329
-    tt:        0.4329 x  50 nA =  21.65 nA
-    ff, 85 C:  0.4329 x 800 nA = 346.3 nA
+    share of rowdec16 = 600 / 1418 = 0.4231
+    tt:        0.4231 x  50 nA =  21.16 nA
+    ff, 85 C:  0.4231 x 800 nA = 338.5 nA
 
 A block's figure is the larger of its sum and its own current in its worst state.
 
 | Block | Devices | Worst state | Figure tt (nA) | Share tt (nA) | Figure ff 85 C (nA) | Share ff 85 C (nA) |
 |---|---|---|---|---|---|---|
-| `rowdec16` | 568 | `a9` | 0.178 | 21.65 | 4.617 | 346.3 |
-| `ctrl` | 388 | `d55` | 0.178 | 14.79 | 3.277 | 236.6 |
-| `precharge` | 18 | `standby` | 2.6e-6 | 0.686 | 2.7e-6 | 10.98 |
-| `writedrv` | 52 | `d00` | 0.025 | 1.982 | 0.839 | 31.71 |
-| periphery so far | 1026 | | 0.381 | 50 | 8.733 | 800 |
-| sense, replica, trimdelay | 286 | | | 10.90 | | 174.4 |
+| `rowdec16` | 600 | `a9` | 0.190 | 21.16 | 4.999 | 338.5 |
+| `ctrl` | 462 | `d55` | 0.163 | 16.29 | 3.964 | 260.6 |
+| `precharge` | 18 | `standby` | 2.6e-6 | 0.635 | 2.7e-6 | 10.16 |
+| `writedrv` | 52 | `d00` | 0.025 | 1.834 | 0.839 | 29.34 |
+| periphery so far | 1132 | | 0.378 | 50 | 9.803 | 800 |
+| sense, replica, trimdelay | 286 | | | 10.08 | | 161.4 |
 
-Every block meets its share at both corners, by a factor of 37 or more (`writedrv` at ff,
-85 C). The built periphery uses 0.381 nA at tt and 8.73 nA at ff, 85 C, so 49.6 nA and
-791.3 nA of the budget are left for sense, replica and trimdelay, well over their shares by
+Every block meets its share at both corners, by a factor of 35 or more (`writedrv` at ff,
+85 C). The built periphery uses 0.378 nA at tt and 9.80 nA at ff, 85 C, so 49.6 nA and
+790.2 nA of the budget are left for sense, replica and trimdelay, well over their shares by
 device count.
