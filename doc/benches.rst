@@ -4,8 +4,11 @@ Bench conventions
 Every bench is a plain ngspice deck with a title line. It instantiates cells by name, takes
 its supply from ``{vdd}``, and prints its figures as ``name = number``. Under ``signoff``
 the command supplies the models, corner, temperature, seed and cells, and drops the deck's
-own ``.lib`` and ``.include``. The decks of the flavour study (``benches/cell_power.sp`` and
-``benches/cell_leakage.sp``) are run by ``alsike.doe.study``, which sets the same lines itself.
+own ``.lib`` and ``.include``. A deck that sign-off runs holds no ``.temp`` line and takes VDD
+from ``{vdd}`` and its temperature from sign-off, while the standby runner
+(``study/periphery/standby.py``) adds the temperature to the standby decks itself. The decks
+of the flavour study (``benches/cell_power.sp`` and ``benches/cell_leakage.sp``) are run by
+``alsike.doe.study``, which sets the same lines itself.
 
 Simulator settings
 ------------------
@@ -79,12 +82,29 @@ Periphery benches
      - the extracted ``ctrl``, ``rowdec16``, ``precharge`` and ``writedrv`` around the extracted
        ``array16x8``, at every corner, for ``make periphery``; its post script is
        ``alsike/measure/writepath.py``
+   * - ``benches/hold.sp``
+     - the extracted ``ctrl`` and ``rowdec16`` at a 4 ns period, every registered input changed
+       once up and once down at each of 20 offsets after CLK set by ``hold_start`` and
+       ``hold_step``, for ``study/periphery/hold.py``. Its post script ``alsike/measure/hold.py``
+       gives each input's hold requirement by sense and the margin to the 0.5 ns hold time
+   * - ``benches/powerup.sp``
+     - the write path of ``benches/writepath.sp`` for 20 ns from an operating point with CLK
+       and CE low, word 5 registered for a write of its inverse, and TA high with TB low, at
+       every corner and at ss with 1.62 V, for ``study/periphery/powerup.py``. Its post script
+       ``alsike/measure/powerup.py`` fails a run in which WL, W, DWL or WDE reaches 10% of the
+       supply, WB falls to 90% of it, or a stored bit changes
+   * - ``benches/supply_ramp.sp``
+     - the same 20 ns start, then VDD lowered to ``{vret}`` (1.0 V unless set) in 100 ns, held
+       for 50 ns, raised in 100 ns and held for 20 ns, at tt and ss, for
+       ``study/periphery/powerup.py``. The same post script sets each line against the supply
+       at the same moment
    * - ``benches/device_leakage.sp``, ``benches/rowdec16_standby.sp``,
        ``benches/ctrl_standby.sp``, ``benches/precharge_standby.sp``,
        ``benches/writedrv_standby.sp``
      - the off leakage of each device kind, and the standby current of each schematic
        block, for ``study/periphery/standby.py``
 
-The three decode decks are typed out by ``benches/decode.py``, and the write-path deck by
-``benches/writepath.py``. They are design aids that no row of the specification uses, so ``signoff run`` lists them as not run, and ``signoff sim``
+The three decode decks are typed out by ``benches/decode.py``, the write-path deck by
+``benches/writepath.py``, the hold deck by ``benches/hold.py``, and the power-up and supply-ramp
+decks by ``benches/powerup.py``. They are design aids that no row of the specification uses, so ``signoff run`` lists them as not run, and ``signoff sim``
 runs them.

@@ -2,13 +2,13 @@ Design review
 =============
 
 The architecture of ``sram16x8`` was reviewed before any design work in three independent
-passes, one each for ordinary operation, limits and mode changes, and budgets (rows 1 to
-10). A second review added three cases on the periphery (rows 11 to 13), and a later
-review of the architecture, once the array, replica column, dummy row, gate primitives,
-input registers and trim step row were planned, added five more (rows R2-1 to R2-5). This
-table keeps every finding with its failing case, the fix, and the test or run that covers
-it. Where the block that a finding concerns does not exist yet, the last column says "not
-built yet" and the item stands in ``signoff/pending``.
+passes, one each for ordinary operation, limits and mode changes, and budgets (rows 1 to 10). A
+second review added three cases on the periphery (rows 11 to 13), and a later review of the
+architecture, once the array, replica column, dummy row, gate primitives, input registers and
+trim step row were planned, added five more (rows R2-1 to R2-5). A third review of the plan
+added three (rows R3-1 to R3-3). This table keeps every finding with its failing case, the fix,
+and the test or run that covers it. Where the block that a finding concerns does not exist yet,
+the last column says "not built yet" and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -129,9 +129,12 @@ built yet" and the item stands in ``signoff/pending``.
        after its hold time.
      - ``rowdec16`` takes ADDR and ``ctrl`` takes WE and DIN in edge-triggered registers, and
        CE through the replica's toggle register (``tests/test_dff.py`` holds the flip-flop to
-       D at the rising edge only). The write-path bench changes CE, WE, ADDR and DIN 0.5 ns
-       after every rising edge, the macro's input hold time, and writes and reads with 0 bit
-       errors on the extracted blocks at all five corners (``doc/periphery.rst``, section
+       D at the rising edge only). Each of these registers has four inverters of hold delay,
+       because at ss and 1.62 V a rising input 0.5 ns after CLK was taken at that same edge.
+       The hold sweep of the extracted blocks gives the margin to the 0.5 ns hold time at six
+       points (``doc/periphery.rst``, section "Input hold"). The write-path bench changes CE,
+       WE, ADDR and DIN 0.5 ns after every rising edge and writes and reads with 0 bit errors
+       on the extracted blocks at the five corners and at ss, ff and sf at 1.62 V (section
        "Write path"). Not built yet: the pattern bench, whose pending row keeps the rule.
    * - 12
      - At ss and 1.62 V an access bench left at TRIM = 0 reports about 4.6 ns where
@@ -164,11 +167,11 @@ built yet" and the item stands in ``signoff/pending``.
      - ``ctrl`` makes ACLK from a replica of the ADDR register and a predecoded line, with a
        NOR2 and the ACLK drivers after it, and only ACLK opens the row gates, DWL, the write
        drivers and the end of precharge (``doc/periphery.rst``, section "ctrl"). On the
-       extracted blocks ACLK reaches the row gates 195 ps (ff) to 346 ps (ss) after the last
-       predecoded line (section "Write path"). ``tests/test_hazards.py`` moves ACLK 0, 100 and
-       200 ps earlier over cycles 10 to 13 on the schematic at tt, and every bit of w0 and w15
-       is kept. Not built yet: RWL, which waits for the read side, and the pattern bench that
-       prints the slack in sign-off.
+       extracted blocks ACLK reaches the row gates 188 ps (ff) to 332 ps (ss) after the last
+       predecoded line at 1.8 V, and 422 ps at ss and 1.62 V (section "Write path").
+       ``tests/test_hazards.py`` moves ACLK 0, 100 and 200 ps earlier over cycles 10 to 13 on
+       the schematic at tt, and every bit of w0 and w15 is kept. Not built yet: RWL, which
+       waits for the read side, and the pattern bench that prints the slack in sign-off.
    * - R2-2
      - With parallel binary-weighted starving devices the delay goes as 1/(a + 7 -
        code), so with 3 ns at code 7 the smallest step at ff is 52 to 64 ps.
@@ -193,10 +196,10 @@ built yet" and the item stands in ``signoff/pending``.
        retention bench writes only the corner words, and the budget is taken from a
        timed extracted transient once the write side exists.
      - Measured on the write-path bench (``doc/periphery.rst``, section "Write path"): the
-       extracted write side takes about 2.3 core-seconds per simulated ns, 36.1
-       core-minutes for 190 ns at five corners. At that rate the macro's calibration and
-       24-cycle pattern, about 840 ns a corner, would take at least 32 core-minutes a corner
-       and about 2.7 hours for five corners, against 4 a corner in the budget. Still open: the
+       extracted write side takes about 2 core-seconds per simulated ns, 55.3 core-minutes
+       for nine runs of 190 ns on commit ``c415cba``. At that rate the macro's calibration and
+       24-cycle pattern, about 840 ns a corner, would take at least 28 core-minutes a corner
+       and about 2.3 hours for five corners, against 4 a corner in the budget. Still open: the
        pattern bench must be cut (fewer cycles or corners in CI, a larger quiet step)
        before it can run in CI. The retention bench is not built yet.
    * - R2-5
@@ -211,7 +214,48 @@ built yet" and the item stands in ``signoff/pending``.
        (``bitcell7t_replica_load``, ``doc/array.rst``). The gate primitives take their
        flavours, every pfet of the library is hvt, and the standby table sums the off
        devices of ``rowdec16``, ``ctrl``, ``precharge`` and ``writedrv`` by kind
-       (``study/periphery/standby.csv``). The four blocks leak 0.34 nA at tt and 8.6 nA at
+       (``study/periphery/standby.csv``). The four blocks leak 0.38 nA at tt and 9.8 nA at
        ff and 85 C. An off nfet_01v8 of 0.42 um leaks 11.4 pA at ff and 85 C, so no nfet
        needed stacking or a longer gate. Not built yet: the read-side blocks and the
        standby bench of the macro.
+   * - R3-1
+     - The CI plan counted KLU twice and left out runs that the plan requires (the access
+       bench's calibration at 1.8 V, a CE-low cycle in each standby run, the schematic hazard
+       tests and the retention negative control), so CI would take 74 to 95 minutes on two
+       cores.
+     - high
+     - The budget starts from the measured time of today's flow, carries the missing runs and
+       gives the pattern 7 core-minutes a corner, with the bench period, the trim range, a
+       fine step only where a figure is read and short schematic hazard runs as the levers,
+       each held against a fixed 10 ps run.
+     - Measured for the flow as it stands: ``.ci/run`` on a clean clone of commit
+       ``28f0622`` under ``taskset -c 0,1`` took 7 minutes 52 seconds (11.8 core-minutes), 6.6
+       minutes of it in the tests. The hazard tests are short schematic runs. Not built
+       yet: the pattern, access, standby and retention benches whose cost the rest of the
+       budget holds, and the two-period cost measurement of the macro.
+   * - R3-2
+     - Five core-minutes for the trimstep line leave 30 core-seconds a run, about 38 ns of
+       the extracted column, while 128 bitline times at the 20 ns period need 320 ns.
+     - high
+     - The trimstep bench drives WL from ideal sources at a read period of about 5 ns and steps
+       TRIM through the codes twice over 16 reads, about 80 ns a run and 11 core-minutes for
+       the line.
+     - Not built yet (the trimstep bench waits for the read side). The row trim_step stands in
+       ``signoff/pending``.
+   * - R3-3
+     - A bench that starts from an operating point with CLK low and the registers at a middle
+       address with WE high has WL, W and the write drivers of that word on from t = 0, so the
+       word takes the registered data before the first edge.
+     - medium
+     - With CLK low every WL, W, DWL and RWL and the write-driver enable is low whatever the
+       registers hold: the access clock is cleared while CLK is low and gated by the
+       registered CE.
+     - ``ctrl`` follows TA with a latch that is open while CK is low, so ACLK is low at any
+       operating point with CLK low (``doc/periphery.rst``, section "ctrl").
+       ``tests/test_ctrl.py`` starts its unit-delay model from every TA and TB. The write-path
+       bench fails a run in which a row line or WDE reaches 10% of VDD before the first edge
+       or in a CE-low cycle, and the extracted runs at nine points stay below 2 mV. The
+       operating-point and supply-ramp runs (section "Row lines from an operating point")
+       flip 6 bits of word 5 on the earlier ``ctrl`` and none on this one. Not built yet: RWL,
+       which waits for the read side, and the retention deck, which must check the same
+       lines from t = 0.

@@ -23,8 +23,8 @@ abut in any order.
 A gate's inputs are poly contacts to the left of each gate line, all on one height, with a
 met1 pad. Its output is a met1 spine over the right-hand diffusions of its last column, from
 the nfet row to the pfet row, so a block can drop a via onto it at any height in between.
-Inside a simple gate the wiring is on li and met1 only. The flip-flop adds met2 and met3 for
-its own nets, and met4 is left to the block everywhere.
+Inside a simple gate the wiring is on li and met1 only. The flip-flop and the latch add met2
+and met3 for their own nets, and met4 is left to the block everywhere.
 
 The row holds an nfet of up to 0.67 um and a pfet of up to 0.63 um, and wider devices are
 drawn as fingers. A size or flavour that the kit or the row cannot hold is refused when the
@@ -68,7 +68,19 @@ library is an hvt pfet, since none of these gates is on the read path.
      - 0.42/0.15
      - 0.63/0.15
      - 52.275
-     - ADDR registers
+     - no block yet
+   * - ``dff_n420_p630_h4``
+     - D flip-flop, 4 inverters of hold delay
+     - 0.42/0.15
+     - 0.63/0.15
+     - 66.215
+     - ADDR, DIN, WE and CE registers
+   * - ``latch_n420_p630``
+     - D latch, open while CK is low
+     - 0.42/0.15
+     - 0.63/0.15
+     - 31.365
+     - follow latch of ``ctrl``
    * - ``nand2_n420_p420``
      - NAND2
      - 0.42/0.15
@@ -114,7 +126,21 @@ while CK is low and its slave while CK is high, and both latches hold through a 
 transmission gate and inverter. It takes D at the rising edge of CK. Its internal nets run on
 met3 tracks with met2 drops to the gates, and D enters on met1 at the left edge.
 
-``tests/test_dff.py`` runs the schematic at tt and 1.8 V. Over eight cycles it changes D in
+The input registers of ``rowdec16`` and ``ctrl`` are ``dff_n420_p630_h4``, the same flip-flop with
+four inverters in front of its master, four more columns to its left. At ss and 1.62 V the
+clock reaches the registers' masters well after CLK (CLK to CK alone is 321 ps at 27 C and 347
+ps at -40 C on the extracted blocks, against 213 ps at tt and 1.8 V), and without the delay a
+rising input 0.5 ns after CLK was still taken at that edge. The inverters delay D by about as
+much as the clock path grows at the slow corners, so the hold margin keeps its sign over
+process, supply and temperature, at the cost of the same time in setup. Section "Input hold"
+gives the margin. ``latch_n420_p630`` is the flip-flop's master alone with an output inverter,
+open while CK is low. It holds TB in ``ctrl``.
+
+``tests/test_gates.py`` runs both flip-flops and the latch through a model of their parts (an
+inverter drives its output, a closed transmission gate drives B from A) and requires D to pass
+only at the rising edge, or only while CK is low for the latch, and checks that the hold
+inverters are an even chain between D and the master. ``tests/test_dff.py`` runs the schematic
+of ``dff_n420_p630`` at tt and 1.8 V. Over eight cycles it changes D in
 both halves of the clock, 400 ps either side of both clock edges, and as pulses that come and
 go while CK is high, and it requires Q and QB to follow D only at each rising edge. The clock
 to Q from CK at half supply to Q at half supply, on commit ``1c6ad06``:
@@ -137,7 +163,7 @@ to Q from CK at half supply to Q at half supply, on commit ``1c6ad06``:
 
 The hand figure keeps the 5 fF delay's load-free part and scales its load part by the load
 ratio. The load part is (VDD/2)/I per farad, with I the mean current of the output inverter's
-conducting device at |VDS| = VDD and VDD/2 from an operating point, which gives 11.73 ps/fF for
+conducting device at \|VDS\| = VDD and VDD/2 from an operating point, which gives 11.73 ps/fF for
 the pfet and 5.16 ps/fF for the nfet. The test requires agreement within 30%. The pfets are
 0.63 um wide because with 0.42 um pfets the rising output cost 17.6 ps/fF (the same test on
 commit ``8e8dcc2``), more than three times the falling one, and Q drives wiring to two register
@@ -189,15 +215,15 @@ The schematic ``cells/rowdec16/rowdec16.sch`` and its symbol are typed out by
      - supply
      -
 
-The block has 568 transistors: 88 in the registers, 64 in the predecoders and 26 in each row.
-Its layout, drawn by ``cells/rowdec16/layout.py``, is 28.05 um by 72.065 um (2021.4 um2 as
+The block has 600 transistors: 120 in the registers, 64 in the predecoders and 26 in each row.
+Its layout, drawn by ``cells/rowdec16/layout.py``, is 32.05 um by 72.065 um (2309.7 um2 as
 sign-off reports it). The four register rows sit below the rows of gates, each with one
 flip-flop and two predecoders. Above them, 16 rows of gates follow the array's rows exactly,
 with the same flips and the same gap at the strap row, and each row's WL, W and WB leave the
 right edge on met3 at the heights where the array's lines enter its left edge. The predecoded
 lines, ACLK and WEN run up the block on met4, and each row reaches them on met3. ADDR, CK and
 the supplies enter at the lower edge on met2, ACLK and WEN on met4. ``tests/test_rowdec16.py``
-compares every row line of the block with the array's. The left 15 um of the rows above the
+compares every row line of the block with the array's. The left 19 um of the rows above the
 registers carry only the met4 lines.
 
 ``rowdec16`` is a ``[[cell]]`` of ``signoff/sram16x8.toml`` and passes DRC, LVS and
@@ -312,28 +338,37 @@ ctrl
 
 ``ctrl`` orders every cycle. CLK is buffered by a 2-finger inverter and two 3-finger drivers in
 parallel into CK, which clocks the registers of WE and DIN[7:0] here and the ADDR registers of
-``rowdec16``. Every other signal of the block starts from ACLK, the internal access clock, so
-nothing acts on a register output before it has settled (second architecture review, R2-1).
+``rowdec16``. Every input register is a flip-flop with a hold delay (section "Flip-flop"). Every
+other signal of the block starts from ACLK, the internal access clock, so nothing acts on a
+register output before it has settled (second architecture review, R2-1).
 
 ACLK comes from a replica of the slowest path of ``rowdec16``, an ADDR register and a predecoded
 line. The toggle register TA takes its own complement at a rising edge of CK when CE is high
-there, and holds its value when CE is low, so it is also the register of CE. The follow register
-TB copies TA at every falling edge. In an access TA and TB therefore differ during the high half
-of the clock and agree again after it. Two replica predecoders, RA on TA and TB inverted and RB on
-TA inverted and TB, are each a NAND2 and a 2-finger driver as in ``rowdec16``, so exactly one
-replica line rises after each rising edge that starts an access, one clock-to-Q, a NAND2 and a
-driver after the edge, as the slowest predecoded line does. Each line carries three NAND3 gates
-with their inputs tied together, which stand for the eight row-gate inputs and the wiring of a
-predecoded line. A NOR2 of the two lines and two 3-finger drivers in parallel give ACLK, so the
-margin after the replica is the NOR2 and the drivers. Because CE acts through the toggle register,
-a CE that falls at an edge cannot race the replica into a short ACLK pulse.
+there, and holds its value when CE is low, so it is also the register of CE. The follow latch TB
+is open while CK is low and holds while CK is high. In an access TA and TB therefore differ
+during the high half of the clock and agree again as soon as CK falls. While CK is low they are
+equal whatever TA holds, so ACLK, and with it every WL, W, DWL and the write-driver enable, is
+low at any operating point with CLK low and through every cycle with CE low. An earlier version
+copied TA into a follow register at the falling edge. At an operating point the two registers
+could come up unequal, so ACLK was high before the first edge and WL0 opened in the write-path
+bench at every corner (third architecture review, R3-3). The latch closes through the same two
+clock inverters that open the toggle register's slave, and TA changes only after that slave and
+its output inverter, so the new TA cannot pass the latch at the same edge. Two replica
+predecoders, RA on TA and TB inverted and RB on TA inverted and TB, are each a NAND2 and a
+2-finger driver as in ``rowdec16``, so exactly one replica line rises after each rising edge
+that starts an access, one clock-to-Q, a NAND2 and a driver after the edge, as the slowest
+predecoded line does. Each line carries three NAND3 gates with their inputs tied together, which
+stand for the eight row-gate inputs and the wiring of a predecoded line. A NOR2 of the two lines
+and two 3-finger drivers in parallel give ACLK, so the margin after the replica is the NOR2 and
+the drivers. Because CE acts through the toggle register, a CE that falls at an edge cannot race
+the replica into a short ACLK pulse.
 
-ACLK falls when TB catches up with TA, after the clock buffer, an inverter, a clock-to-Q and four
-gates. WEN, which opens the W gates of ``rowdec16``, is a NAND3 of the registered WE, CK and
-ACLK with a driver, so WEN falls two gates after CK while ACLK is still high. This makes W fall
-and WB rise before WL falls. DWL is driven by a copy of the WL gate and driver of ``rowdec16``
-(a NAND3 with two inputs tied high and a 3-finger driver), so it loads and falls like the
-slowest WL.
+ACLK falls when TB catches up with TA, after the clock buffer, the latch (two inverters and a
+transmission gate) and four gates. WEN, which opens the W gates of ``rowdec16``, is a NAND3 of
+the registered WE, CK and ACLK with a driver, so WEN falls two gates after CK while ACLK is
+still high. This makes W fall and WB rise before WL falls. DWL is driven by a copy of the WL
+gate and driver of ``rowdec16`` (a NAND3 with two inputs tied high and a 3-finger driver), so it
+loads and falls like the slowest WL.
 
 The access window OPEN is ACLK or DWLF, where DWLF is the far end of DWL, so the window closes
 only when the dummy row has closed. The write drivers are enabled by WDE, which is high only
@@ -387,21 +422,27 @@ they are released, whatever the wiring delays.
      - supply
      -
 
-The block has 392 transistors, 242 of them in its 11 flip-flops. Its schematic is typed out by
-``cells/ctrl/schematic.py`` from the gate list in ``cells/ctrl/control.py``. The layout,
-``cells/ctrl/layout.py``, is 26.75 um by 48.79 um (1305.1 um2 as sign-off reports it). The
-registers sit in a column beside the VDD and VSS straps, one to a row, with gates to their right
-and in a full row below and two above them. ``alsike/layout/rows.py`` wires the gates: each pin drops
-on met2 to one of five met3 tracks of its row, and a net that spans rows joins its tracks on a
-vertical met4 line. The flip-flops' own met3 keeps the tracks out of the register column, so the
-toggle and follow registers take D on met2 from the row above, beside the straps. The clock pads
-of the registers share one met2 line. CK, ACLK and WEN leave the upper edge on met4, the inputs
-enter at the left edge, and DWL, DWLF, PCHB, WDE and D[7:0] are at the right edge on met3.
+The block has 462 transistors, 314 of them in its ten input registers and the follow latch. Its
+schematic is typed out by ``cells/ctrl/schematic.py`` from the gate list in
+``cells/ctrl/control.py``. The layout, ``cells/ctrl/layout.py``, is 30.75 um by 48.79 um (1500.3
+um2 as sign-off reports it). The registers sit in a column beside the VDD and VSS straps, one to
+a row, with the follow latch under their clock line in the row above them, gates to their right,
+and a full row below and two above them. ``alsike/layout/rows.py`` wires the gates: each pin
+drops on met2 to one of five met3 tracks of its row, and a net that spans rows joins its tracks
+on a vertical met4 line. The flip-flops' own met3 keeps the tracks out of the register column,
+so the toggle register and the follow latch take D on met2 from the row above, beside the
+straps. The clock pads of the registers and the latch share one met2 line. CK, ACLK and WEN
+leave the upper edge on met4, the inputs enter at the left edge, and DWL, DWLF, PCHB, WDE and
+D[7:0] are at the right edge on met3.
 
-``tests/test_ctrl.py`` runs a unit-delay model of the gate list, in which every gate switches one
-step after its inputs and a flip-flop three steps after its clock. It requires the start and end
-order above in a write, no WEN or WDE in a read, every output low in standby, and TA and TB
-toggling in an access and holding when CE is low.
+``tests/test_ctrl.py`` runs a unit-delay model of the gate list, in which every gate and the latch
+switch one step after their inputs and a flip-flop three steps after its clock. It requires the
+start and end order above in a write, no WEN or WDE in a read, every output low in standby, TA
+and TB toggling in an access and holding when CE is low, and TB holding while CLK is high. It
+also starts the model from every pair of TA and TB with WE high, as an operating point may leave
+them, and requires TB to equal TA and ACLK, WEN, DWL and WDE to stay low, then and through a
+cycle with CE low. The follow register of the earlier version fails that case with TA and TB
+unequal.
 
 precharge
 ---------
@@ -482,22 +523,29 @@ before every rising edge and counts every cell that differs from the stored word
 access it takes the times at which W falls, WB rises, WL falls, the write drivers are released
 (WDE low and WDEB high inside ``writedrv``) and PCHB falls, and it gives the smallest gap of each
 pair over the accesses. It also gives the slack from the last predecoded line of ``rowdec16`` at
-half supply to ACLK at half supply, in every access whose address changes.
-``tests/test_writepath.py`` holds the post script to synthetic waveforms.
+half supply to ACLK at half supply, in every access whose address changes. Before the first
+edge and through every cycle with CE low it requires every WL, W, DWL and WDE to stay below 10%
+of VDD and every WB above 90%, and it prints the highest low line and the lowest WB of those
+stretches. It prints the bit errors before it fails on an access that misses an edge, so a run
+that loses bits still shows how many. ``tests/test_writepath.py`` holds the post script to
+synthetic waveforms.
 
-``make periphery`` runs the bench at the five corners with ``signoff sim`` through
-``study/periphery/writepath.py``. The table is ``study/periphery/writepath.csv``, made on commit
-``7791bbb``, where the five corners took 7.7 minutes side by side and 36.1 core-minutes, or
-about 7.2 core-minutes a corner for 190 ns. No cell was wrong at any corner. The deck sets
-chgtol to 0.1 fC, because at ngspice's default of 10 fC the error control never shortens a step
-on these small gates and the edges came out 60 to 130 ps late at a 100 ps maximum step. With it
-the edges agree with a fixed 10 ps step within 4 ps (the schematic at tt, in runs that were not
-kept), and the maximum step of 250 ps only bounds the quiet stretches.
+``make periphery`` runs the bench with ``signoff sim`` through ``study/periphery/writepath.py``,
+at the five corners at 1.8 V and 27 C and at the points of the specification's rows at low
+supply: ss at 1.62 V and 27 C and -40 C (the access row), and ff and sf at 1.62 V and 85 C (hot
+and fast). The deck carries no temperature of its own, so sign-off sets it. The table is
+``study/periphery/writepath.csv``, made on commit ``c415cba``, where the nine runs took 13.5
+minutes side by side and 55.3 core-minutes, about 6 core-minutes for 190 ns. No cell was wrong
+at any point. The deck sets chgtol to 0.1 fC, because at ngspice's default of 10 fC the error
+control never shortens a step on these small gates and the edges came out 60 to 130 ps late at a
+100 ps maximum step. With it the edges agree with a fixed 10 ps step within 4 ps (the schematic
+at tt, in runs that were not kept), and the maximum step of 250 ps only bounds the quiet
+stretches.
 
-.. list-table:: Write path on the extracted blocks, smallest gap over the accesses (ps)
+.. list-table:: Write path on the extracted blocks, smallest gaps (ps) and highest idle row line (mV)
    :header-rows: 1
 
-   * - Corner
+   * - Point
      - Bit errors
      - W falls to WL falls
      - WB rises to WL falls
@@ -506,68 +554,237 @@ kept), and the maximum step of 250 ps only bounds the quiet stretches.
      - WL falls to PCHB falls
      - Last predecoded line to ACLK
      - CLK to last predecoded line
-   * - tt
+     - Row line, no access
+   * - tt, 1.80 V, 27 C
      - 0
-     - 1124
-     - 942
-     - 989
-     - 274
-     - 778
-     - 257
-     - 1319
-   * - ss
+     - 1106
+     - 924
+     - 987
+     - 269
+     - 779
+     - 249
+     - 1339
+     - 2.9
+   * - ss, 1.80 V, 27 C
      - 0
-     - 1529
-     - 1291
+     - 1507
+     - 1271
      - 1340
-     - 366
-     - 1060
-     - 346
-     - 1740
-   * - ff
+     - 354
+     - 1056
+     - 332
+     - 1771
+     - 2.4
+   * - ff, 1.80 V, 27 C
      - 0
-     - 858
-     - 712
+     - 841
+     - 696
      - 757
-     - 218
-     - 598
-     - 195
-     - 1047
-   * - sf
+     - 212
+     - 597
+     - 188
+     - 1066
+     - 1.8
+   * - sf, 1.80 V, 27 C
      - 0
-     - 1299
-     - 1082
-     - 1128
-     - 260
-     - 858
-     - 205
-     - 1442
-   * - fs
+     - 1281
+     - 1059
+     - 1120
+     - 251
+     - 860
+     - 200
+     - 1470
+     - 2.6
+   * - fs, 1.80 V, 27 C
      - 0
-     - 1022
-     - 863
-     - 906
-     - 305
+     - 1000
+     - 845
+     - 904
+     - 296
      - 734
-     - 326
-     - 1234
+     - 318
+     - 1252
+     - 2.1
+   * - ss, 1.62 V, 27 C
+     - 0
+     - 2068
+     - 1764
+     - 1780
+     - 451
+     - 1419
+     - 422
+     - 2270
+     - 1.5
+   * - ss, 1.62 V, -40 C
+     - 0
+     - 2306
+     - 1957
+     - 1913
+     - 464
+     - 1521
+     - 410
+     - 2540
+     - 0.8
+   * - ff, 1.62 V, 85 C
+     - 0
+     - 1007
+     - 839
+     - 893
+     - 260
+     - 709
+     - 235
+     - 1250
+     - 3.0
+   * - sf, 1.62 V, 85 C
+     - 0
+     - 1539
+     - 1289
+     - 1347
+     - 305
+     - 1032
+     - 247
+     - 1705
+     - 2.1
 
-The end of every access keeps the designed order at every corner, with at least 712 ps from WB
-rising to WL falling and 218 ps from the release of the drivers to precharge. ACLK reaches the
-row gates 195 ps (ff) to 346 ps (ss) after the last predecoded line has settled. CLK to the last
-predecoded line includes the clock buffer of ``ctrl``, about 0.28 ns at tt. The order and the
-slack were not right in the first runs of the bench, made with the default chgtol, whose tables
-were not kept. On commit
-``0668d3a``, with the inputs changed 0.3 ns after CLK, the registers took the next cycle's values
-at every corner, because CLK to CK alone was 0.28 ns at tt and 0.37 ns at ss on the extracted
-``ctrl``. On commit ``976a4a0``, with CE gated after the replica and PCHB timed from ctrl's own
-WDEB, PCHB fell 6 ps ahead of the drivers' release at sf and the slack was 611 to 1048 ps.
+The end of every access keeps the designed order at every point, with at least 696 ps from WB
+rising to WL falling and 212 ps from the release of the drivers to precharge. ACLK reaches the
+row gates 188 ps (ff) to 422 ps (ss, 1.62 V) after the last predecoded line has settled. CLK to
+the last predecoded line includes the clock buffer of ``ctrl``, about 0.28 ns at tt. No row line
+rose above 3 mV before the first edge or in the cycle with CE low.
+
+Before the registers had their hold delay and the follow latch, the same bench lost 40 bits at
+ss, 1.62 V and 27 C and 63 at -40 C. Rising inputs changed 0.5 ns after CLK were taken at that
+same edge, so a read took DIN as data and a write of word 0 went to word 15. WL0 opened about
+1 ns into every run, before the first edge, because the follow register came up unlike TA
+(sections "Input hold" and "Row lines from an operating point"). The order and the slack were
+not right in the first runs of the bench either, made with the default chgtol, whose tables
+were not kept. On commit ``0668d3a``, with the inputs changed 0.3 ns after CLK, the registers
+took the next cycle's values at every corner, because CLK to CK alone was 0.28 ns at tt and
+0.37 ns at ss on the extracted ``ctrl``. On commit ``976a4a0``, with CE gated after the replica
+and PCHB timed from ctrl's own WDEB, PCHB fell 6 ps ahead of the drivers' release at sf and the
+slack was 611 to 1048 ps.
 
 The bench's cost sets the budget of the pattern bench (second architecture review, R2-4). The
-extracted write side simulates at about 2.3 core-seconds per ns. The macro adds the sense,
+extracted write side simulates at about 2 core-seconds per ns. The macro adds the sense,
 replica and trim blocks, so its calibration and 24-cycle pattern, about 840 ns a corner, would
-take at least 32 core-minutes a corner and about 2.7 hours for the five corners, against 4
+take at least 28 core-minutes a corner and about 2.3 hours for the five corners, against 4
 core-minutes a corner in the architecture's budget.
+
+Input hold
+~~~~~~~~~~
+
+The datasheet gives a hold time of 0.5 ns for ADDR, DIN, WE and CE at every corner from 1.62 V
+to 1.8 V and from -40 C to 85 C. ``benches/hold.py`` types out a deck of the extracted ``ctrl``
+and ``rowdec16`` clocked at 4 ns, in which every registered input changes once a cycle at an
+offset after CLK that steps through 20 values (the deck parameters ``hold_start`` and
+``hold_step``), each once up and once down. CE is read from the toggle register TA, which turns
+over only at an edge where CE is high. The post script ``alsike/measure/hold.py`` reads each
+change from the input's own waveform and each register just before the next edge. For each
+input and sense it gives the hold requirement, the earliest offset from which every later change
+was left to the next edge, and the margin is 0.5 ns less the worst requirement. A register that
+sits between 10% and 90% of VDD at the sample has not resolved, and counts as not held.
+``tests/test_hold.py`` holds the post script to synthetic waveforms. ``study/periphery/hold.py``
+runs a coarse sweep from -1000 ps in 100 ps steps at each point, and then a fine sweep from the
+earliest offset that any input still took at its edge to the latest requirement.
+
+.. list-table:: Hold requirement of the extracted input registers (``study/periphery/hold.csv``)
+   :header-rows: 1
+
+   * - Point
+     - Rising input (ps)
+     - Falling input (ps)
+     - Step of the fine sweep (ps)
+     - Margin to 0.5 ns (ps)
+   * - ss, 1.62 V, -40 C
+     - 80
+     - -40
+     - 40
+     - 420
+   * - ss, 1.62 V, 27 C
+     - 120
+     - -40
+     - 40
+     - 380
+   * - sf, 1.62 V, -40 C
+     - 80
+     - 0
+     - 40
+     - 420
+   * - fs, 1.62 V, -40 C
+     - 110
+     - -40
+     - 30
+     - 390
+   * - tt, 1.8 V, 27 C
+     - 80
+     - -10
+     - 30
+     - 420
+   * - ff, 1.8 V, -40 C
+     - 75
+     - 0
+     - 25
+     - 425
+
+The margin is at least 380 ps at every point, with DIN, WE and ADDR setting it, on commit
+``3b8d7da``. A requirement below 0 ps means that a change shortly before the edge is already left
+to the next one, which is the setup side of the same window. At these points every DIN, WE or
+ADDR change from 120 ps after CLK on is left to the next edge. CE passes two
+NAND2 gates before its register, so its window lies 200 to 600 ps earlier. A CE change was taken
+600 ps before CLK at ss and 1.62 V but left to the next edge from 560 ps before it, so the
+datasheet's setup time for CE must be at least 0.6 ns. The sweep took 19.0 minutes and 54.6
+core-minutes, three runs at a time.
+
+Without the hold delay, the same bench on the earlier registers (a copy of commit ``b5e2de1``
+with the bench added, not committed) needed 600 ps for a rising input and 400 ps for a falling
+one at ss, 1.62 V and 27 C, a margin of -100 ps, and 400 ps and 200 ps at tt. That agrees with
+the write-path bench on the earlier circuit, which is a second simulation of the same figure.
+There, inputs changed 0.5 ns after CLK lost bits only where they rose, so the rising requirement
+was above 500 ps and the falling one below it.
+
+The hvt pfets give the registers' loops little gain near their trip points at ss, 1.62 V and
+-40 C. In a first fine sweep there (commit ``330161f``, not kept), a DIN[1] that fell 80 ps
+before CLK left its register's Q at 1.7 V until CK fell and then at about 0.5 V for more than
+2 ns, up to and past the next rising edge. A change inside the setup and hold window can
+therefore take several nanoseconds to resolve at that corner, which the datasheet must say
+beside the setup time. In the final sweep one sample at that point sat between the rails and was
+counted as not held.
+
+Row lines from an operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every bench starts from an operating point with CLK low, which is the state the macro powers up
+in, and the retention bench starts most cells from initial conditions there. ``benches/powerup.sp``
+(typed out by ``benches/powerup.py``) takes the write path of ``benches/writepath.sp`` and holds
+CLK and CE low for 20 ns from an operating point in which the registers hold address 5 for a
+write, DIN and D[7:0] hold 0A (the inverse of the stored F5), and TA is high with TB low, the
+unequal pair that the earlier follow register could come up with. ``benches/supply_ramp.sp``
+starts from the same point, lowers VDD to 1.0 V in 100 ns, holds it for 50 ns and raises it
+again in 100 ns. The post script ``alsike/measure/powerup.py`` fails a run in which WL, W, DWL
+or WDE reaches 10% of the supply at the same moment, a WB falls to 90% of it, or a stored bit
+changes. ``study/periphery/powerup.py`` runs both decks on the schematic with ``signoff sim``.
+
+.. list-table:: Row lines from an operating point with CLK low (schematic)
+   :header-rows: 1
+
+   * - Run
+     - Earlier ctrl (commit ``b5e2de1``)
+     - This ctrl (commit ``c415cba``)
+   * - operating point, tt, ss, ff, sf, fs at 1.8 V and ss at 1.62 V
+     - WL5, DWL and WDE at VDD from t = 0, 6 bits of word 5 flipped at every corner
+     - every line below 10 nV, no bit changed
+   * - supply ramp to 1.0 V and back, tt and ss
+     - WL5, DWL and WDE follow VDD down and up, 6 bits flipped
+     - highest line 0.27 mV (0.03% of the supply), no bit changed
+
+On the earlier circuit W5 stayed low, because WEN is gated by CK, so the cells' loops stayed
+closed and only the stored 1s of word 5 were lost, pulled to 0 through WL5 by the write drivers.
+WB5 dipped to 87% of VDD at sf within 0.1 ns of the start. The tables are
+``study/periphery/powerup.csv`` and ``study/periphery/supply_ramp.csv``. The runs of the earlier
+circuit were made the same way in a copy of commit ``b5e2de1`` with the two benches added and
+were not committed. The eight runs take 8.3 core-minutes, 2.8 minutes side by side. The
+write-path bench checks the same lines on the extracted blocks from t = 0 and through every
+cycle with CE low (section "Write path").
 
 Hazard tests
 ~~~~~~~~~~~~
@@ -581,20 +798,26 @@ minutes to seconds.
 
 The first deck writes 00 into w0 over FF and replays PCHB at the precharge row, while ctrl still
 sees its own PCHB (finding 4 of the design review). The designed PCHB falls 488 ps after WL0 and
-132 ps after the drivers' release. Brought forward by 200 ps it falls 64 ps before the release and
-still 289 ps after WL0, and every written 0 stays below 0.02 V, because the drivers hold the
+130 ps after the drivers' release. Brought forward by 200 ps it falls 67 ps before the release and
+still 288 ps after WL0, and every written 0 stays below 0.03 V, because the drivers hold the
 bitlines low until WL0 has fallen. The test requires the 0s with the designed timing and the 0 ps
-replay, and records the earlier edges.
+replay, and records the earlier edges. It also requires ctrl's own PCHB to keep its designed edge
+within 3 ps, and with the follow latch that fails at 200 ps: the own edge comes 3.9 ps late,
+because the bitlines that the early precharge pulls up under the drivers' gates couple into WDE
+(5.3 ps with a fixed 10 ps step). The case is listed in ``signoff/pending`` as
+``miss:hazards:precharge_own_edge``, and the test expects it to fail while the row is there.
 
-The second deck runs cycles 10 to 13 of the pattern (write w15 = AA, read w0, read w15, write w0 =
-01) from the registers as cycle 9 leaves them (second architecture review, R2-1), and replays
-ACLK everywhere it is used with its rising edges 0, 100 and 200 ps earlier. The designed ACLK rises
-677 to 703 ps after CLK. Every bit of w0 and w15 is kept at every shift, and the stored 0 nearest
-to flipping reaches 0.30 V in a read. Shifts of up to 650 ps, in runs of the same deck outside the test that were not kept, flipped no
-bit either: with ACLK 650 ps early, bit 0 of w0 dipped to 1.25 V in cycle 11, because row 15 pulled
-BL0 low with precharge off, and the write drivers never turned on. Neither review finding's
-failure shows at tt, so the tests hold the designed timing and show its margin. The two tests take
-277 s of wall time and 366 core-seconds on two cores.
+The second deck runs cycles 10 to 13 of the pattern (write w15 = AA, read w0, read w15, write w0
+= 01) from the registers as cycle 9 leaves them (second architecture review, R2-1), and replays
+ACLK everywhere it is used with its rising edges 0, 100 and 200 ps earlier. The designed ACLK
+rises 660 to 669 ps after CLK. Every bit of w0 and w15 is kept at every shift, and the stored 0
+nearest to flipping reaches 0.30 V in a read. Shifts of up to 650 ps, in runs of the same deck
+outside the test on the earlier ``ctrl`` that were not kept, flipped no bit either: with ACLK
+650 ps early, bit 0 of w0 dipped to 1.25 V in cycle 11, because row 15 pulled BL0 low with
+precharge off, and the write drivers never turned on. Neither review finding's failure shows at
+tt, so the tests hold the designed timing and show its margin. The two tests took 277 s of wall
+time and 366 core-seconds on two cores before the follow latch, and 237 s on eight cores after
+it.
 
 Standby
 -------
@@ -606,7 +829,7 @@ a DC run of one device of each kind (``benches/device_leakage.sp``). It compares
 the supply current of the whole block at the same operating point
 (``benches/rowdec16_standby.sp``). Both decks set gmin to 1e-18 S. ``study/periphery/README.md``
 gives the rules for sorting the devices, and ``study/periphery/standby.csv`` the full table for
-the addresses 0 and 9, on commit ``1c6ad06``.
+the addresses 0 and 9, on commit ``e5f67e9``.
 
 .. list-table:: Off devices of rowdec16 at address 0
    :header-rows: 1
@@ -621,12 +844,12 @@ the addresses 0 and 9, on commit ``1c6ad06``.
      - Sum, ff 85 C (pA)
    * - nfet_01v8
      - 0.42/0.15
-     - 188
-     - 54 (and 4 reversed)
+     - 204
+     - 62 (and 4 reversed)
      - 0.0452
      - 11.39
-     - 2.5
-     - 615
+     - 2.9
+     - 707
    * - nfet_01v8
      - 0.65/0.15
      - 96
@@ -645,25 +868,25 @@ the addresses 0 and 9, on commit ``1c6ad06``.
      - 65
    * - pfet_01v8_hvt
      - 0.63/0.15
-     - 172
-     - 104 (and 4 reversed)
+     - 188
+     - 112 (and 4 reversed)
      - 1.444
      - 36.42
-     - 161.7
-     - 3799
+     - 173.2
+     - 4091
    * - total
      -
-     - 568
-     - 164
+     - 600
+     - 180
      -
      -
-     - 173.5
-     - 4515
+     - 185.4
+     - 4898
 
 A reversed device has no bias across its channel, with its gate at the bulk's rail and both
 diffusions at the other rail. The pfet of an open transmission gate in a register is one, and
 it leaks into the well. The 66 nfets in NAND stacks with an inner node are not summed, and the
-whole block's current (175.2 pA at tt, 4567 pA at ff, 85 C) is within 1.1% of the sum. The off
+whole block's current (187.2 pA at tt, 4949 pA at ff, 85 C) is within 1.1% of the sum. The off
 pfets of the WL and W drivers carry about two thirds of it.
 
 The study covers ``ctrl``, ``precharge`` and ``writedrv`` in the same way, each in its own
@@ -676,8 +899,8 @@ array that flows through them belongs to the array's budget. Half of the current
 The periphery's budget is 50 nA at tt and 800 nA at ff, 85 C, for every block together. Each
 block takes the fraction of it that its devices make of the periphery's devices, counted from
 the netlists of the blocks built so far and estimated for the rest (216 for sense with its output
-registers, 10 for the replica and 60 for trimdelay), 1316 in all. The table gives the worst held
-state of each block (``study/periphery/standby.csv``, commit ``36aa9e8``).
+registers, 10 for the replica and 60 for trimdelay), 1418 in all. The table gives the worst held
+state of each block (``study/periphery/standby.csv``, commit ``e5f67e9``).
 
 .. list-table:: Standby current of the periphery built so far
    :header-rows: 1
@@ -689,38 +912,40 @@ state of each block (``study/periphery/standby.csv``, commit ``36aa9e8``).
      - ff 85 C (pA)
      - Share, tt / ff 85 C (nA)
    * - ``rowdec16``
-     - 568
+     - 600
      - address 9
-     - 177.9
-     - 4617
-     - 21.58 / 345.3
+     - 190.0
+     - 4999
+     - 21.16 / 338.5
    * - ``ctrl``
-     - 392
+     - 462
      - DIN 55, WE 1
-     - 139.2
-     - 3095
-     - 14.89 / 238.3
+     - 163.4
+     - 3964
+     - 16.29 / 260.6
    * - ``precharge``
      - 18
      - standby
      - 0.0026
      - 0.0027
-     - 0.684 / 10.94
+     - 0.635 / 10.16
    * - ``writedrv``
      - 52
      - D 00
      - 24.68
      - 838.8
-     - 1.976 / 31.61
+     - 1.834 / 29.34
    * - periphery so far
-     - 1030
+     - 1132
      -
-     - 341.8
-     - 8551
+     - 378.1
+     - 9802
      - 50 / 800
 
-The periphery built so far uses 0.34 nA of its 50 nA at tt and 8.6 nA of its 800 nA at ff,
-85 C, which leaves 49.7 nA and 791 nA for sense, replica and trimdelay. In ``ctrl`` the eleven
-flip-flops carry more than half of the current. With the hvt
+The periphery built so far uses 0.38 nA of its 50 nA at tt and 9.8 nA of its 800 nA at ff,
+85 C, which leaves 49.6 nA and 790 nA for sense, replica and trimdelay. In ``ctrl`` the ten
+input registers with their hold inverters and the follow latch carry more than half of the
+current. The hold inverters and the follow latch added 0.04 nA at tt and 1.25 nA at ff, 85 C
+to the two blocks (against the table on commit ``36aa9e8``). With the hvt
 pfets no nfet had to be stacked or lengthened for standby, because an off nfet_01v8 of 0.42 um
 leaks only 11.4 pA at ff, 85 C. A regular pfet of the same size would leak 3138 pA there.
