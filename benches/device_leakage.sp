@@ -1,7 +1,6 @@
 Off-state leakage of the gate library's transistors
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd = 1.8
-.temp 27
 
 * An off 0.42 um nfet leaks tens of femtoamperes at tt, and the default gmin
 * of 1e-12 S would add 1.8 pA for each reversed junction, so gmin is set far

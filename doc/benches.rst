@@ -6,7 +6,7 @@ its supply from ``{vdd}``, and prints its figures as ``name = number``. Under ``
 the command supplies the models, corner, temperature, seed and cells, and drops the deck's
 own ``.lib`` and ``.include``. A deck that sign-off runs holds no ``.temp`` line and takes VDD
 from ``{vdd}`` and its temperature from sign-off, while the standby runner
-(``study/periphery/standby.py``) adds the temperature to the standby decks itself. The decks
+(``study/periphery/standby.py``) adds the temperature to the standby and device decks itself. The decks
 of the flavour study (``benches/cell_power.sp`` and ``benches/cell_leakage.sp``) are run by
 ``alsike.doe.study``, which sets the same lines itself.
 

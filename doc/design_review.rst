@@ -254,7 +254,7 @@ the last column says "not built yet" and the item stands in ``signoff/pending``.
        operating point with CLK low (``doc/periphery.rst``, section "ctrl").
        ``tests/test_ctrl.py`` starts its unit-delay model from every TA and TB. The write-path
        bench fails a run in which a row line or WDE reaches 10% of VDD before the first edge
-       or in a CE-low cycle, and the extracted runs at nine points stay below 2 mV. The
+       or in a CE-low cycle, and the extracted runs at nine points stay below 3 mV. The
        operating-point and supply-ramp runs (section "Row lines from an operating point")
        flip 6 bits of word 5 on the earlier ``ctrl`` and none on this one. Not built yet: RWL,
        which waits for the read side, and the retention deck, which must check the same

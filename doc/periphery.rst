@@ -126,15 +126,15 @@ while CK is low and its slave while CK is high, and both latches hold through a 
 transmission gate and inverter. It takes D at the rising edge of CK. Its internal nets run on
 met3 tracks with met2 drops to the gates, and D enters on met1 at the left edge.
 
-The input registers of ``rowdec16`` and ``ctrl`` are ``dff_n420_p630_h4``, the same flip-flop with
-four inverters in front of its master, four more columns to its left. At ss and 1.62 V the
+The input registers of ``rowdec16`` and ``ctrl`` are ``dff_n420_p630_h4``, the same flip-flop
+with four inverters in front of its master, four more columns to its left. At ss and 1.62 V the
 clock reaches the registers' masters well after CLK (CLK to CK alone is 321 ps at 27 C and 347
-ps at -40 C on the extracted blocks, against 213 ps at tt and 1.8 V), and without the delay a
-rising input 0.5 ns after CLK was still taken at that edge. The inverters delay D by about as
-much as the clock path grows at the slow corners, so the hold margin keeps its sign over
-process, supply and temperature, at the cost of the same time in setup. Section "Input hold"
-gives the margin. ``latch_n420_p630`` is the flip-flop's master alone with an output inverter,
-open while CK is low. It holds TB in ``ctrl``.
+ps at -40 C on the extracted blocks, against 213 ps at tt and 1.8 V, in the write-path runs on
+commit ``b5e2de1``), and without the delay a rising input 0.5 ns after CLK was still taken at
+that edge. The inverters delay D by about as much as the clock path grows at the slow corners,
+so the hold margin keeps its sign over process, supply and temperature, at the cost of the same
+time in setup. Section "Input hold" gives the margin. ``latch_n420_p630`` is the flip-flop's
+master alone with an output inverter, open while CK is low. It holds TB in ``ctrl``.
 
 ``tests/test_gates.py`` runs both flip-flops and the latch through a model of their parts (an
 inverter drives its output, a closed transmission gate drives B from A) and requires D to pass
@@ -216,15 +216,15 @@ The schematic ``cells/rowdec16/rowdec16.sch`` and its symbol are typed out by
      -
 
 The block has 600 transistors: 120 in the registers, 64 in the predecoders and 26 in each row.
-Its layout, drawn by ``cells/rowdec16/layout.py``, is 32.05 um by 72.065 um (2309.7 um2 as
-sign-off reports it). The four register rows sit below the rows of gates, each with one
-flip-flop and two predecoders. Above them, 16 rows of gates follow the array's rows exactly,
-with the same flips and the same gap at the strap row, and each row's WL, W and WB leave the
-right edge on met3 at the heights where the array's lines enter its left edge. The predecoded
-lines, ACLK and WEN run up the block on met4, and each row reaches them on met3. ADDR, CK and
-the supplies enter at the lower edge on met2, ACLK and WEN on met4. ``tests/test_rowdec16.py``
-compares every row line of the block with the array's. The left 19 um of the rows above the
-registers carry only the met4 lines.
+Its layout, drawn by ``cells/rowdec16/layout.py``, is 32.05 um by 72.065 um (2309.7 um2 on
+commit ``581cb4a``, as sign-off reports it). The four register rows sit below the rows of gates,
+each with one flip-flop and two predecoders. Above them, 16 rows of gates follow the array's
+rows exactly, with the same flips and the same gap at the strap row, and each row's WL, W and WB
+leave the right edge on met3 at the heights where the array's lines enter its left edge. The
+predecoded lines, ACLK and WEN run up the block on met4, and each row reaches them on met3.
+ADDR, CK and the supplies enter at the lower edge on met2, ACLK and WEN on met4.
+``tests/test_rowdec16.py`` compares every row line of the block with the array's. The left 19 um
+of the rows above the registers carry only the met4 lines.
 
 ``rowdec16`` is a ``[[cell]]`` of ``signoff/sram16x8.toml`` and passes DRC, LVS and
 extraction there.
@@ -425,15 +425,15 @@ they are released, whatever the wiring delays.
 The block has 462 transistors, 314 of them in its ten input registers and the follow latch. Its
 schematic is typed out by ``cells/ctrl/schematic.py`` from the gate list in
 ``cells/ctrl/control.py``. The layout, ``cells/ctrl/layout.py``, is 30.75 um by 48.79 um (1500.3
-um2 as sign-off reports it). The registers sit in a column beside the VDD and VSS straps, one to
-a row, with the follow latch under their clock line in the row above them, gates to their right,
-and a full row below and two above them. ``alsike/layout/rows.py`` wires the gates: each pin
-drops on met2 to one of five met3 tracks of its row, and a net that spans rows joins its tracks
-on a vertical met4 line. The flip-flops' own met3 keeps the tracks out of the register column,
-so the toggle register and the follow latch take D on met2 from the row above, beside the
-straps. The clock pads of the registers and the latch share one met2 line. CK, ACLK and WEN
-leave the upper edge on met4, the inputs enter at the left edge, and DWL, DWLF, PCHB, WDE and
-D[7:0] are at the right edge on met3.
+um2 as sign-off reports it on commit ``581cb4a``). The registers sit in a column beside the VDD
+and VSS straps, one to a row, with the follow latch under their clock line in the row above
+them, gates to their right, and a full row below and two above them. ``alsike/layout/rows.py``
+wires the gates: each pin drops on met2 to one of five met3 tracks of its row, and a net that
+spans rows joins its tracks on a vertical met4 line. The flip-flops' own met3 keeps the tracks
+out of the register column, so the toggle register and the follow latch take D on met2 from the
+row above, beside the straps. The clock pads of the registers and the latch share one met2 line.
+CK, ACLK and WEN leave the upper edge on met4, the inputs enter at the left edge, and DWL, DWLF,
+PCHB, WDE and D[7:0] are at the right edge on met3.
 
 ``tests/test_ctrl.py`` runs a unit-delay model of the gate list, in which every gate and the latch
 switch one step after their inputs and a flip-flop three steps after its clock. It requires the
@@ -796,16 +796,18 @@ kit's models from a copy that keeps only the bins of our device sizes, which giv
 operating-point currents and capacitances and cuts the time to read the deck from about three
 minutes to seconds.
 
-The first deck writes 00 into w0 over FF and replays PCHB at the precharge row, while ctrl still
-sees its own PCHB (finding 4 of the design review). The designed PCHB falls 488 ps after WL0 and
-130 ps after the drivers' release. Brought forward by 200 ps it falls 67 ps before the release and
-still 288 ps after WL0, and every written 0 stays below 0.03 V, because the drivers hold the
-bitlines low until WL0 has fallen. The test requires the 0s with the designed timing and the 0 ps
-replay, and records the earlier edges. It also requires ctrl's own PCHB to keep its designed edge
-within 3 ps, and with the follow latch that fails at 200 ps: the own edge comes 3.9 ps late,
-because the bitlines that the early precharge pulls up under the drivers' gates couple into WDE
-(5.3 ps with a fixed 10 ps step). The case is listed in ``signoff/pending`` as
-``miss:hazards:precharge_own_edge``, and the test expects it to fail while the row is there.
+The figures below are from a run of both tests on commit ``3b8d7da``. The first deck writes 00
+into w0 over FF and replays PCHB at the precharge row, while ctrl still sees its own PCHB
+(finding 4 of the design review). The designed PCHB falls 488 ps after WL0 and 130 ps after the
+drivers' release. Brought forward by 200 ps it falls 67 ps before the release and still 288 ps
+after WL0, and every written 0 stays below 0.03 V, because the drivers hold the bitlines low
+until WL0 has fallen. The test requires the 0s with the designed timing and the 0 ps replay, and
+records the earlier edges. It also requires ctrl's own PCHB to keep its designed edge within 3
+ps, and with the follow latch that fails at 200 ps: the own edge comes 3.9 ps late, because the
+bitlines that the early precharge pulls up under the drivers' gates couple into WDE (5.3 ps in a
+run of the same deck with a fixed 10 ps step, on commit ``e5f67e9``, not kept). The case is
+listed in ``signoff/pending`` as ``miss:hazards:precharge_own_edge``, and the test expects it to
+fail while the row is there.
 
 The second deck runs cycles 10 to 13 of the pattern (write w15 = AA, read w0, read w15, write w0
 = 01) from the registers as cycle 9 leaves them (second architecture review, R2-1), and replays

@@ -8,7 +8,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "sram16x8.toml"
-STANDBY = [ROOT / "benches" / f"{name}_standby.sp" for name in ("rowdec16", "ctrl", "precharge", "writedrv")]
+STANDBY = [ROOT / "benches" / f"{name}.sp" for name in ("rowdec16_standby", "ctrl_standby", "precharge_standby",
+                                                        "writedrv_standby", "device_leakage")]
 TEMP = re.compile(r"^\s*\.temp\b", flags=re.MULTILINE | re.IGNORECASE)
 
 

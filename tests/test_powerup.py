@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from alsike.measure import powerup  # noqa: E402
+from alsike.measure import powerup, writepath  # noqa: E402
 
 VDD = 1.8
 BENCH = powerup.schedule()
@@ -172,7 +172,7 @@ def test_missing_probe_fails(tmp_path, monkeypatch, capsys):
     names = [name for name in ["time", *BENCH.probes()] if name != "v(w5)"]
     write_run(tmp_path, waves(), names)
     assert run_main(tmp_path, monkeypatch) == 1
-    assert r"no v(w5) in the waveforms" in capsys.readouterr().err
+    assert re.search(r"columns .* are not \['time', ", capsys.readouterr().err)
 
 
 @pytest.mark.parametrize("header", ["", "v(vdd) time", "time v(vdd) v(vdd)", "0 1 2"])
@@ -181,7 +181,7 @@ def test_garbled_header_fails(tmp_path, monkeypatch, capsys, header):
     text = (tmp_path / BENCH.WAVES).read_text().split("\n", 1)[1]
     (tmp_path / BENCH.WAVES).write_text(f"{header}\n{text}")
     assert run_main(tmp_path, monkeypatch) == 1
-    assert re.search(r"is not time and the probes|empty", capsys.readouterr().err)
+    assert re.search(r"columns .* are not \['time', |empty", capsys.readouterr().err)
 
 
 def test_short_header_fails(tmp_path, monkeypatch, capsys):
@@ -189,7 +189,7 @@ def test_short_header_fails(tmp_path, monkeypatch, capsys):
     header, text = (tmp_path / BENCH.WAVES).read_text().split("\n", 1)
     (tmp_path / BENCH.WAVES).write_text(f"{header} v(extra)\n{text}")
     assert run_main(tmp_path, monkeypatch) == 1
-    assert "rows, not two or more" in capsys.readouterr().err
+    assert re.search(r"columns .* are not \['time', ", capsys.readouterr().err)
 
 
 def test_garbled_number_fails(tmp_path, monkeypatch, capsys):
@@ -207,11 +207,18 @@ def test_run_at_another_supply_fails(tmp_path, monkeypatch, capsys):
 
 
 def test_extracted_names_of_inner_nets_are_read_as_the_schematics(tmp_path):
-    names = ["time", *(powerup.flattened(probe) for probe in BENCH.probes())]
+    names = ["time", *(writepath.flattened(probe) for probe in BENCH.probes())]
     write_run(tmp_path, dict(zip(names, waves().values())), names)
     found = powerup.load_waves(tmp_path / BENCH.WAVES, BENCH.probes())
-    assert "v(xarray.xr15c7.q)" in found and powerup.flattened("v(xarray.xr15c7.q)") == "v(xarray.xr15c7_q)"
-    assert powerup.flattened("v(xctrl.tb)") == "v(xctrl.tb)"
+    assert "v(xarray.xr15c7.q)" in found and "v(xarray.xr15c7_q)" in names
+
+
+def test_run_that_does_not_start_at_zero_fails(tmp_path, monkeypatch, capsys):
+    found = waves()
+    found["time"] = found["time"] + 1e-12
+    write_run(tmp_path, found)
+    assert run_main(tmp_path, monkeypatch) == 1
+    assert "not 0" in capsys.readouterr().err
 
 
 # decks

@@ -406,12 +406,15 @@ def temperatures(text):
     return re.findall(r"^\.temp (\S+)$", text, flags=re.MULTILINE | re.IGNORECASE)
 
 
-@pytest.mark.parametrize("name", list(BLOCKS))
+@pytest.mark.parametrize("name", [*BLOCKS, "devices"])
 @pytest.mark.parametrize("corner", list(CORNERS))
 def test_runner_sets_the_corner_temperature(name, corner):
-    block = BLOCKS[name]
-    label = next(iter(block.states))
-    text = standby.deck_text(block.deck, corner, "kit.lib.spice", block.states[label], 1e-18, block.netlist)
+    if name == "devices":
+        text = standby.deck_text(standby.DEVICE_DECK, corner, "kit.lib.spice")
+    else:
+        block = BLOCKS[name]
+        label = next(iter(block.states))
+        text = standby.deck_text(block.deck, corner, "kit.lib.spice", block.states[label], 1e-18, block.netlist)
     _, temperature = CORNERS[corner]
     assert temperatures(text) == [f"{temperature:g}"]
     lines = text.splitlines()

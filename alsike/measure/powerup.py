@@ -7,7 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
+from . import writepath
 from .bench import script as bench_script
+from .decode import DecodeError
 
 LINE_LIMIT = 0.1     # of the supply at the same moment; WL, W, DWL or WDE at or above it fails
 WB_LIMIT = 0.9       # of the supply at the same moment; WB at or below it fails
@@ -22,44 +24,15 @@ def schedule():
     return bench_script("powerup")
 
 
-def flattened(probe):
-    """The name that an extracted netlist gives an inner net: v(xarray.xr0c0.q) becomes v(xarray.xr0c0_q)."""
-    head, _, rest = probe.partition(".")
-    return f"{head}.{rest.replace('.', '_')}" if rest else probe
-
-
 def load_waves(path, probes):
-    """{probe: samples} and time, from a wrdata file, under the schematic's names for a schematic or extracted run."""
+    """Waveforms under the schematic's probe names, read as the write-path bench reads its own, from t = 0."""
     try:
-        text = Path(path).read_text().splitlines()
-    except FileNotFoundError:
-        raise PowerUpError(f"{path}: the bench wrote no waveforms") from None
-    if not text:
-        raise PowerUpError(f"{path}: empty")
-    names = text[0].split()
-    if not names or names[0] != "time" or len(set(names)) != len(names):
-        raise PowerUpError(f"{path}: the header {' '.join(names[:3])} ... is not time and the probes")
-    columns, missing = {}, []
-    for probe in probes:
-        found = [name for name in dict.fromkeys((probe, flattened(probe))) if name in names]
-        if found:
-            columns[probe] = names.index(found[0])
-        else:
-            missing.append(probe)
-    if missing:
-        raise PowerUpError(f"{path}: no {', '.join(missing)} in the waveforms")
-
-    try:
-        data = np.array([[float(value) for value in line.split()] for line in text[1:]])
-    except ValueError as error:
-        raise PowerUpError(f"{path}: a line is not all numbers ({error})") from None
-    if data.ndim != 2 or data.shape[1] != len(names) or len(data) < 2:
-        raise PowerUpError(f"{path}: {len(data)} rows, not two or more of {len(names)} columns")
-    if not np.all(np.isfinite(data)):
-        raise PowerUpError(f"{path}: a value is not finite")
-    if data[0, 0] != 0 or np.any(np.diff(data[:, 0]) <= 0):
-        raise PowerUpError(f"{path}: time does not rise from 0")
-    return {"time": data[:, 0], **{probe: data[:, index] for probe, index in columns.items()}}
+        waves = writepath.load_waves(path, probes)
+    except (DecodeError, writepath.WritePathError) as error:
+        raise PowerUpError(str(error)) from None
+    if waves["time"][0] != 0:
+        raise PowerUpError(f"{path}: time starts at {waves['time'][0]:.3g} s, not 0")
+    return waves
 
 
 def bit_errors(waves, initial, rows, columns):

@@ -9,10 +9,8 @@ points takes two runs of the hold bench (about 280 core-seconds each at tt), thr
 
 import argparse
 import math
-import os
 import re
 import resource
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -25,10 +23,9 @@ sys.path.insert(0, str(HERE))
 
 from alsike.measure import hold  # noqa: E402
 from alsike.source import commit  # noqa: E402
-from wl_timing import CONFIG, SOURCES, StudyError, figures  # noqa: E402
+from wl_timing import SOURCES, StudyError, figures, simulate_apart  # noqa: E402
 
 TABLE = HERE / "hold.csv"
-BUILD = ROOT / "build" / "study" / "periphery" / "hold"
 BENCH = hold.schedule()
 
 # corner, vdd, temp
@@ -86,20 +83,10 @@ def label(point):
 
 def simulate(point, start, step):
     corner, vdd, temp = point
-
-    # Every signoff sim empties the folder of its configuration and bench first, so
-    # each point runs under a configuration of its own that only renames the macro's.
-    name = f"sram16x8-hold-{label(point)}"
-    config = BUILD / f"{label(point)}.toml"
-    config.parent.mkdir(parents=True, exist_ok=True)
-    config.write_text(f'include = ["{CONFIG}"]\nname = "{name}"\n')
-
-    command = ["signoff", "sim", str(config.relative_to(ROOT)), "hold", "--corner", corner, "--at", f"vdd={vdd}",
-               "--at", f"temp={temp}", "--at", f"hold_start={start}", "--at", f"hold_step={step}"]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    if done.returncode != 0:
-        raise StudyError(f"{' '.join(command)} failed:\n{done.stdout[-2000:]}\n{done.stderr[-2000:]}")
-    logs = list((ROOT / "build" / "signoff" / f"{name}.sim.hold" / "spec" / "hold").glob("*/post.log"))
+    settings = (("vdd", vdd), ("temp", temp), ("hold_start", start), ("hold_step", step))
+    command, code, _, output, logs = simulate_apart("hold", corner, f"sram16x8-hold-{label(point)}", settings)
+    if code != 0:
+        raise StudyError(f"{' '.join(command)} failed:\n{output[-2000:]}")
     if len(logs) != 1:
         raise StudyError(f"{' '.join(command)} left {len(logs)} post logs")
     try:

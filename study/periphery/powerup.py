@@ -8,8 +8,6 @@ runs side by side, each on one core):
     python3 study/periphery/powerup.py
 """
 
-import os
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -21,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(HERE))
 
 from alsike.source import commit  # noqa: E402
-from wl_timing import CONFIG, CORNERS, FIGURE, SOURCES, write  # noqa: E402
+from wl_timing import CORNERS, FIGURE, SOURCES, simulate_apart, write  # noqa: E402
 
 FIGURES = ("errors", "line_max_mv", "line_max_fraction", "wb_min_fraction")
 NOMINAL = 1.8
@@ -36,20 +34,10 @@ PARALLEL = 3
 def simulate(bench, corner, supply):
     """Return code, core-seconds, run folders, signoff's output and start time of one signoff sim run."""
     name = f"sram16x8.sim.{bench}.{corner}" + (f"_vdd_{supply:g}" if supply != NOMINAL else "")
-    out = ROOT / "build" / "signoff" / name
-    command = ["signoff", "sim", CONFIG, bench, "--schematic", "--corner", corner, "-j", "1", "--out", str(out)]
-    command += ["--at", f"vdd={supply:g}"] if supply != NOMINAL else []
-    log = out.with_name(f"{name}.log")
-    log.parent.mkdir(parents=True, exist_ok=True)
     start = time.time()
-    with open(log, "w") as stream:
-        process = subprocess.Popen(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT,
-                                   env=os.environ | {"OMP_NUM_THREADS": "1"})
-        # wait4 gives this run's own CPU time, ngspice's included, while others run beside it
-        _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    folders = sorted(path for path in (out / "spec" / bench).glob("*") if path.is_dir())
-    return process.returncode, usage.ru_utime + usage.ru_stime, folders, log.read_text(), start
+    settings = (("vdd", supply),) if supply != NOMINAL else ()
+    _, code, seconds, output, logs = simulate_apart(bench, corner, name, settings, schematic=True)
+    return code, seconds, [log.parent for log in logs], output, start
 
 
 def printed(folders, start):

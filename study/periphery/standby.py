@@ -408,18 +408,9 @@ def deck_text(deck, corner, library, held=None, gmin=None, netlist=None):
     deck = Path(deck)
     model, temperature = CORNERS[corner]
     text = deck.read_text()
-    lib = f".lib {library} {model}"
-    temp = f".temp {temperature:g}"
-
-    # The device deck still carries .temp 27, so its line is replaced, while a
-    # block's deck must leave the temperature to the runner.
-    if deck.resolve() == DEVICE_DECK.resolve():
-        text = substitute(text, r"^\.temp .*$", temp, deck.name)
-    elif re.search(r"^\s*\.temp\b", text, flags=re.MULTILINE | re.IGNORECASE):
+    if re.search(r"^\s*\.temp\b", text, flags=re.MULTILINE | re.IGNORECASE):
         raise StandbyError(f"{deck.name}: holds its own .temp line, the runner sets the temperature")
-    else:
-        lib = f"{lib}\n{temp}"
-    text = substitute(text, r"^\.lib .*$", lib, deck.name)
+    text = substitute(text, r"^\.lib .*$", f".lib {library} {model}\n.temp {temperature:g}", deck.name)
     text = substitute(text, r"^\.param vdd = .*$", f".param vdd = {VDD:g}", deck.name)
     if netlist is not None:
         text = substitute(text, r"^\.include .*$", f".include {Path(netlist).resolve()}", deck.name)

@@ -9,6 +9,7 @@ outside CI (about 50 core-minutes, five corners side by side, then ss at 1.62 V)
 """
 
 import csv
+import os
 import re
 import subprocess
 import sys
@@ -58,6 +59,28 @@ def simulate(bench, corners, supply=None):
     if done.returncode != 0:
         raise StudyError(f"{' '.join(command)} failed:\n{done.stdout[-2000:]}\n{done.stderr[-2000:]}")
     return ROOT / "build" / "signoff" / f"sram16x8.sim.{bench}" / "spec" / bench
+
+
+def simulate_apart(bench, corner, name, settings=(), schematic=False):
+    """One signoff sim on one core in an output folder of its own, build/signoff/NAME, so that runs side by side
+    keep their folders apart. settings: (parameter, value) pairs for --at.
+
+    Returns the command, its exit code, its core-seconds (ngspice's included), signoff's output and the post
+    logs that the run left."""
+    out = ROOT / "build" / "signoff" / name
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", str(out.relative_to(ROOT))]
+    command += ["--schematic"] if schematic else []
+    for parameter, value in settings:
+        command += ["--at", f"{parameter}={value:g}"]
+    log = out.with_name(f"{name}.log")
+    log.parent.mkdir(parents=True, exist_ok=True)
+    with open(log, "w") as stream:
+        process = subprocess.Popen(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT,
+                                   env=os.environ | {"OMP_NUM_THREADS": "1"})
+        # wait4 gives this run's own CPU time while others run beside it
+        _, status, usage = os.wait4(process.pid, 0)
+    logs = sorted((out / "spec" / bench).glob("*/post.log"))
+    return command, os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime, log.read_text(), logs
 
 
 def write(path, header, rows, source, script="study/periphery/wl_timing.py"):

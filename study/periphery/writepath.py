@@ -9,10 +9,10 @@ corners side by side, then the four low-supply points side by side):
 """
 
 import resource
-import shutil
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -21,7 +21,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(HERE))
 
 from alsike.source import commit  # noqa: E402
-from wl_timing import CONFIG, CORNERS, SOURCES, StudyError, figures, write  # noqa: E402
+from wl_timing import CONFIG, CORNERS, SOURCES, StudyError, figures, simulate_apart, write  # noqa: E402
 
 FIGURES = ("errors", "gap_w_wl_ps", "gap_wb_wl_ps", "gap_wl_release_ps", "gap_release_pchb_ps", "gap_wl_pchb_ps",
            "slack_aclk_ps", "t_clk_predecode_ps", "idle_line_max_mv", "idle_wb_min_mv")
@@ -35,25 +35,14 @@ def core_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def start(corner, supply, temperature):
-    """One signoff sim under a configuration of its own, so that runs side by side keep their folders apart."""
+def low_supply(point):
+    corner, supply, temperature = point
     name = f"sram16x8-writepath-{corner}-{supply:g}v-{temperature:g}c"
-    config = ROOT / "build" / "study" / f"{name}.toml"
-    config.parent.mkdir(parents=True, exist_ok=True)
-    config.write_text(f'include = ["{CONFIG}"]\nname = "{name}"\n')
-    shutil.rmtree(ROOT / "build" / "signoff" / f"{name}.sim.writepath", ignore_errors=True)
-    command = ["signoff", "sim", str(config.relative_to(ROOT)), "writepath", "--corner", corner,
-               "--at", f"vdd={supply:g}", "--at", f"temp={temperature:g}"]
-    process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    return name, command, process
-
-
-def finish(name, command, process):
-    output, _ = process.communicate()
-    runs = sorted((ROOT / "build" / "signoff" / f"{name}.sim.writepath" / "spec" / "writepath").glob("*/post.log"))
-    if len(runs) != 1:
-        raise StudyError(f"{' '.join(command)} left {len(runs)} post logs:\n{output[-2000:]}")
-    return runs[0]
+    command, code, _, output, logs = simulate_apart("writepath", corner, name,
+                                                    (("vdd", supply), ("temp", temperature)))
+    if len(logs) != 1:
+        raise StudyError(f"{' '.join(command)} left {len(logs)} post logs:\n{output[-2000:]}")
+    return logs[0]
 
 
 def main():
@@ -68,8 +57,8 @@ def main():
             raise StudyError(f"signoff sim {CONFIG} writepath left no post log at {corner}:\n{done.stdout[-2000:]}")
     points = [(corner, 1.8, 27, folder / corner / "post.log") for corner in CORNERS]
 
-    started = [(point, start(*point)) for point in LOW_SUPPLY]
-    points += [(*point, finish(*run)) for point, run in started]
+    with ThreadPoolExecutor(len(LOW_SUPPLY)) as pool:
+        points += [(*point, log) for point, log in zip(LOW_SUPPLY, pool.map(low_supply, LOW_SUPPLY))]
 
     for corner, supply, temperature, log in points:
         found = figures(log, FIGURES)
