@@ -769,7 +769,7 @@ changes. ``study/periphery/powerup.py`` runs both decks on the schematic with ``
 
    * - Run
      - Earlier ctrl (commit ``b5e2de1``)
-     - This ctrl (commit ``c415cba``)
+     - This ctrl (commit ``df80b2a``)
    * - operating point, tt, ss, ff, sf, fs at 1.8 V and ss at 1.62 V
      - WL5, DWL and WDE at VDD from t = 0, 6 bits of word 5 flipped at every corner
      - every line below 10 nV, no bit changed
@@ -782,9 +782,9 @@ closed and only the stored 1s of word 5 were lost, pulled to 0 through WL5 by th
 WB5 dipped to 87% of VDD at sf within 0.1 ns of the start. The tables are
 ``study/periphery/powerup.csv`` and ``study/periphery/supply_ramp.csv``. The runs of the earlier
 circuit were made the same way in a copy of commit ``b5e2de1`` with the two benches added and
-were not committed. The eight runs take 8.3 core-minutes, 2.8 minutes side by side. The
-write-path bench checks the same lines on the extracted blocks from t = 0 and through every
-cycle with CE low (section "Write path").
+were not committed. The eight runs took 7.5 core-minutes, 2.6 minutes side by side, on commit
+``df80b2a``. The write-path bench checks the same lines on the extracted blocks from t = 0 and
+through every cycle with CE low (section "Write path").
 
 Hazard tests
 ~~~~~~~~~~~~
