@@ -10,18 +10,13 @@ ROOT = HERE.parent
 sys.path.insert(0, str(ROOT / "cells" / "array16x8"))
 sys.path.insert(0, str(HERE))
 
-from column import pwl  # noqa: E402
+from column import CHGTOL, pwl  # noqa: E402
 from floorplan import COLUMNS, ROWS  # noqa: E402
 
 OUTPUT = HERE / "writepath.sp"
 PERIOD = 20.0        # ns, 50% duty
 FIRST_EDGE = 10.0    # ns
 HOLD = 0.5           # ns after the CLK edge, the macro's input hold time; ADDR, WE, CE and DIN change then
-# ngspice's default chgtol of 10 fC is above the gate charge of every device here, so
-# its error control never shortens a step and the edges land 60 to 130 ps late at a
-# 100 ps maximum step. At 0.1 fC the step follows every edge (within 4 ps of a fixed
-# 10 ps step), and the maximum step only bounds the quiet stretches.
-CHGTOL = "1e-16"
 MAX_STEP = 250       # ps
 WAVES = "writepath_waves.txt"
 
