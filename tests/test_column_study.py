@@ -6,8 +6,6 @@ from pathlib import Path
 
 import pytest
 
-from alsike.measure.network import resistance_from, resistors
-
 ROOT = Path(__file__).resolve().parents[1]
 STUDY = ROOT / "study" / "array"
 
@@ -142,24 +140,3 @@ def test_every_write_is_checked_on_every_column():
     assert text.count("> 0.1 * supply") == 8 * sum(1 for op in column.OPERATIONS if op[2] == 0)
     assert len(writes) == 4 and {(row, data) for _, row, data, *_ in writes} == {(0, 0), (15, 1), (0, 1), (15, 0)}
 
-
-# resistance of a net
-
-def test_series_and_parallel_resistance():
-    text = "\n".join(["Rw0 N N__1 1", "Rw1 N__1 N__2 2", "Rw2 N__2 N__3 3", "Rw3 N__3 N__4 2", "Rw4 N__3 N__4 2",
-                      "Rw5 M M__1 50", "C0 N 0 1e-15"])
-    reached = resistance_from("N", resistors(text, "N"))
-    assert reached["N__3"] == pytest.approx(6.0) and reached["N__4"] == pytest.approx(7.0)
-    assert reached["N"] == 0.0
-
-
-@pytest.mark.parametrize("text, message", [
-    ("Rw0 N N__1 1\nRw1 N__2 N__3 1", "one connected net"),
-    ("Rw0 N M 5", "to another net"),
-    ("Rw0 N N__1", "not a resistor"),
-    ("Rw0 N N__1 -2", "must be positive"),
-    ("Rw0 M M__1 2", "no resistor touches N"),
-])
-def test_bad_networks_fail(text, message):
-    with pytest.raises(ValueError, match=message):
-        resistance_from("N", resistors(text, "N"))

@@ -128,9 +128,42 @@ def test_a_pitch_equal_to_the_cell_is_accepted():
     assert placed[-1].ports["A"] == [("met1", pytest.approx((1.1, 0.8, 1.3, 0.9)))]
 
 
-def test_a_cell_that_does_not_start_at_the_origin_is_refused():
-    layout = db.Layout()
+def shifted_cell(layout, left, bottom):
     cell = layout.create_cell("shifted")
-    cell.shapes(tech.layer(layout, "met1")).insert(db.Box(-100, 0, 900, 500))
-    with pytest.raises(TilingError, match="must start at"):
-        tile(layout.create_cell("top"), cell, 1, 1, ROW_PITCH, COLUMN_PITCH)
+    cell.shapes(tech.layer(layout, "met1")).insert(db.Box(left, bottom, left + 1000, bottom + 500))
+    return cell
+
+
+# one grid step below zero is already refused
+@pytest.mark.parametrize("left, bottom, start", [(-100, 0, r"\(-0.1, 0.0\)"), (-5, 0, r"\(-0.005, 0.0\)"),
+                                                 (0, -5, r"\(0.0, -0.005\)"), (0, -250, r"\(0.0, -0.25\)")])
+def test_a_cell_that_starts_below_or_left_of_the_origin_is_refused(left, bottom, start):
+    layout = db.Layout()
+    top = layout.create_cell("top")
+    with pytest.raises(TilingError, match=r"shifted: its footprint must start at \(0, 0\), .* starts at " + start):
+        tile(top, shifted_cell(layout, left, bottom), 2, 3, ROW_PITCH, COLUMN_PITCH)
+    assert top.child_instances() == 0
+
+
+@pytest.mark.parametrize("shifted_row", [0, 1])
+def test_a_refused_cell_in_any_row_leaves_no_tiles(shifted_row):
+    layout = db.Layout()
+    top = layout.create_cell("top")
+    plain, shifted = small_cell(layout), shifted_cell(layout, 0, -5)
+    with pytest.raises(TilingError, match="shifted: its footprint must start at"):
+        tile(top, lambda row, column: shifted if row == shifted_row else plain, 2, 3, ROW_PITCH, COLUMN_PITCH)
+    assert top.child_instances() == 0
+
+
+@pytest.mark.parametrize("stray", [db.Box(0, 0, 200, 100), db.Path([db.Point(0, 100), db.Point(200, 100)], 50),
+                                   db.Polygon(db.Box(100, 100, 300, 200))])
+def test_a_shape_other_than_text_on_a_label_layer_is_refused(stray):
+    layout = db.Layout()
+    top = layout.create_cell("top")
+    cell = small_cell(layout)
+    cell.shapes(layout.layer(*tech.LABELS["met1"])).insert(stray)
+    with pytest.raises(TilingError, match="small: a shape other than a text on the met1 label layer"):
+        port_boxes(cell)
+    with pytest.raises(TilingError, match="small: a shape other than a text on the met1 label layer"):
+        tile(top, cell, 2, 3, ROW_PITCH, COLUMN_PITCH)
+    assert top.child_instances() == 0

@@ -26,14 +26,19 @@ class Placed:
 
 
 def port_boxes(cell):
-    """Port name: [(layer name, box in um)] from the pin shapes under each label of the cell's own shapes."""
+    """Port name: [(layer name, box in um)] from the pin shapes under each label of the cell's own shapes.
+
+    Only texts may sit on a label layer, and any other shape there is refused.
+    """
     layout = cell.layout()
     found = {}
     for name, purpose in tech.LABELS.items():
         pins = [shape.bbox() for shape in cell.shapes(layout.layer(*tech.PINS[name])).each() if shape.is_box()]
         for shape in cell.shapes(layout.layer(*purpose)).each():
             if not shape.is_text():
-                continue
+                box = shape.bbox()
+                raise TilingError(f"{cell.name}: a shape other than a text on the {name} label layer, at "
+                                  f"({box.left / 1000}, {box.bottom / 1000}) um, where only texts name ports")
             point = db.Point(shape.text.x, shape.text.y)
             for pin in pins:
                 if pin.contains(point):
@@ -70,39 +75,43 @@ def tile(top, cell, rows, columns, row_pitch, column_pitch, flip_rows="odd", fli
     if not isinstance(rows, int) or not isinstance(columns, int) or rows < 1 or columns < 1:
         raise TilingError(f"a tiling needs at least one row and one column, got {rows} x {columns}")
     ports = dict(ports or {})
+    grid = [(row, column, _cell_of(cell, row, column))
+            for row in range(first_row, first_row + rows) for column in range(columns)]
+
+    # Check every cell and read its ports before placing any, so that a
+    # refused tiling leaves top as it was.
+    for _, _, this in grid:
+        box = this.bbox()
+        if box.left < 0 or box.bottom < 0:
+            raise TilingError(f"{this.name}: its footprint must start at (0, 0), "
+                              f"the bounding box starts at ({box.left / 1000}, {box.bottom / 1000}) um")
+        if tech.um(column_pitch) < box.right or tech.um(row_pitch) < box.top:
+            raise TilingError(f"{this.name}: pitch {column_pitch} x {row_pitch} um is smaller than the cell, "
+                              f"{box.right / 1000} x {box.top / 1000} um")
+        if this.cell_index() not in ports:
+            ports[this.cell_index()] = port_boxes(this)
+
     placed = []
-    for row in range(first_row, first_row + rows):
-        for column in range(columns):
-            this = _cell_of(cell, row, column)
-            box = this.bbox()
-            if box.left < 0 or box.bottom < 0:
-                raise TilingError(f"{this.name}: its footprint must start at (0, 0), "
-                                  f"the bounding box starts at ({box.left / 1000}, {box.bottom / 1000}) um")
-            width, height = box.right, box.top
-            if tech.um(column_pitch) < width or tech.um(row_pitch) < height:
-                raise TilingError(f"{this.name}: pitch {column_pitch} x {row_pitch} um is smaller than the cell, "
-                                  f"{width / 1000} x {height / 1000} um")
+    for row, column, this in grid:
+        width, height = this.bbox().right, this.bbox().top
+        mirror_x, mirror_y = _flips(flip_rows, row), _flips(flip_columns, column)
+        x = origin[0] + column * column_pitch
+        y = origin[1] + (row - first_row) * row_pitch
+        if mirror_x and mirror_y:
+            trans = db.Trans(db.Trans.R180, tech.um(x) + width, tech.um(y) + height)
+        elif mirror_x:
+            trans = db.Trans(db.Trans.M0, tech.um(x), tech.um(y) + height)
+        elif mirror_y:
+            trans = db.Trans(db.Trans.M90, tech.um(x) + width, tech.um(y))
+        else:
+            trans = db.Trans(tech.um(x), tech.um(y))
+        top.insert(db.CellInstArray(this.cell_index(), trans))
 
-            mirror_x, mirror_y = _flips(flip_rows, row), _flips(flip_columns, column)
-            x = origin[0] + column * column_pitch
-            y = origin[1] + (row - first_row) * row_pitch
-            if mirror_x and mirror_y:
-                trans = db.Trans(db.Trans.R180, tech.um(x) + width, tech.um(y) + height)
-            elif mirror_x:
-                trans = db.Trans(db.Trans.M0, tech.um(x), tech.um(y) + height)
-            elif mirror_y:
-                trans = db.Trans(db.Trans.M90, tech.um(x) + width, tech.um(y))
-            else:
-                trans = db.Trans(tech.um(x), tech.um(y))
-            top.insert(db.CellInstArray(this.cell_index(), trans))
-
-            if this.cell_index() not in ports:
-                ports[this.cell_index()] = port_boxes(this)
-            landed = {}
-            for name, boxes in ports[this.cell_index()].items():
-                for layer, (left, bottom, right, upper) in boxes:
-                    moved = db.Box(tech.um(left), tech.um(bottom), tech.um(right), tech.um(upper)).transformed(trans)
-                    landed.setdefault(name, []).append(
-                        (layer, (moved.left / 1000, moved.bottom / 1000, moved.right / 1000, moved.top / 1000)))
-            placed.append(Placed(row, column, x, y, mirror_x, mirror_y, trans, landed))
+        landed = {}
+        for name, boxes in ports[this.cell_index()].items():
+            for layer, (left, bottom, right, upper) in boxes:
+                moved = db.Box(tech.um(left), tech.um(bottom), tech.um(right), tech.um(upper)).transformed(trans)
+                landed.setdefault(name, []).append(
+                    (layer, (moved.left / 1000, moved.bottom / 1000, moved.right / 1000, moved.top / 1000)))
+        placed.append(Placed(row, column, x, y, mirror_x, mirror_y, trans, landed))
     return placed

@@ -34,6 +34,22 @@ def resistance_from(port, network):
     nodes = sorted({node for first, second, _ in network for node in (first, second)})
     if port not in nodes:
         raise ValueError(f"no resistor touches {port}")
+
+    # walk from the port
+    neighbours = {node: set() for node in nodes}
+    for first, second, _ in network:
+        neighbours[first].add(second)
+        neighbours[second].add(first)
+    reached, frontier = {port}, [port]
+    while frontier:
+        for node in neighbours[frontier.pop()] - reached:
+            reached.add(node)
+            frontier.append(node)
+    floating = [node for node in nodes if node not in reached]
+    if floating:
+        raise ValueError(f"the resistors of {port} do not form one connected net, "
+                         f"{len(floating)} nodes are not reached from it (first {floating[0]})")
+
     index = {node: number for number, node in enumerate(nodes)}
     conductance = np.zeros((len(nodes), len(nodes)))
     for first, second, ohms in network:
