@@ -3,6 +3,7 @@ dff_n420_p630 function, clock-to-Q at two loads and output inverter currents
 .include ../build/netlist/dff_n420_p630.spice
 .param vdd = 1.8
 .temp 27
+.option chgtol=1e-16
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0

@@ -1,4 +1,4 @@
-"""dff_n420_p630 schematic at tt and 1.8 V: function over eight cycles and clock-to-Q at two loads."""
+"""dff_n420_p630 schematic: function and clock-to-Q at tt, and Q held with CK stopped at ff and 85 C."""
 
 import math
 import os
@@ -54,6 +54,27 @@ NAMES = ["supply", "ion_n_full", "ion_n_half", "ion_p_full", "ion_p_half",
 HAND_SLOPE = {"rise": 11.73e-12 / 1e-15, "fall": 5.16e-12 / 1e-15}
 DEVICE = {"rise": "p", "fall": "n"}
 
+# stopped clock, benches/dff_static.sp
+STATIC_DECK = ROOT / "benches" / "dff_static.sp"
+STATIC_WAVEFORM = "dff_static.txt"
+STOPPED = {"high": ("h1", "h0"), "low": ("l1", "l0")}
+STATIC_COLUMNS = ("time", "v(ckh)", "v(ckl)", *(f"v(d{name})" for name in ("h1", "h0", "l1", "l0")),
+                  *(f"v({node}{name})" for name in ("h1", "h0", "l1", "l0") for node in ("q", "qb")))
+CORNER = "ff"
+TEMPERATURE = 85
+STATIC_STOP = 400.004e-6
+COARSE_STEP = 50e-9
+FINE_WINDOWS = ((0.0, 10e-9, MAX_STEP), (399.998e-6, STATIC_STOP, MAX_STEP))
+STATIC_RISES = [2e-9, 6e-9, 400.002e-6]
+STATIC_FALLS = {"h": [4e-9, 400e-6], "l": [4e-9, 8e-9]}
+STATIC_D_EDGES = {"h": [3e-9, 7e-9], "l": [3e-9, 9e-9]}
+
+# The stop is sized for an off 0.42 um nfet leaking about 11 pA. At ff and 27 C
+# or at tt and 85 C the same device leaks under 1.5 pA, so a floor of 10 pA
+# shows that the corner and the temperature took hold.
+LEAKAGE_FLOOR = 10e-12
+HOLD_FAILURE = "Q did not hold while CK was stopped"
+
 
 class BenchError(RuntimeError):
     """A run of the bench that failed or left no usable result."""
@@ -70,26 +91,37 @@ def pdk_library():
     return spice.pdk_library(BenchError)
 
 
-def substitute(text, pattern, line):
-    return spice.substitute(text, pattern, line, DECK.name, BenchError)
+def substitute(text, pattern, line, where=DECK.name):
+    return spice.substitute(text, pattern, line, where, BenchError)
 
 
-def run_bench(folder, netlist=NETLIST):
-    """ngspice log of the bench run in folder, with the kit library and netlist by absolute path."""
+def deck_text(deck=DECK, netlist=NETLIST, corner="tt", temperature=None):
+    """deck with the kit library at corner and the netlist by absolute path, and temperature after the library."""
+    text = deck.read_text()
+    library = f".lib {pdk_library()} {corner}"
+    if temperature is not None:
+        if re.search(r"^\.temp\b", text, flags=re.MULTILINE | re.IGNORECASE):
+            raise BenchError(f"{deck.name} sets its own .temp")
+        library += f"\n.temp {temperature:g}"
+    text = substitute(text, r"^\.lib .*$", library, deck.name)
+    return substitute(text, r"^\.include .*$", f".include {Path(netlist).resolve()}", deck.name)
+
+
+def run_bench(folder, netlist=NETLIST, deck=DECK, corner="tt", temperature=None):
+    """ngspice log of a bench run in folder, with the kit library and netlist by absolute path."""
     if shutil.which("ngspice") is None:
         raise BenchError("ngspice is not on PATH")
-    text = substitute(DECK.read_text(), r"^\.lib .*$", f".lib {pdk_library()} tt")
-    text = substitute(text, r"^\.include .*$", f".include {Path(netlist).resolve()}")
+    text = deck_text(deck, netlist, corner, temperature)
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / DECK.name).write_text(text)
+    (folder / deck.name).write_text(text)
 
     # OMP_NUM_THREADS holds an OpenMP ngspice to one thread before the deck is read.
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    log_path = folder / "dff.log"
+    log_path = folder / f"{deck.stem}.log"
     with log_path.open("w") as log:
-        finished = subprocess.run(["ngspice", "-b", DECK.name], cwd=folder, stdout=log,
+        finished = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment)
     log = log_path.read_text()
     if finished.returncode != 0:
@@ -115,26 +147,34 @@ def measured(log, names):
     return values
 
 
-def load_waveform(path):
-    """Columns of the deck's wrdata file by name, over the whole transient."""
+def load_waveform(path, columns=COLUMNS, stop=STOP, max_step=MAX_STEP, fine=()):
+    """Columns of a wrdata file by name, over the whole transient.
+
+    fine holds (start, end, step) windows in which no step may be longer than step.
+    """
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path.name} was not written")
     lines = path.read_text().splitlines()
-    if not lines or tuple(lines[0].split()) != COLUMNS:
-        raise BenchError(f"{path.name}: header is not {' '.join(COLUMNS)}")
+    if not lines or tuple(lines[0].split()) != columns:
+        raise BenchError(f"{path.name}: header is not {' '.join(columns)}")
     try:
         data = np.loadtxt(lines[1:], ndmin=2)
     except ValueError as error:
         raise BenchError(f"{path.name}: {error}") from None
-    if data.shape[1] != len(COLUMNS) or not np.all(np.isfinite(data)):
-        raise BenchError(f"{path.name}: expected {len(COLUMNS)} finite columns")
+    if data.shape[1] != len(columns) or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path.name}: expected {len(columns)} finite columns")
     time = data[:, 0]
     if len(time) < 2 or np.any(np.diff(time) <= 0):
         raise BenchError(f"{path.name}: time is not strictly increasing")
-    if time[0] != 0 or abs(time[-1] - STOP) > 1e-15 or np.diff(time).max() > MAX_STEP * (1 + 1e-9):
-        raise BenchError(f"{path.name}: not a transient from 0 to {STOP:g} s in steps of at most {MAX_STEP:g} s")
-    return dict(zip(COLUMNS, data.T))
+    step = np.diff(time)
+    if time[0] != 0 or abs(time[-1] - stop) > 1e-15 or step.max() > max_step * (1 + 1e-9):
+        raise BenchError(f"{path.name}: not a transient from 0 to {stop:g} s in steps of at most {max_step:g} s")
+    for start, end, most in fine:
+        inside = (time[1:] > start) & (time[:-1] < end)
+        if not inside.any() or step[inside].max() > most * (1 + 1e-9):
+            raise BenchError(f"{path.name}: not in steps of at most {most:g} s from {start:g} to {end:g} s")
+    return dict(zip(columns, data.T))
 
 
 # measurements
@@ -147,11 +187,12 @@ def crossings(time, signal, level, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def mismatches(time, ck, q, qb, expected, vdd=VDD):
+def mismatches(time, ck, q, qb, expected, vdd=VDD, max_step=MAX_STEP):
     """(cycle, time, node, volts) of every sample point where Q or QB is off its expected rail.
 
     Cycle k runs from SETTLE after the k-th rising CK edge at 50 % to the
-    next one, or to the end of the transient.
+    next one, or to the end of the transient, and must hold at least the
+    sample points that steps of max_step would give.
     """
     rises = crossings(time, ck, vdd / 2, rising=True)
     if len(rises) != len(expected):
@@ -161,13 +202,32 @@ def mismatches(time, ck, q, qb, expected, vdd=VDD):
     found = []
     for cycle, (start, end, value) in enumerate(zip(rises, ends, expected)):
         window = (time >= start + SETTLE) & (time <= end)
-        least = int((end - start - SETTLE) / MAX_STEP)
+        least = int((end - start - SETTLE) / max_step)
         if np.count_nonzero(window) < max(least, 1):
             raise BenchError(f"cycle {cycle}: {np.count_nonzero(window)} sample points, expected {least}")
         for node, wave, target in (("Q", q, value * vdd), ("QB", qb, (1 - value) * vdd)):
             off = window & (np.abs(wave - target) > LEVEL * vdd)
             found += [(cycle, t, node, volts) for t, volts in zip(time[off], wave[off])]
     return found
+
+
+def stop_errors(time, ck, q, qb, stored, level, vdd=VDD):
+    """What went wrong around the stop of CK at level, for a flip-flop that takes stored at the edge before it.
+
+    Q takes the complement of stored at the edge ahead of that one, holds
+    stored through the stop and takes the complement at the first edge after.
+    """
+    found = mismatches(time, ck, q, qb, [1 - stored, stored, 1 - stored], vdd, COARSE_STEP)
+    phases = ("wrong value before the stop", f"{HOLD_FAILURE} {level}",
+              "wrong value from the first edge after the stop")
+    errors = []
+    for cycle, phase in enumerate(phases):
+        points = [(moment, node, volts) for index, moment, node, volts in found if index == cycle]
+        if points:
+            moment, node, volts = points[0]
+            errors.append(f"{phase}: {len(points)} points off the rail, first {node} at {volts:.4f} V "
+                          f"at {moment * 1e6:.4f} us")
+    return errors
 
 
 def predict(delay, load, other_load, slope):
@@ -200,6 +260,16 @@ def bench(tmp_path_factory):
         print(f"clock-to-Q {edge}: {values[f'tcq_{edge}_light'] * 1e12:.1f} ps at 5 fF, "
               f"{values[f'tcq_{edge}_heavy'] * 1e12:.1f} ps at 50 fF")
     return Run(values, load_waveform(folder / WAVEFORM))
+
+
+@pytest.fixture(scope="module")
+def static(tmp_path_factory):
+    assert NETLIST.is_file(), f"{NETLIST} is missing, make netlists builds it"
+    folder = tmp_path_factory.mktemp("dff_static")
+    values = measured(run_bench(folder, deck=STATIC_DECK, corner=CORNER, temperature=TEMPERATURE), ["ioff"])
+    print(f"off 0.42 um nfet at {CORNER} and {TEMPERATURE} C: {values['ioff'] * 1e12:.2f} pA")
+    waveform = load_waveform(folder / STATIC_WAVEFORM, STATIC_COLUMNS, STATIC_STOP, COARSE_STEP, FINE_WINDOWS)
+    return Run(values, waveform)
 
 
 # function
@@ -261,6 +331,17 @@ def test_checker_finds_a_glitch_in_a_low_half():
     q[glitch] = VDD / 2
     found = mismatches(time, ck, q, qb, EXPECTED)
     assert {(cycle, node) for cycle, _, node, _ in found} == {(3, "Q")}
+
+
+@pytest.mark.parametrize("fraction, counted", [(0.09, False), (0.11, True)])
+@pytest.mark.parametrize("cycle", [2, 3])
+def test_checker_glitch_either_side_of_the_level(cycle, fraction, counted):
+    # Cycle 2 holds Q at 0 and cycle 3 at VDD, so the glitch goes up from 0 or down from VDD.
+    time, ck, q, qb = made_up()
+    glitch = (time > RISES[cycle] + 1.5e-9) & (time < RISES[cycle] + 1.55e-9)
+    q[glitch] = VDD * (fraction if EXPECTED[cycle] == 0 else 1 - fraction)
+    found = mismatches(time, ck, q, qb, EXPECTED)
+    assert {(index, node) for index, _, node, _ in found} == ({(cycle, "Q")} if counted else set())
 
 
 def test_checker_finds_q_late_by_a_cycle():
@@ -344,11 +425,124 @@ def test_prediction_refuses_a_zero_load():
         predict(150e-12, 0.0, 50e-15, 10e-12 / 1e-15)
 
 
+def test_timing_deck_sets_chgtol():
+    assert re.findall(r"^\.option chgtol=(\S+)$", DECK.read_text(), flags=re.MULTILINE) == ["1e-16"]
+
+
 def test_deck_runs_the_documented_transient():
     deck = DECK.read_text()
     assert re.findall(r"^tran .*$", deck, flags=re.MULTILINE) == ["tran 10p 34n 0 10p"]
     loads = {name: f"{load * 1e15:g}f" for name, load in (("1", LIGHT), ("light", LIGHT), ("heavy", HEAVY))}
     assert dict(re.findall(r"^C(\w+) q\w* 0 (\S+)$", deck, flags=re.MULTILINE)) == loads
+
+
+# stopped clock
+
+def stop_check(waveform, level):
+    errors = []
+    for name in STOPPED[level]:
+        signals = [waveform[column] for column in ("time", f"v(ck{name[0]})", f"v(q{name})", f"v(qb{name})")]
+        errors += [f"x{name}: {error}" for error in stop_errors(*signals, int(name[1]), level)]
+    return errors
+
+
+def test_q_holds_with_ck_stopped_high(static):
+    errors = stop_check(static.waveform, "high")
+    assert not errors, "; ".join(errors)
+
+
+def test_q_holds_with_ck_stopped_low(static):
+    errors = stop_check(static.waveform, "low")
+    assert not errors, "; ".join(errors)
+
+
+def test_static_run_is_at_ff_and_85_c(static):
+    assert static.values["ioff"] >= LEAKAGE_FLOOR
+
+
+@pytest.mark.parametrize("name", ["h1", "h0", "l1", "l0"])
+def test_static_stimulus_is_as_documented(static, name):
+    wave = static.waveform
+    time, ck, d = wave["time"], wave[f"v(ck{name[0]})"], wave[f"v(d{name})"]
+    rises, falls, d_edges = STATIC_RISES, STATIC_FALLS[name[0]], STATIC_D_EDGES[name[0]]
+    assert crossings(time, ck, VDD / 2, True) == pytest.approx(np.array(rises) + RAMP / 2, abs=1e-12)
+    assert crossings(time, ck, VDD / 2, False) == pytest.approx(np.array(falls) + RAMP / 2, abs=1e-12)
+    found = np.sort(np.concatenate([crossings(time, d, VDD / 2, True), crossings(time, d, VDD / 2, False)]))
+    assert found == pytest.approx(np.array(d_edges) + RAMP / 2, abs=1e-12)
+    assert np.abs(np.array(d_edges)[:, None] - np.array(rises + falls)[None, :]).min() >= MARGIN - 1e-12
+
+    stored = int(name[1])
+    at_rises = np.interp(np.array(rises) + RAMP / 2, time, d)
+    assert [int(level > VDD / 2) for level in at_rises] == [1 - stored, stored, 1 - stored]
+
+
+def test_static_deck_settings():
+    deck = STATIC_DECK.read_text()
+    assert re.findall(r"^tran .*$", deck, flags=re.MULTILINE) == ["tran 10p 400004n 0 50n"]
+    assert re.findall(r"^\.option chgtol=(\S+)$", deck, flags=re.MULTILINE) == ["1e-16"]
+    assert re.findall(r"^\.lib \S+ (\S+)$", deck, flags=re.MULTILINE) == [CORNER]
+    assert not re.search(r"^\.temp\b", deck, flags=re.MULTILINE | re.IGNORECASE)
+
+    lines = deck_text(STATIC_DECK, NETLIST, CORNER, TEMPERATURE).splitlines()
+    assert [line for line in lines if line.lower().startswith(".temp")] == [".temp 85"]
+    assert lines[lines.index(".temp 85") - 1] == f".lib {pdk_library()} {CORNER}"
+
+
+def test_deck_with_its_own_temperature_is_refused(tmp_path):
+    deck = tmp_path / STATIC_DECK.name
+    deck.write_text(STATIC_DECK.read_text().replace(".param vdd = 1.8\n", ".param vdd = 1.8\n.temp 27\n"))
+    with pytest.raises(BenchError, match="sets its own .temp"):
+        deck_text(deck, NETLIST, CORNER, TEMPERATURE)
+
+
+def made_up_stop(level, stored, delay=250e-12):
+    """Time, CK, Q and QB of a flip-flop that holds stored through the stop of CK at level."""
+    time = np.concatenate([np.arange(0.0, 10e-9, MAX_STEP), np.arange(10e-9, 399.998e-6, COARSE_STEP),
+                           np.linspace(399.998e-6, STATIC_STOP, 601)])
+    falls = STATIC_FALLS[level[0]]
+    ck = steps(time, 0.0, sorted([(rise, VDD) for rise in STATIC_RISES] + [(fall, 0.0) for fall in falls]))
+    values = [1 - stored, stored, 1 - stored]
+    q = steps(time, stored * VDD, [(rise + delay, value * VDD) for rise, value in zip(STATIC_RISES, values)])
+    return time, ck, q, VDD - q
+
+
+@pytest.mark.parametrize("stored", [1, 0])
+@pytest.mark.parametrize("level", ["high", "low"])
+def test_stop_check_passes_a_static_flip_flop(level, stored):
+    assert stop_errors(*made_up_stop(level, stored), stored, level) == []
+
+
+@pytest.mark.parametrize("fraction, caught", [(0.09, False), (0.11, True)])
+@pytest.mark.parametrize("stored", [1, 0])
+@pytest.mark.parametrize("level", ["high", "low"])
+def test_stop_check_either_side_of_the_level(level, stored, fraction, caught):
+    time, ck, q, qb = made_up_stop(level, stored)
+    drift = (time > 200e-6) & (time < 200.2e-6)
+    q[drift] = VDD * (1 - fraction if stored else fraction)
+    errors = stop_errors(time, ck, q, qb, stored, level)
+    assert [error.split(":")[0] for error in errors] == ([f"{HOLD_FAILURE} {level}"] if caught else [])
+
+
+def test_stop_check_finds_q_that_misses_the_edge_after_the_stop():
+    time, ck, q, qb = made_up_stop("high", 1)
+    late = time > 400.001e-6
+    q[late], qb[late] = VDD, 0.0
+    errors = stop_errors(time, ck, q, qb, 1, "high")
+    assert [error.split(":")[0] for error in errors] == ["wrong value from the first edge after the stop"]
+
+
+def test_stop_check_fails_on_a_missing_edge():
+    time, ck, q, qb = made_up_stop("low", 0)
+    ck[time > 400e-6] = 0.0
+    with pytest.raises(BenchError, match="2 rising CK edges, expected 3"):
+        stop_errors(time, ck, q, qb, 0, "low")
+
+
+def test_stop_check_fails_on_sparse_samples():
+    time, ck, q, qb = made_up_stop("high", 0)
+    keep = (time < 100e-6) | (time > 300e-6) | (np.arange(len(time)) % 3 == 0)
+    with pytest.raises(BenchError, match="cycle 1: .* sample points"):
+        stop_errors(time[keep], ck[keep], q[keep], qb[keep], 0, "high")
 
 
 # missing and garbled results
@@ -421,3 +615,55 @@ def test_garbled_waveform_is_refused(tmp_path):
     path.write_text("time v(ck) v(q)\n0 0 0\n")
     with pytest.raises(BenchError, match="header is not"):
         load_waveform(path)
+
+
+def grid():
+    return np.linspace(0.0, STOP, round(STOP / MAX_STEP) + 1)
+
+
+@pytest.mark.parametrize("value", ["nan", "inf", "-inf"])
+def test_non_finite_waveform_is_refused(tmp_path, value):
+    path = tmp_path / WAVEFORM
+    write_waveform(path, grid())
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace(" 0 0 ", f" 0 {value} ")
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(BenchError, match="expected 5 finite columns"):
+        load_waveform(path)
+
+
+def test_step_just_over_the_maximum_is_refused(tmp_path):
+    time = grid()
+    time[100] += MAX_STEP * 1e-3
+    write_waveform(tmp_path / WAVEFORM, time)
+    with pytest.raises(BenchError, match="in steps of at most 1e-11 s"):
+        load_waveform(tmp_path / WAVEFORM)
+
+
+def test_waveform_that_starts_late_is_refused(tmp_path):
+    write_waveform(tmp_path / WAVEFORM, np.linspace(1e-12, STOP, round(STOP / MAX_STEP) + 1))
+    with pytest.raises(BenchError, match="not a transient from 0"):
+        load_waveform(tmp_path / WAVEFORM)
+
+
+@pytest.mark.parametrize("change", ["repeated", "backwards"])
+def test_time_that_does_not_rise_is_refused(tmp_path, change):
+    time = grid()
+    if change == "repeated":
+        time[100] = time[99]
+    else:
+        time[[99, 100]] = time[[100, 99]]
+    write_waveform(tmp_path / WAVEFORM, time)
+    with pytest.raises(BenchError, match="time is not strictly increasing"):
+        load_waveform(tmp_path / WAVEFORM)
+
+
+def test_fine_window_either_side_of_its_step(tmp_path):
+    # One 20 ps step at 11 ns, in a run whose steps may be up to 20 ps long.
+    path = tmp_path / WAVEFORM
+    write_waveform(path, np.delete(grid(), 1100))
+    assert len(load_waveform(path, max_step=2 * MAX_STEP, fine=((12e-9, 14e-9, MAX_STEP),))["time"]) == 3400
+    with pytest.raises(BenchError, match="not in steps of at most 1e-11 s from 1e-08"):
+        load_waveform(path, max_step=2 * MAX_STEP, fine=((10e-9, 12e-9, MAX_STEP),))
+    with pytest.raises(BenchError, match="from 4e-08"):
+        load_waveform(path, max_step=2 * MAX_STEP, fine=((40e-9, 41e-9, MAX_STEP),))
