@@ -98,6 +98,16 @@ def failures(waves):
     return writepath.measure(waves, BENCH, VDD)[2]
 
 
+def edges():
+    return [BENCH.edge(cycle) * 1e-9 for cycle in range(len(BENCH.CYCLES))]
+
+
+def drop(waves, probe, cycle):
+    """Leaves out the edges of a line in one cycle."""
+    start, end = BENCH.edge(cycle) * 1e-9, BENCH.edge(cycle + 1) * 1e-9
+    waves.edges[probe] = [(t, level) for t, level in waves.edges[probe] if not start <= t < end]
+
+
 def write_run(folder, waves):
     """The bench's waveform file, every 20th sample (200 ps) to keep it small."""
     names = ["time", *BENCH.probes()]
@@ -116,6 +126,7 @@ def test_clean_run_has_no_errors_and_the_designed_gaps():
     assert figures["gap_release_pchb_ps"] == pytest.approx(200, abs=2)
     assert figures["gap_wl_pchb_ps"] == pytest.approx(600, abs=2)
     assert figures["slack_aclk_ps"] == pytest.approx(500, abs=2)
+    assert figures["t_clk_predecode_ps"] == pytest.approx(500, abs=2)
 
 
 @pytest.mark.parametrize("volts, errors", [(VDD / 2 + 0.01, 0), (VDD / 2 - 0.01, 1)])
@@ -163,6 +174,52 @@ def test_w_falling_after_wl_gives_a_negative_gap():
     waves.move(f"v(w{BENCH.CYCLES[5][2]})", 5, fall + 0.3e-9, fall + 1.0e-9)
     _, figures = measure(waves.sampled())
     assert figures["gap_w_wl_ps"] == pytest.approx(-100, abs=2)
+
+
+@pytest.mark.parametrize("probe", ["v(wde)", "v(xwd.wdeb)"])
+def test_release_is_the_later_half_of_the_gate_whichever_it_is(probe):
+    waves = Waves()
+    fall = BENCH.PERIOD * 0.5e-9
+    old = 1.2e-9 if probe == "v(wde)" else 1.3e-9
+    waves.move(probe, 5, fall + old, fall + 1.45e-9)
+    _, figures = measure(waves.sampled())
+    assert figures["gap_release_pchb_ps"] == pytest.approx(50, abs=2)
+    assert figures["gap_wl_release_ps"] == pytest.approx(400, abs=2)
+
+
+@pytest.mark.parametrize("probe, old", [("v(wde)", 1.2e-9), ("v(xwd.wdeb)", 1.3e-9)])
+@pytest.mark.parametrize("past", [-2e-12, 2e-12])
+def test_release_after_the_next_rising_clock_is_missing(probe, old, past):
+    # the crossing comes half a ramp after the edge, 2 ps either side of the next rising CLK
+    waves = Waves()
+    fall = BENCH.PERIOD * 0.5e-9
+    waves.move(probe, 4, fall + old, BENCH.PERIOD * 1e-9 - RAMP / 2 + past)
+    _, figures, found = writepath.measure(waves.sampled(), BENCH, VDD)
+    if past > 0:
+        assert found == ["cycle 4: no falling edge of release before the next cycle"]
+        assert figures["gap_release_pchb_ps"] == pytest.approx(200, abs=2)
+    else:
+        # PCHB falls 11.51 ns into the cycle
+        assert found == []
+        assert figures["gap_release_pchb_ps"] == pytest.approx(-8488, abs=2)
+
+
+def test_missing_edge_raises_when_no_list_is_given():
+    waves = Waves()
+    waves.edges["v(pchb)"] = [(0.0, 0)]
+    with pytest.raises(writepath.WritePathError, match="cycle 1: no falling edge of pchb"):
+        writepath.end_order(waves.sampled(), BENCH.CYCLES, edges(), BENCH.PERIOD * 1e-9, VDD)
+
+
+def test_no_write_with_every_edge_fails_the_gaps_and_keeps_the_other_figures():
+    waves = Waves()
+    waves.edges["v(wde)"] = [(0.0, 0), (BENCH.edge(1) * 1e-9 + 1.5e-9, 1)]
+    _, figures, found = writepath.measure(waves.sampled(), BENCH, VDD)
+    writes = [cycle for cycle, (enable, write, *_) in enumerate(BENCH.CYCLES) if enable and write]
+    assert found == [f"cycle {cycle}: no falling edge of release before the next cycle" for cycle in writes] + [
+        "gap_w_wl_ps: no access has both w and wl"]
+    assert not any(name.startswith("gap_") for name in figures)
+    assert figures["slack_aclk_ps"] == pytest.approx(500, abs=2)
 
 
 def test_missing_precharge_edge_fails():
@@ -215,6 +272,60 @@ def test_slack_is_the_least_over_cycles_in_either_order(early):
     waves.move("v(aclk)", early, 1.0e-9, 0.45e-9)
     _, figures = measure(waves.sampled())
     assert figures["slack_aclk_ps"] == pytest.approx(-50, abs=2)
+    assert figures["t_clk_predecode_ps"] == pytest.approx(500, abs=2)
+
+
+@pytest.mark.parametrize("cycle, line", [(2, "pa0"), (8, "pb3")])
+def test_last_line_sets_slack_and_settle_in_either_order(cycle, line):
+    # cycles 2 and 8 are the first and last address changes, and PA0 and PB3 the first and last lines taken
+    waves = Waves()
+    waves.move(f"v(xdec.{line})", cycle, 0.5e-9, 0.8e-9)
+    _, figures = measure(waves.sampled())
+    assert figures["slack_aclk_ps"] == pytest.approx(200, abs=2)
+    assert figures["t_clk_predecode_ps"] == pytest.approx(800, abs=2)
+
+
+@pytest.mark.parametrize("past", [-2e-12, 2e-12])
+def test_predecoded_line_after_the_next_rising_clock_did_not_switch(past):
+    waves = Waves()
+    waves.move("v(xdec.pa0)", 2, 0.5e-9, BENCH.PERIOD * 1e-9 - RAMP / 2 + past)
+    _, figures, found = writepath.measure(waves.sampled(), BENCH, VDD)
+    if past > 0:
+        assert found == ["cycle 2: PA0 did not switch before the next cycle"]
+        assert "slack_aclk_ps" not in figures and "t_clk_predecode_ps" not in figures
+    else:
+        assert found == []
+        assert figures["slack_aclk_ps"] == pytest.approx(-18988, abs=2)
+        assert figures["t_clk_predecode_ps"] == pytest.approx(19988, abs=2)
+
+
+def test_predecoded_line_that_never_switches_fails():
+    waves = Waves()
+    drop(waves, "v(xdec.pb3)", 8)
+    assert failures(waves.sampled()) == ["cycle 8: PB3 did not switch before the next cycle"]
+
+
+@pytest.mark.parametrize("probe", ["v(clk)", "v(aclk)"])
+@pytest.mark.parametrize("cycle", [5, 8])
+def test_clock_edge_missing_from_an_access_is_not_taken_from_the_next(probe, cycle):
+    waves = Waves()
+    drop(waves, probe, cycle)
+    assert failures(waves.sampled()) == [f"cycle {cycle}: no rising edge of CLK or ACLK before the next cycle"]
+
+
+def test_slack_leaves_out_a_cycle_with_ce_low():
+    # CE is low in cycle 4 while the address moves to 15, and that cycle has no ACLK
+    cycles = list(BENCH.CYCLES)
+    cycles[4] = (0, 0, 15, 0)
+    figures = writepath.access_slack(Waves(cycles).sampled(), cycles, edges(), BENCH.PERIOD * 1e-9, VDD)
+    assert figures["slack_aclk_ps"] == pytest.approx(500, abs=2)
+    assert figures["t_clk_predecode_ps"] == pytest.approx(500, abs=2)
+
+
+def test_no_address_change_fails():
+    cycles = [(1, 1, 0, 0)] * len(BENCH.CYCLES)
+    with pytest.raises(writepath.WritePathError, match="no access changes the address"):
+        writepath.access_slack(Waves().sampled(), cycles, edges(), BENCH.PERIOD * 1e-9, VDD)
 
 
 # row lines while no access runs
@@ -273,6 +384,28 @@ def test_highest_low_line_and_lowest_wb_whichever_comes_first(first, second):
     assert [message.split()[0] for message in found] == ["WL2", "W9", "WB4", "WB11"]
 
 
+@pytest.mark.parametrize("first, second", [(0.5, 0.8), (0.8, 0.5)])
+def test_highest_level_of_one_line_whichever_comes_first(first, second):
+    waves = Waves().sampled({"v(w9)": (14e-9, 15e-9, first), "v(wb4)": (14e-9, 15e-9, VDD - first)})
+    inside = (waves["time"] >= 25e-9) & (waves["time"] < 26e-9)
+    waves["v(w9)"] = np.where(inside, second, waves["v(w9)"])
+    waves["v(wb4)"] = np.where(inside, VDD - second, waves["v(wb4)"])
+    _, figures, found = writepath.measure(waves, BENCH, VDD)
+    assert figures["idle_line_max_mv"] == pytest.approx(800)
+    assert figures["idle_wb_min_mv"] == pytest.approx(1e3 * (VDD - 0.8))
+    when = "14.0" if first > second else "25.0"
+    assert len(found) == 2
+    assert found[0].startswith(f"W9 at 800 mV at {when}") and found[1].startswith(f"WB4 at 1000 mV at {when}")
+
+
+@pytest.mark.parametrize("skipped, window, first", [(100, (0.0, 10e-9), "0.000"), (0, (189e-9, 191e-9), "189.000")])
+def test_window_outside_the_samples_fails(skipped, window, first):
+    # the run ends at 190 ns, and leaving out the first 100 samples starts it at 1 ns
+    waves = {name: values[skipped:] for name, values in Waves().sampled().items()}
+    assert writepath.idle_lines(waves, [window], BENCH.ROWS, VDD) == (
+        {}, [f"no samples from {first} ns, where no access runs"])
+
+
 def test_a_line_left_out_of_the_waveforms_fails():
     waves = Waves().sampled()
     del waves["v(wde)"]
@@ -318,6 +451,12 @@ def test_other_column_names_fail(tmp_path):
     write_waves(tmp_path / "waves.txt", names)
     with pytest.raises(Exception, match="columns"):
         writepath.load_waves(tmp_path / "waves.txt", probes)
+
+
+@pytest.mark.parametrize("when", [0.5e-9, 3.5e-9])
+def test_value_before_or_after_the_samples_fails(when):
+    with pytest.raises(writepath.WritePathError, match="no sample"):
+        writepath.value_at(np.array([1e-9, 2e-9, 3e-9]), np.array([0.0, 1.0, 2.0]), when)
 
 
 def test_sample_outside_the_run_fails():

@@ -114,7 +114,7 @@ def gaps(order):
     return found
 
 
-def access_slack(waves, cycles, edges, vdd):
+def access_slack(waves, cycles, edges, period, vdd):
     """Smallest time from the last predecoded line that changes to ACLK rising, and the longest CLK to that line.
 
     Only accesses whose address changes take part, because the lines of the others do not move."""
@@ -125,10 +125,12 @@ def access_slack(waves, cycles, edges, vdd):
         before = cycles[cycle - 1][2]
         if not enable or before == after:
             continue
+        # an edge after the next rising CLK belongs to the next access and counts as missing here
+        end = edges[cycle] + period
         clock = crossing(time, waves["v(clk)"], vdd / 2, edges[cycle] - 1e-9)
         aclk = crossing(time, waves["v(aclk)"], vdd / 2, edges[cycle] - 1e-9)
-        if clock is None or aclk is None:
-            raise WritePathError(f"cycle {cycle}: no rising edge of CLK or ACLK")
+        if clock is None or aclk is None or max(clock, aclk) > end:
+            raise WritePathError(f"cycle {cycle}: no rising edge of CLK or ACLK before the next cycle")
         last = -math.inf
         for group, select in (("a", lambda a: a % 4), ("b", lambda a: a // 4)):
             for index in range(4):
@@ -136,8 +138,8 @@ def access_slack(waves, cycles, edges, vdd):
                 if old == new:
                     continue
                 line = crossing(time, waves[f"v(xdec.p{group}{index})"], vdd / 2, clock, rising=new)
-                if line is None:
-                    raise WritePathError(f"cycle {cycle}: P{group.upper()}{index} did not switch")
+                if line is None or line > end:
+                    raise WritePathError(f"cycle {cycle}: P{group.upper()}{index} did not switch before the next cycle")
                 last = max(last, line)
         slack = min(slack, aclk - last)
         settle = max(settle, last - clock)
@@ -192,7 +194,7 @@ def measure(waves, bench, vdd):
     errors = bit_errors(waves, bench.CYCLES, bench.expected(), edges, period, vdd, bench.ROWS, bench.COLUMNS)
     figures, failures = {"errors": len(errors)}, []
     order = end_order(waves, bench.CYCLES, edges, period, vdd, late=failures)
-    for check in (lambda: gaps(order), lambda: access_slack(waves, bench.CYCLES, edges, vdd)):
+    for check in (lambda: gaps(order), lambda: access_slack(waves, bench.CYCLES, edges, period, vdd)):
         try:
             figures.update(check())
         except WritePathError as error:
