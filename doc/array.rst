@@ -303,6 +303,14 @@ The smallest slack, 8.7 ps at ff, is over five times the 1.53 ps sigma of the sl
 (below). A larger k would only widen the gap that the trim delay has to cover. If the sense
 inverter is drawn with a lower trip, its bitline crossing comes later and the slack grows.
 
+The runs above used ngspice's default chgtol. The column bench now sets chgtol to 0.1 fC, as
+every timing deck does (see the bench conventions), and ``python3 study/array/recheck.py``
+reran it for k = 2 at the five corners on commit ``9fa2711`` (``study/array/recheck.csv``, 7.8
+core-minutes). Every time moved by 0.83 ps or less, the read times growing by 0.3 to 0.7 ps, and
+every slack by 0.18 ps or less. The smallest slack is now 8.62 ps at sf. That is well inside the
+3 ps by which a slack may move before the whole study is rerun, so the tables here stand, and so
+does k = 2.
+
 Mismatch
 ~~~~~~~~
 
@@ -367,6 +375,8 @@ What was run and what was not
 
 - The column bench ran at five corners for k = 1 to 4 and over 40 samples at tt for k = 2,
   all at 1.8 V and 27 C, on "c" netlists. Mismatch was not run at the other corners.
+- With chgtol set, only the five corner runs of k = 2 were repeated. The other counts and the
+  mismatch samples were not rerun.
 - The "rc" comparison is one run at tt, by ngspice on the deck that ``signoff sim`` wrote,
   with ``.option klu`` added.
 - The 10 ns read of a 1 is the only leakage figure of the column. Standby leakage of the

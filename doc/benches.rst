@@ -18,8 +18,68 @@ Simulator settings
 - Every transient sets its maximum step on purpose. ngspice otherwise caps the step at the
   print step, and a fine print step makes a long transient several times slower. The step
   is fine only around the edges that a figure is read from.
+- Every deck that reads a time sets ``.option chgtol=1e-16`` (0.1 fC). At ngspice's default
+  of 10 fC the charge error allowed on a node is above the gate charge of every device in
+  the library, so the error control never shortens a step at an edge and the edge lands
+  where the maximum step puts it. On the write-path deck at a 100 ps maximum step that made
+  edges 60 to 130 ps late.
 - Seeds are fixed, and any bound on a run is a count (points of a sweep, steps of a
   transient), never a time.
+
+Timing options against a fixed step
+-----------------------------------
+
+The chgtol and maximum step of the timing decks are held by a second simulation.
+``tests/test_timing_step.py`` runs ``decode_lumped`` on the extracted ``rowdec16`` at tt with
+the committed options, then reruns the deck that sign-off wrote with ngspice's default chgtol
+and a fixed 10 ps maximum step, and requires every time that the post script prints within
+5 ps of each other. The table gives the same deck at tt with four settings. The runs are
+ngspice on the deck that ``signoff sim signoff/sram16x8.toml decode_lumped --corner tt`` wrote
+before commit ``79a77f7`` (chgtol set, 50 ps step), edited for each setting. The core-seconds
+were taken while other runs shared the machine, so only their order counts.
+
+.. list-table:: decode_lumped at tt, times in ps
+   :header-rows: 1
+
+   * - Setting
+     - CK to last predecoded line
+     - ACLK to WL
+     - WL rise, slowest row
+     - WL[0] rise
+     - WL[15] rise
+     - Core-seconds
+   * - default chgtol, 50 ps step
+     - 1070.30
+     - 191.29
+     - 169.91
+     - 169.89
+     - 167.34
+     - 24
+   * - chgtol 0.1 fC, 50 ps step
+     - 1068.65
+     - 190.80
+     - 167.21
+     - 163.51
+     - 161.46
+     - 48
+   * - chgtol 0.1 fC, 25 ps step (committed)
+     - 1067.21
+     - 190.55
+     - 162.86
+     - 162.76
+     - 160.24
+     - 61
+   * - default chgtol, fixed 10 ps step
+     - 1066.81
+     - 190.20
+     - 161.16
+     - 161.01
+     - 158.69
+     - 77
+
+With chgtol set the edges follow the waveform, but the 10% to 90% rise of a WL is read from
+points up to 50 ps apart and came out 6 ps long. At 25 ps every time is within 1.8 ps of the
+fixed step. The column bench (``benches/column.sp``) sets the same chgtol at its 20 ps step.
 
 Leakage decks
 -------------

@@ -15,6 +15,10 @@ spec.loader.exec_module(study)
 sys.path.insert(0, str(ROOT / "benches"))
 import column  # noqa: E402
 
+spec = importlib.util.spec_from_file_location("array_recheck", STUDY / "recheck.py")
+recheck = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(recheck)
+
 NAMES = study.expected_figures()
 
 
@@ -123,6 +127,42 @@ def test_hand_figures_missing_or_garbled_fail(tmp_path):
         study.load_hand(tmp_path / "none.csv")
     with pytest.raises(study.StudyError, match="must all be positive"):
         study.hand_time(16.0, 0.0, 0.9)
+
+
+# the column bench rerun with chgtol set, against the committed corners
+
+def test_no_slack_of_the_chosen_k_moved_in_the_rerun():
+    lines = [line for line in (STUDY / "recheck.csv").read_text().splitlines() if not line.startswith("#")]
+    rows = [line.split(",") for line in lines[1:]]
+    assert lines[0] == "k,corner,figure,before,now,change"
+    table = [(corner, figure, float(old), float(new)) for k, corner, figure, old, new, _ in rows]
+    assert {k for k, *_ in rows} == {"2"}
+    slacks = {corner: new for corner, figure, _, new in table if figure == "slack_ps"}
+    assert sorted(slacks) == sorted(study.CORNERS)
+    assert all(value > 0 for value in slacks.values()), slacks
+    assert recheck.moved(table) == []
+    committed = recheck.committed(STUDY / "corners.csv", 2)
+    assert all(committed[corner][figure] == old for corner, figure, old, _ in table)
+
+
+@pytest.mark.parametrize("change, moved", [(3.01, ["ss"]), (-3.01, ["ss"]), (2.99, []), (-2.99, [])])
+def test_a_slack_just_past_3_ps_either_way_has_moved(change, moved):
+    table = [("tt", "slack_ps", 11.0, 11.0), ("ss", "slack_ps", 15.0, 15.0 + change),
+             ("ss", "t_r0c0_50_ps", 150.0, 160.0)]
+    assert recheck.moved(table) == moved
+
+
+def test_committed_corners_missing_or_garbled_fail(tmp_path):
+    lines = (STUDY / "corners.csv").read_text().splitlines()
+    table = tmp_path / "corners.csv"
+    table.write_text("\n".join(line for line in lines if not line.startswith("2,ff,")) + "\n")
+    with pytest.raises(recheck.StudyError, match="no k = 2 row at ff"):
+        recheck.committed(table, 2)
+    table.write_text("\n".join(line.replace("2,tt,", "2,tt,x", 1) for line in lines) + "\n")
+    with pytest.raises(recheck.StudyError, match="unreadable row"):
+        recheck.committed(table, 2)
+    with pytest.raises(recheck.StudyError, match="not found"):
+        recheck.committed(tmp_path / "none.csv", 2)
 
 
 # decks
