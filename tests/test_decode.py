@@ -24,8 +24,9 @@ def ramp(time, start, end, low, high, edge=0.1 * NS):
     return low + (high - low) * (up - down)
 
 
-def ideal(predecode_delay=0.4 * NS):
-    """Waveforms of a decoder that does exactly what it should."""
+def ideal(predecode_delay=0.4 * NS, late=None):
+    """Waveforms of a decoder that does exactly what it should. late holds the predecode delay of chosen cycles."""
+    late = late or {}
     time = np.arange(0, BENCH.STOP * NS, 0.01 * NS)
     waves = {"time": time, "v(ck)": np.zeros_like(time), "v(aclk)": np.zeros_like(time)}
     for line in BENCH.PREDECODED:
@@ -45,12 +46,20 @@ def ideal(predecode_delay=0.4 * NS):
             w_on, w_off = edge + BENCH.WRITE[0] * NS + 0.1 * NS, edge + BENCH.WRITE[1] * NS + 0.1 * NS
             waves[f"v(w{address})"] += ramp(time, w_on, w_off, 0, VDD)
             waves[f"v(wb{address})"] -= ramp(time, w_on + 0.05 * NS, w_off + 0.05 * NS, 0, VDD)
-        next_edge = edge + BENCH.PERIOD * NS
+        rise = edge + late.get(cycle, predecode_delay)
+        fall = edge + BENCH.PERIOD * NS + late.get(cycle + 1, predecode_delay)
         for line in BENCH.PREDECODED:
             index = int(line[2:])
             if (address % 4 if line[1] == "a" else address // 4) == index:
-                waves[f"v(xdec.{line})"] += ramp(time, edge + predecode_delay, next_edge + predecode_delay, 0, VDD)
+                waves[f"v(xdec.{line})"] += ramp(time, rise, fall, 0, VDD)
     return waves
+
+
+def access(row):
+    """ACLK rise and fall in the cycle that addresses row."""
+    cycle = next(c for c, (address, _) in enumerate(BENCH.CYCLES) if address == row)
+    edge = BENCH.edge_times(cycle) * NS
+    return edge + BENCH.ACCESS[0] * NS, edge + BENCH.ACCESS[1] * NS
 
 
 def run_check(waves):
@@ -85,13 +94,26 @@ def test_selected_word_line_just_short_of_its_level(scale, caught):
     assert any("WL[5] of the address" in f for f in faults) == caught
 
 
-def test_write_line_moving_in_a_read_is_caught():
+@pytest.mark.parametrize("bump, caught", [(decode.LOW + 0.001, True), (decode.LOW - 0.001, False)])
+def test_write_line_moving_in_a_read_just_past_the_limit(bump, caught):
     waves = ideal()
     time = waves["time"]
     edge = BENCH.edge_times(4) * NS
-    waves["v(w4)"] += ramp(time, edge + 3 * NS, edge + 4 * NS, 0, decode.LOW + 0.001)
-    faults, _ = run_check(waves)
-    assert any("W[4] or WB[4] moved in a read" in f for f in faults)
+    waves["v(w4)"] += ramp(time, edge + 3 * NS, edge + 4 * NS, 0, bump)
+    faults, figures = run_check(waves)
+    assert any("W[4] or WB[4] moved in a read" in f for f in faults) == caught
+    assert figures["w_low_max_mv"] == pytest.approx(1e3 * bump, abs=0.5)
+
+
+@pytest.mark.parametrize("dip, caught", [(decode.WB_DIP + 0.001, True), (decode.WB_DIP - 0.001, False)])
+def test_write_bar_dipping_in_a_read_just_past_the_limit(dip, caught):
+    waves = ideal()
+    time = waves["time"]
+    edge = BENCH.edge_times(4) * NS
+    waves["v(wb4)"] -= ramp(time, edge + 3 * NS, edge + 4 * NS, 0, dip)
+    faults, figures = run_check(waves)
+    assert any("W[4] or WB[4] moved in a read" in f for f in faults) == caught
+    assert figures["wb_high_min_mv"] == pytest.approx(1e3 * (VDD - dip), abs=0.5)
 
 
 @pytest.mark.parametrize("dip, caught", [(decode.WB_DIP + 0.001, True), (decode.WB_DIP - 0.001, False)])
@@ -105,11 +127,141 @@ def test_write_bar_dipping_on_another_row_just_past_the_limit(dip, caught):
     assert figures["wb_high_min_mv"] == pytest.approx(1e3 * (VDD - dip), abs=0.5)
 
 
-def test_missing_write_is_caught():
+@pytest.mark.parametrize("bump, caught", [(decode.LOW + 0.001, True), (decode.LOW - 0.001, False)])
+def test_write_line_rising_on_another_row_just_past_the_limit(bump, caught):
     waves = ideal()
-    waves["v(w3)"][:] = 0
+    time = waves["time"]
+    edge = BENCH.edge_times(1) * NS
+    waves["v(w9)"] += ramp(time, edge + 3 * NS, edge + 4 * NS, 0, bump)
+    faults, figures = run_check(waves)
+    assert any("W[9] or WB[9] moved for address 1" in f for f in faults) == caught
+    assert figures["w_low_max_mv"] == pytest.approx(1e3 * bump, abs=0.5)
+
+
+@pytest.mark.parametrize("line, stuck", [("w", 0), ("wb", VDD)])
+def test_missing_write_is_caught(line, stuck):
+    waves = ideal()
+    waves[f"v({line}3)"][:] = stuck
     faults, _ = run_check(waves)
     assert any("W[3] or WB[3] did not switch" in f for f in faults)
+
+
+@pytest.mark.parametrize("line, level, caught", [
+    ("w", decode.HIGH * VDD - 0.001, True), ("w", decode.HIGH * VDD + 0.001, False),
+    ("wb", (1 - decode.HIGH) * VDD + 0.001, True), ("wb", (1 - decode.HIGH) * VDD - 0.001, False)])
+def test_write_lines_just_short_of_their_levels(line, level, caught):
+    waves = ideal()
+    if line == "w":
+        waves["v(w3)"] *= level / VDD
+    else:
+        waves["v(wb3)"] = VDD - (VDD - waves["v(wb3)"]) * (VDD - level) / VDD
+    faults, _ = run_check(waves)
+    assert any("W[3] or WB[3] did not switch" in f for f in faults) == caught
+
+
+@pytest.mark.parametrize("late, caught", [(0.05, True), (-0.05, False)])
+def test_word_line_edge_past_the_next_clock_edge(late, caught):
+    waves = ideal()
+    on, _ = access(6)
+    start = on + 0.1 * NS
+    # a slow linear edge whose 90 % point lands just either side of the next CK edge
+    edge = (BENCH.edge_times(7) * NS + late * NS - start) / 0.9
+    waves["v(wl6)"] = ramp(waves["time"], start, start + edge, 0, VDD, edge=edge)
+    faults, _ = run_check(waves)
+    assert any("no full WL[6] edge" in f for f in faults) == caught
+
+
+@pytest.mark.parametrize("count, caught", [(9, True), (10, False)])
+def test_cycle_with_too_few_samples(count, caught):
+    waves = ideal()
+    time = waves["time"]
+    edge = BENCH.edge_times(7) * NS
+    inside = np.flatnonzero((time >= edge) & (time < edge + BENCH.PERIOD * NS))
+    keep = np.ones_like(time, dtype=bool)
+    keep[inside] = False
+    keep[inside[np.linspace(0, len(inside) - 1, count).astype(int)]] = True
+    sparse = {name: values[keep] for name, values in waves.items()}
+    if caught:
+        with pytest.raises(decode.DecodeError, match="cycle 7: 9 samples"):
+            run_check(sparse)
+    else:
+        run_check(sparse)
+
+
+# worst rows, with the odd row near either end so that the worst is taken in both orders
+
+@pytest.mark.parametrize("row", [0, 1, 14, 15])
+def test_slow_word_line_sets_the_rise_times(row):
+    waves = ideal()
+    on, off = access(row)
+    waves[f"v(wl{row})"] = ramp(waves["time"], on + 0.1 * NS, off + 0.1 * NS, 0, VDD, edge=0.2 * NS)
+    faults, figures = run_check(waves)
+    assert faults == []
+    assert figures["t_wl_rise_max_ps"] == pytest.approx(160, abs=2)
+    assert figures["t_wl0_rise_ps"] == pytest.approx(160 if row == 0 else 80, abs=2)
+    assert figures["t_wl15_rise_ps"] == pytest.approx(160 if row == 15 else 80, abs=2)
+
+
+@pytest.mark.parametrize("row", [1, 14])
+def test_late_word_line_sets_the_access_time(row):
+    waves = ideal()
+    on, off = access(row)
+    waves[f"v(wl{row})"] = ramp(waves["time"], on + 0.2 * NS, off + 0.2 * NS, 0, VDD)
+    faults, figures = run_check(waves)
+    assert faults == []
+    assert figures["t_aclk_wl_max_ps"] == pytest.approx(200, abs=2)
+    assert figures["t_wl_rise_max_ps"] == pytest.approx(80, abs=2)
+
+
+@pytest.mark.parametrize("row", [1, 14])
+def test_weak_word_line_sets_the_least_high_level(row):
+    waves = ideal()
+    waves[f"v(wl{row})"] *= 0.95
+    faults, figures = run_check(waves)
+    assert faults == []
+    assert figures["wl_high_min_mv"] == pytest.approx(950 * VDD, abs=0.5)
+
+
+@pytest.mark.parametrize("line, row, cycle, step, figure", [
+    ("wl", 1, 7, 0.05, "wl_low_max_mv"), ("wl", 14, 7, 0.05, "wl_low_max_mv"),
+    ("w", 1, 7, 0.05, "w_low_max_mv"), ("w", 14, 7, 0.05, "w_low_max_mv"),
+    ("w", 2, 2, 0.05, "w_low_max_mv"), ("w", 14, 14, 0.05, "w_low_max_mv"),
+    ("wb", 1, 7, -0.2, "wb_high_min_mv"), ("wb", 14, 7, -0.2, "wb_high_min_mv"),
+    ("wb", 2, 2, -0.2, "wb_high_min_mv"), ("wb", 14, 14, -0.2, "wb_high_min_mv")])
+def test_level_figures_follow_the_worst_row(line, row, cycle, step, figure):
+    waves = ideal()
+    time = waves["time"]
+    edge = BENCH.edge_times(cycle) * NS
+    idle = waves[f"v({line}{row})"][0]
+    waves[f"v({line}{row})"] += ramp(time, edge + 3 * NS, edge + 3.5 * NS, 0, step)
+    faults, figures = run_check(waves)
+    assert faults == []
+    assert figures[figure] == pytest.approx(1e3 * (idle + step), abs=0.5)
+
+
+# schedules and garbled waveforms
+
+def test_shorter_schedule_still_checks_every_row():
+    waves = ideal()
+    edge = BENCH.edge_times(3) * NS
+    waves["v(wl12)"] += ramp(waves["time"], edge + 3 * NS, edge + 3.5 * NS, 0, decode.LOW + 0.001)
+    faults, _ = decode.check(waves, BENCH.CYCLES[:8], BENCH.FIRST_EDGE * NS, BENCH.PERIOD * NS, VDD)
+    assert any("WL[12] reached" in f for f in faults)
+
+
+@pytest.mark.parametrize("cycles, message", [
+    ([], "no cycles"), ([*BENCH.CYCLES[:-1], (16, False)], "address 16 is not one of the 16 rows")])
+def test_schedule_the_waveforms_cannot_answer_fails(cycles, message):
+    with pytest.raises(decode.DecodeError, match=message):
+        decode.check(ideal(), cycles, BENCH.FIRST_EDGE * NS, BENCH.PERIOD * NS, VDD)
+
+
+def test_non_finite_row_lines_fail_the_check():
+    waves = ideal()
+    waves["v(w7)"][:] = math.nan
+    waves["v(wb7)"][:] = math.nan
+    with pytest.raises(decode.DecodeError, match=re.escape("v(w7), v(wb7) not finite")):
+        run_check(waves)
 
 
 def test_crossing_in_both_senses():
@@ -133,12 +285,45 @@ def test_predecode_settle_takes_the_slowest_line(delays):
     assert settled == pytest.approx(max(delays) * NS, abs=0.02 * NS)
 
 
+def run_settle(waves, cycles=BENCH.CYCLES):
+    return decode.predecode_settle(waves, cycles, BENCH.FIRST_EDGE * NS, BENCH.PERIOD * NS, VDD,
+                                   BENCH.PREDECODED)
+
+
+@pytest.mark.parametrize("cycle", [1, 14])
+def test_predecode_settle_takes_the_slowest_cycle(cycle):
+    assert run_settle(ideal(late={cycle: 0.6 * NS})) == pytest.approx(0.6 * NS, abs=0.02 * NS)
+
+
 def test_predecoded_line_that_never_switches_fails():
     waves = ideal()
     waves["v(xdec.pb2)"][:] = 0
     with pytest.raises(decode.DecodeError, match="pb2 did not switch"):
-        decode.predecode_settle(waves, BENCH.CYCLES, BENCH.FIRST_EDGE * NS, BENCH.PERIOD * NS, VDD,
-                                BENCH.PREDECODED)
+        run_settle(waves)
+
+
+@pytest.mark.parametrize("late, caught", [(0.01, True), (-0.01, False)])
+def test_predecoded_line_switching_past_the_next_clock_edge(late, caught):
+    # the lines of cycle 6 cross half supply half an edge after they start to move
+    delay = (BENCH.PERIOD - 0.05 + late) * NS
+    waves = ideal(late={6: delay})
+    if caught:
+        with pytest.raises(decode.DecodeError, match="cycle 6: pa1 switched after the next CK edge"):
+            run_settle(waves)
+    else:
+        assert run_settle(waves) == pytest.approx(delay, abs=0.02 * NS)
+
+
+def test_predecode_settle_with_no_switching_line_fails():
+    with pytest.raises(decode.DecodeError, match="no cycle switches"):
+        run_settle(ideal(), BENCH.CYCLES[:1])
+
+
+def test_non_finite_sample_fails_the_predecode_settle():
+    waves = ideal()
+    waves["v(xdec.pa1)"][100] = math.nan
+    with pytest.raises(decode.DecodeError, match=re.escape("v(xdec.pa1) not finite")):
+        run_settle(waves)
 
 
 # reading the waveform file
@@ -185,6 +370,44 @@ def test_time_that_does_not_rise_fails(tmp_path):
     waves["time"][10] = waves["time"][9]
     write_waves(tmp_path / "w.txt", waves)
     with pytest.raises(decode.DecodeError, match="time does not rise"):
+        decode.load(tmp_path / "w.txt", BENCH.probes())
+
+
+def test_empty_waveform_file_fails(tmp_path):
+    (tmp_path / "w.txt").write_text("")
+    with pytest.raises(decode.DecodeError, match="empty"):
+        decode.load(tmp_path / "w.txt", BENCH.probes())
+
+
+@pytest.mark.parametrize("kept, count", [(1, 0), (2, 1)])
+def test_too_few_samples_fail(tmp_path, kept, count):
+    write_waves(tmp_path / "w.txt", ideal())
+    lines = (tmp_path / "w.txt").read_text().splitlines()
+    (tmp_path / "w.txt").write_text("\n".join(lines[:kept]) + "\n")
+    with pytest.raises(decode.DecodeError, match=f"{count} samples, too few"):
+        decode.load(tmp_path / "w.txt", BENCH.probes())
+
+
+@pytest.mark.parametrize("every", [False, True])
+def test_line_of_the_wrong_width_fails(tmp_path, every):
+    write_waves(tmp_path / "w.txt", ideal())
+    lines = (tmp_path / "w.txt").read_text().splitlines()
+    for number in range(1, len(lines)) if every else [5]:
+        lines[number] = lines[number].rsplit(" ", 1)[0]
+    (tmp_path / "w.txt").write_text("\n".join(lines) + "\n")
+    width = len(BENCH.probes()) + 1
+    number = 2 if every else 6
+    with pytest.raises(decode.DecodeError, match=f"line {number} has {width - 1} values for {width}"):
+        decode.load(tmp_path / "w.txt", BENCH.probes())
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf])
+def test_non_finite_waveforms_fail(tmp_path, value):
+    waves = ideal()
+    waves["v(w7)"][:] = value
+    waves["v(wb7)"][:] = value
+    write_waves(tmp_path / "w.txt", waves)
+    with pytest.raises(decode.DecodeError, match=re.escape("v(w7), v(wb7) not finite")):
         decode.load(tmp_path / "w.txt", BENCH.probes())
 
 

@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -37,17 +38,29 @@ def load(path, probes):
     wanted = ["time", *probes]
     if names != wanted:
         raise DecodeError(f"{path}: columns {names[:4]}... are not {wanted[:4]}...")
-    try:
-        data = np.array([[float(v) for v in line.split()] for line in text[1:]])
-    except ValueError as error:
-        raise DecodeError(f"{path}: a line is not all numbers ({error})") from None
-    if data.ndim != 2 or data.shape[1] != len(names) or len(data) < 2:
-        raise DecodeError(f"{path}: {len(data)} rows of the wrong width")
-    if not np.all(np.isfinite(data)):
-        raise DecodeError(f"{path}: a value is not finite")
+    samples = []
+    for number, line in enumerate(text[1:], 2):
+        try:
+            values = [float(v) for v in line.split()]
+        except ValueError as error:
+            raise DecodeError(f"{path}: line {number} is not all numbers ({error})") from None
+        if len(values) != len(names):
+            raise DecodeError(f"{path}: line {number} has {len(values)} values for {len(names)} columns")
+        samples.append(values)
+    if len(samples) < 2:
+        raise DecodeError(f"{path}: {len(samples)} samples, too few for an edge")
+    data = np.array(samples)
+    waves = {name: data[:, i] for i, name in enumerate(names)}
+    require_finite(waves, path)
     if np.any(np.diff(data[:, 0]) <= 0):
         raise DecodeError(f"{path}: time does not rise")
-    return {name: data[:, i] for i, name in enumerate(names)}
+    return waves
+
+
+def require_finite(waves, source):
+    bad = [name for name, values in waves.items() if not np.all(np.isfinite(values))]
+    if bad:
+        raise DecodeError(f"{source}: {', '.join(bad)} not finite")
 
 
 def crossing(time, values, level, start, rising=True):
@@ -63,6 +76,7 @@ def crossing(time, values, level, start, rising=True):
 
 def predecode_settle(waves, cycles, first_edge, period, vdd, lines):
     """Longest time from a CK edge to a predecoded line crossing half supply, over the cycles that change it."""
+    require_finite(waves, "predecode settle")
     time = waves["time"]
     longest = -math.inf
     for cycle in range(1, len(cycles)):
@@ -78,16 +92,26 @@ def predecode_settle(waves, cycles, first_edge, period, vdd, lines):
             if old == new:
                 continue
             settled = crossing(time, waves[f"v(xdec.{line})"], vdd / 2, clock, rising=new)
-            if settled is None or settled > start + period:
+            if settled is None:
                 raise DecodeError(f"cycle {cycle}: {line} did not switch")
+            if settled > start + period:
+                raise DecodeError(f"cycle {cycle}: {line} switched after the next CK edge")
             longest = max(longest, settled - clock)
+    if longest == -math.inf:
+        raise DecodeError("no cycle switches a predecoded line")
     return longest
 
 
 def check(waves, cycles, first_edge, period, vdd):
     """Faults of each cycle and the WL timing: (faults, figures)."""
+    require_finite(waves, "decode check")
     time = waves["time"]
-    rows = len(cycles)
+    rows = sum(1 for name in waves if re.fullmatch(r"v\(wl\d+\)", name))
+    if not cycles:
+        raise DecodeError("no cycles to check")
+    for address, _ in cycles:
+        if not 0 <= address < rows:
+            raise DecodeError(f"address {address} is not one of the {rows} rows in the waveforms")
     faults = []
     figures = {"wl_low_max_mv": -math.inf, "wl_high_min_mv": math.inf, "w_low_max_mv": -math.inf,
                "wb_high_min_mv": math.inf, "t_wl_rise_max_ps": -math.inf, "t_aclk_wl_max_ps": -math.inf}
