@@ -270,64 +270,67 @@ is specified. The table is ``study/periphery/wl_timing.csv``, made by
      - WB dip (mV)
    * - tt
      - 1.8
-     - 1038
-     - 190
-     - 169
-     - 169
-     - 154
-     - 155
+     - 1067
+     - 189
+     - 161
+     - 161
+     - 152
+     - 167
    * - ss
      - 1.8
-     - 1370
-     - 239
-     - 206
-     - 206
-     - 190
-     - 153
+     - 1410
+     - 237
+     - 202
+     - 201
+     - 187
+     - 156
    * - ff
      - 1.8
-     - 824
-     - 157
-     - 139
-     - 139
-     - 130
-     - 167
+     - 847
+     - 153
+     - 135
+     - 135
+     - 124
+     - 172
    * - sf
      - 1.8
-     - 1144
-     - 200
-     - 194
-     - 194
-     - 187
-     - 172
+     - 1181
+     - 198
+     - 186
+     - 186
+     - 181
+     - 177
    * - fs
      - 1.8
-     - 975
-     - 186
-     - 157
-     - 157
-     - 143
+     - 996
+     - 184
+     - 145
+     - 145
+     - 134
      - 150
    * - ss
      - 1.62
-     - 1750
-     - 299
-     - 255
-     - 254
-     - 223
-     - 134
+     - 1804
+     - 297
+     - 248
+     - 248
+     - 216
+     - 136
 
 The rise times are from 10% to 90% of VDD at the selected row, and the WB dip is the deepest
-fall of WB below VDD on a row that is not written. WL[0] rose the slowest of the 16 rows at
-every corner, about 15 ps slower than WL[15] at tt, and the cause was not looked into. These runs
-used ngspice's default chgtol, which on the write path put the edges 60 to 130 ps late at a
-100 ps maximum step (section "Write path"). The decode deck's 50 ps step was not rechecked with
-the smaller chgtol, so its times may be late by a similar amount.
+fall of WB below VDD on a row that is not written. WL[0] rose within 1 ps of the slowest row
+at every corner, and 5 to 31 ps slower than WL[15]. It was the slowest row only at tt. At the
+other corners another row took 0.07 to 0.94 ps longer (at ss and 1.62 V, WL[4] took 248.0 ps
+against 247.9 ps for WL[0]). The cause of the spread between the rows was not looked into.
+The decks set chgtol to 0.1 fC and a 25 ps maximum step (see the bench conventions). The
+earlier table, made on ``b99aa0a`` with ngspice's default chgtol, a 50 ps step and the input
+registers before their hold chains, gave CK to the last predecoded line 21 to 54 ps earlier
+and the WL rise 4 to 13 ps slower.
 
 The clock edge to the last predecoded line takes most of the decoder's part of the access
 time, and the control block must raise ACLK after it, from a copy of the register and
 predecode path with one gate of margin. At ss and 1.62 V that path and the WL edge together
-take about 2.05 ns, before the clock buffer and the margin. This is more than the 1.5 ns that
+take about 2.10 ns, before the clock buffer and the margin. This is more than the 1.5 ns that
 the architecture's access budget gives to clock buffer, register, decode and WL driver
 together. The other parts of that budget are not built yet, and the access bench will show
 whether the 8 ns row still holds. The register's output stage and the predecoders' gates are
