@@ -1,6 +1,7 @@
 """Write-path hazards on the schematic at tt: precharge brought forward and an early access clock."""
 
 import importlib.util
+import math
 import os
 import re
 import shutil
@@ -315,10 +316,22 @@ def aclk_edges(waves, cycles):
     return found
 
 
+def out_of_order(gaps):
+    """Names and values of the designed gaps, in s, that are not positive."""
+    return [f"{name} {value / PS:.0f} ps" for name, value in gaps.items() if not value > 0]
+
+
 def pending_miss(case):
     """Whether signoff/pending lists a case of these tests as failing (miss:hazards:CASE)."""
     rows = [line.split()[0] for line in PENDING.read_text().splitlines() if line.strip() and not line.startswith("#")]
     return f"miss:hazards:{case}" in rows
+
+
+def test_out_of_order_names_every_gap_not_positive():
+    gaps = {"late": 1 * PS, "even": 0.0, "early": -1 * PS, "lost": math.nan, "next": 250 * PS}
+    assert out_of_order(gaps) == ["even 0 ps", "early -1 ps", "lost nan ps"]
+    assert out_of_order({"first": -2 * PS, "second": 3 * PS}) == ["first -2 ps"]
+    assert out_of_order({"first": 3 * PS, "second": -2 * PS}) == ["second -2 ps"]
 
 
 # precharge brought forward
@@ -339,6 +352,9 @@ def test_precharge_brought_forward_against_a_written_zero(tmp_path):
     print(f"\ndesigned: PCHB falls {(pchb - fall) / PS:.0f} ps after CLK, 10-90 % in {slope / PS:.0f} ps, "
           f"{(pchb - order['wl']) / PS:.0f} ps after WL0, {(pchb - order['release']) / PS:.0f} ps after the "
           "drivers' release; highest written 0 {:.2f} V (bit {})".format(*highest_zero(designed, 0, fall)))
+    late = out_of_order({"PCHB after CLK falls": pchb - fall, "PCHB after WL0 falls": pchb - order["wl"],
+                         "PCHB after the drivers' release": pchb - order["release"]})
+    assert not late, f"designed timing out of order: {', '.join(late)}"
 
     # Precharge alone takes the replayed PCHB. ctrl's own PCHB keeps a precharge row
     # as its load, so that its write-enable gate still sees the designed edge.
@@ -412,11 +428,16 @@ def test_early_access_clock_over_cycles_10_to_13(tmp_path):
     assert not found, f"designed timing: {describe(found, FIRST_CYCLE)}"
     edges = aclk_edges(designed, cycles)
     print()
+    gaps = {}
     for cycle, (rise, fall) in enumerate(edges):
         edge = BENCH.edge(cycle) * NS
         print(f"designed, cycle {FIRST_CYCLE + cycle}: ACLK rises {(rise - edge) / PS:.0f} ps after CLK "
               f"({rise / NS:.3f} ns) and falls {(fall - edge - PERIOD / 2) / PS:.0f} ps after CLK "
               f"({fall / NS:.3f} ns)")
+        gaps[f"cycle {FIRST_CYCLE + cycle}: ACLK rises after CLK"] = rise - edge
+        gaps[f"cycle {FIRST_CYCLE + cycle}: ACLK falls after CLK"] = fall - edge - PERIOD / 2
+    late = out_of_order(gaps)
+    assert not late, f"designed timing out of order: {', '.join(late)}"
     cycle, row, bit, volts = nearest_flip(designed, cycles, initial)
     print(f"designed: nearest to flipping cycle {FIRST_CYCLE + cycle}, word {row}, bit {bit} at {volts:.2f} V")
 
