@@ -1,5 +1,6 @@
 """Decode check of rowdec16: the post script on made-up waveforms, and the extracted decoder at tt."""
 
+import importlib.util
 import math
 import re
 import subprocess
@@ -11,6 +12,9 @@ import pytest
 from alsike.measure import decode
 
 ROOT = Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("timing_hand", ROOT / "tests" / "test_timing_hand.py")
+HAND = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(HAND)
 BENCH = decode.schedule()
 VDD = 1.8
 NS = 1e-9
@@ -430,6 +434,13 @@ def test_extracted_decoder_at_tt():
     # the predecoded lines settle before the bench's ACLK rises
     assert figures["t_ck_predecode_max_ps"] < 1e3 * BENCH.ACCESS[0]
     print(", ".join(f"{k} = {v:.4g}" for k, v in figures.items()))
+
+    # The lumped loads are the array's own rounded up, so the hand figures of the array run hold here too.
+    hand = HAND.hand_figures(ROOT / "study" / "periphery" / "hand.csv")
+    far = [f"{name}: {figures[name]:.1f} ps, hand {hand[name][1]:.1f} ps" for name in
+           ("t_ck_predecode_max_ps", "t_aclk_wl_max_ps", "t_wl_rise_max_ps")
+           if abs(hand[name][1] - figures[name]) > HAND.TOLERANCE * figures[name]]
+    assert not far, "; ".join(far)
 
 
 def test_committed_decks_are_the_scripts_output():
