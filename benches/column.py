@@ -53,6 +53,12 @@ def pwl(points):
     return "pwl(" + " ".join(text) + ")"
 
 
+def transient(stop, max_step, waves, probes):
+    """Control block of a deck that writes its waveforms: one thread, the transient to stop ns, and wrdata."""
+    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+            f"tran 10p {stop:g}n 0 {max_step}p", f"wrdata {waves} {' '.join(probes)}", "quit", ".endc", ".end"]
+
+
 def waveforms():
     """Source name: list of (time, level) for the drivers of the bench."""
     lines = {f"wl{row}": [(0, 0)] for row in CORNER_ROWS}

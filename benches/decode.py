@@ -10,7 +10,7 @@ ROOT = HERE.parent
 sys.path.insert(0, str(ROOT / "cells" / "array16x8"))
 sys.path.insert(0, str(HERE))
 
-from column import CHGTOL, pwl  # noqa: E402
+from column import CHGTOL, pwl, transient  # noqa: E402
 from floorplan import COLUMNS, ROWS  # noqa: E402
 
 OUTPUTS = {"array": HERE / "decode.sp", "lumped": HERE / "decode_lumped.sp"}
@@ -100,15 +100,7 @@ def deck(load="array"):
             lines += [f"C{kind}{r} {kind}{r} 0 {value}f" for r in rows]
         lines.append("")
     lines += [
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran 10p {STOP:g}n 0 {MAX_STEP}p",
-        f"wrdata {WAVES} {' '.join(probes())}",
-        "quit",
-        ".endc",
-        ".end",
+        *transient(STOP, MAX_STEP, WAVES, probes()),
     ]
     return "\n".join(lines) + "\n"
 

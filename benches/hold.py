@@ -1,9 +1,13 @@
 #!/usr/bin/env python3
 """Types out the hold deck: ctrl and rowdec16 with every registered input changed at a swept time after CLK."""
 
+import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+
+from column import CHGTOL, transient  # noqa: E402
 
 OUTPUT = HERE / "hold.sp"
 PERIOD = 4.0         # ns, 50% duty
@@ -17,7 +21,6 @@ SAMPLE = 3.8         # ns after a rising edge
 # around its edge, from 2.0 ns before the edge to 1.7 ns after it.
 OFFSETS = 20
 START, STEP = -1000, 100   # ps, defaults of the deck parameters hold_start and hold_step
-CHGTOL = "1e-16"
 MAX_STEP = 20        # ps
 WAVES = "hold_waves.txt"
 
@@ -102,15 +105,7 @@ def deck():
         f"xdec addr0 addr1 addr2 addr3 ck aclk wen {' '.join(f'wl{r}' for r in rows)} "
         f"{' '.join(f'w{r}' for r in rows)} {' '.join(f'wb{r}' for r in rows)} vdd vss rowdec16",
         "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran 10p {stop():g}n 0 {MAX_STEP}p",
-        f"wrdata {WAVES} {' '.join(probes())}",
-        "quit",
-        ".endc",
-        ".end",
+        *transient(stop(), MAX_STEP, WAVES, probes()),
     ]
     return "\n".join(lines) + "\n"
 

@@ -9,11 +9,11 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
+from column import CHGTOL, transient  # noqa: E402
 from writepath import COLUMNS, INCLUDES, INITIAL, ROWS, cell, instances  # noqa: E402
 
 POWERUP = HERE / "powerup.sp"
 SUPPLY_RAMP = HERE / "supply_ramp.sp"
-CHGTOL = "1e-16"
 MAX_STEP = 100       # ps
 WAVES = "powerup_waves.txt"
 
@@ -122,15 +122,7 @@ def deck(ramp=False, includes=INCLUDES, waves=WAVES):
         "* stored words at the start",
         *stored(),
         "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran 10p {stop(ramp):g}n 0 {MAX_STEP}p",
-        f"wrdata {waves} {' '.join(probes())}",
-        "quit",
-        ".endc",
-        ".end",
+        *transient(stop(ramp), MAX_STEP, waves, probes()),
     ]
     return "\n".join(lines) + "\n"
 

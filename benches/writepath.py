@@ -10,7 +10,7 @@ ROOT = HERE.parent
 sys.path.insert(0, str(ROOT / "cells" / "array16x8"))
 sys.path.insert(0, str(HERE))
 
-from column import CHGTOL, pwl  # noqa: E402
+from column import CHGTOL, pwl, transient  # noqa: E402
 from floorplan import COLUMNS, ROWS  # noqa: E402
 
 OUTPUT = HERE / "writepath.sp"
@@ -158,15 +158,7 @@ def deck(cycles=CYCLES, initial=INITIAL, title="ctrl, rowdec16, precharge and wr
               *initial_conditions(initial, registers), ""]
     end = edge(len(cycles))
     lines += [
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran 10p {end:g}n 0 {MAX_STEP}p",
-        f"wrdata {waves} {' '.join(probes())}",
-        "quit",
-        ".endc",
-        ".end",
+        *transient(end, MAX_STEP, waves, probes()),
     ]
     return "\n".join(lines) + "\n"
 

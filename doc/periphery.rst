@@ -327,6 +327,16 @@ earlier table, made on ``b99aa0a`` with ngspice's default chgtol, a 50 ps step a
 registers before their hold chains, gave CK to the last predecoded line 21 to 54 ps earlier
 and the WL rise 4 to 13 ps slower.
 
+One figure of each kind is held against a hand estimate at tt (``study/periphery/hand.py``,
+table ``hand.csv``). Each stage takes C x VDD/2 / I, with C from AC runs of the extracted
+blocks and I from one operating point, plus a share of its input's ramp from the alpha-power
+model. On commit ``86b795a`` this gave 862 ps for CK to the last predecoded line (table 1067 ps),
+178 ps for ACLK to WL (189 ps) and 155 ps for the WL rise (161 ps), and for the write path
+1063 ps from CLK to the last predecoded line (1339 ps), 245 ps from the drivers' release to
+PCHB (269 ps) and 271 ps of access-clock slack (249 ps). ``tests/test_timing_hand.py`` holds
+every pair within 30 %, and ``tests/test_decode.py`` holds the lumped decode run at tt to the
+same figures.
+
 The clock edge to the last predecoded line takes most of the decoder's part of the access
 time, and the control block must raise ACLK after it, from a copy of the register and
 predecode path with one gate of margin. At ss and 1.62 V that path and the WL edge together

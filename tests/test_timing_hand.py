@@ -1,6 +1,7 @@
 """Decode and write-path timing tables against the hand figures of study/periphery/hand.py, at tt, 1.8 V and 27 C."""
 
 import csv
+import importlib.util
 import math
 from pathlib import Path
 
@@ -194,3 +195,39 @@ def test_no_row_at_the_point(tmp_path):
     path.write_text(path.read_text().replace("\ntt,1.8,", "\ntt,1.79,"))
     with pytest.raises(TimingTableError, match="0 rows at tt"):
         disagreements(tmp_path)
+
+
+# the hand script itself
+
+spec = importlib.util.spec_from_file_location("periphery_hand", STUDY / "hand.py")
+HAND = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(HAND)
+
+
+def test_slope_factor_of_a_square_law_device():
+    # alpha = 1 when the current scales with the overdrive, and then k = Vt / (2 VDD)
+    vt = 0.45
+    factor, alpha = HAND.slope_factor(vt, (HAND.VDD - vt) * 1e-4, (0.75 * HAND.VDD - vt) * 1e-4)
+    assert alpha == pytest.approx(1.0)
+    assert factor == pytest.approx(vt / (2 * HAND.VDD))
+
+
+def test_chain_adds_each_stage_and_the_ramp_of_the_one_before():
+    points = {f"i_{kind}_{side}": 100e-6 for kind in HAND.PATHS for side in ("full", "half")}
+    points.update(vt_n=0.45, vt_p=0.45, i_n_vdd=1.35e-4, i_n_low=0.9e-4, i_p_vdd=1.35e-4, i_p_low=0.9e-4)
+    k = HAND.slope_factor(0.45, 1.35e-4, 0.9e-4)[0]
+    first = HAND.CAPACITANCE["a"] * 1e-15 * (HAND.VDD / 2) / 100e-6 * 1e12
+    second = HAND.CAPACITANCE["pn"] * 1e-15 * (HAND.VDD / 2) / 200e-6 * 1e12
+    total, rows = HAND.chain([("a", "p", 1), ("pn", "n2", 2)], points, edge=40)
+    assert [row[0] for row in rows] == ["a", "pn"]
+    assert rows[0][3] == pytest.approx(first + k * 40)
+    assert rows[1][3] == pytest.approx(second + k * 2 * first)
+    assert total == pytest.approx(rows[0][3] + rows[1][3])
+
+
+def test_committed_hand_table_is_what_the_script_gives():
+    """One ngspice operating point; a stale or edited hand.csv fails."""
+    made = {figure: value for figure, _, value, _ in HAND.figures(HAND.operating_points())}
+    committed = hand_figures(STUDY / "hand.csv")
+    assert sorted(made) == sorted(committed)
+    assert all(abs(made[figure] - committed[figure][1]) <= 0.05 for figure in made), (made, committed)

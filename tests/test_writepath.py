@@ -196,7 +196,7 @@ def test_release_after_the_next_rising_clock_is_missing(probe, old, past):
     waves.move(probe, 4, fall + old, BENCH.PERIOD * 1e-9 - RAMP / 2 + past)
     _, figures, found = writepath.measure(waves.sampled(), BENCH, VDD)
     if past > 0:
-        assert found == ["cycle 4: no falling edge of release before the next cycle"]
+        assert found == ["cycle 4: no edge of release before the next cycle"]
         assert figures["gap_release_pchb_ps"] == pytest.approx(200, abs=2)
     else:
         # PCHB falls 11.51 ns into the cycle
@@ -207,7 +207,7 @@ def test_release_after_the_next_rising_clock_is_missing(probe, old, past):
 def test_missing_edge_raises_when_no_list_is_given():
     waves = Waves()
     waves.edges["v(pchb)"] = [(0.0, 0)]
-    with pytest.raises(writepath.WritePathError, match="cycle 1: no falling edge of pchb"):
+    with pytest.raises(writepath.WritePathError, match="cycle 1: no edge of pchb"):
         writepath.end_order(waves.sampled(), BENCH.CYCLES, edges(), BENCH.PERIOD * 1e-9, VDD)
 
 
@@ -216,7 +216,7 @@ def test_no_write_with_every_edge_fails_the_gaps_and_keeps_the_other_figures():
     waves.edges["v(wde)"] = [(0.0, 0), (BENCH.edge(1) * 1e-9 + 1.5e-9, 1)]
     _, figures, found = writepath.measure(waves.sampled(), BENCH, VDD)
     writes = [cycle for cycle, (enable, write, *_) in enumerate(BENCH.CYCLES) if enable and write]
-    assert found == [f"cycle {cycle}: no falling edge of release before the next cycle" for cycle in writes] + [
+    assert found == [f"cycle {cycle}: no edge of release before the next cycle" for cycle in writes] + [
         "gap_w_wl_ps: no access has both w and wl"]
     assert not any(name.startswith("gap_") for name in figures)
     assert figures["slack_aclk_ps"] == pytest.approx(500, abs=2)
@@ -226,7 +226,7 @@ def test_missing_precharge_edge_fails():
     waves = Waves()
     waves.edges["v(pchb)"] = [(0.0, 0)]
     found = failures(waves.sampled())
-    assert "cycle 1: no falling edge of pchb before the next cycle" in found
+    assert "cycle 1: no edge of pchb before the next cycle" in found
 
 
 def test_gaps_come_from_the_accesses_that_have_every_edge():
@@ -235,7 +235,7 @@ def test_gaps_come_from_the_accesses_that_have_every_edge():
     waves.move(f"v(wl{BENCH.CYCLES[7][2]})", 7, fall + 0.9e-9, 3 * BENCH.PERIOD * 1e-9)
     waves.move(f"v(w{BENCH.CYCLES[2][2]})", 2, fall + 0.3e-9, fall + 0.7e-9)
     errors, figures, found = writepath.measure(waves.sampled(), BENCH, VDD)
-    assert found == ["cycle 7: no falling edge of wl before the next cycle"]
+    assert found == ["cycle 7: no edge of wl before the next cycle"]
     assert errors == []
     assert figures["gap_w_wl_ps"] == pytest.approx(200, abs=2)
     assert figures["idle_line_max_mv"] == 0
@@ -252,7 +252,7 @@ def test_bit_errors_are_printed_before_a_missing_edge_fails(tmp_path, monkeypatc
     assert writepath.main() == 1
     out, err = capsys.readouterr()
     assert out.startswith("error: cycle 2, row 0, column 0: Q = 0.000 V\nerrors = 1\n")
-    assert "cycle 7: no falling edge of wl before the next cycle" in err
+    assert "cycle 7: no edge of wl before the next cycle" in err
 
 
 def test_clean_run_passes_through_main(tmp_path, monkeypatch, capsys):

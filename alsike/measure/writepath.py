@@ -91,7 +91,7 @@ def end_order(waves, cycles, edges, period, vdd, late=None):
             events["release"] = None if None in (wde, wdeb) else max(wde, wdeb)
         missing = [name for name, when in events.items() if when is None or when > edges[cycle] + period]
         if missing:
-            message = f"cycle {cycle}: no falling edge of {', '.join(missing)} before the next cycle"
+            message = f"cycle {cycle}: no edge of {', '.join(missing)} before the next cycle"
             if late is None:
                 raise WritePathError(message)
             late.append(message)
