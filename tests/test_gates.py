@@ -16,7 +16,7 @@ from alsike.layout.gates import GateError
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "cells" / "gates"))
 
-from library import GATES, SIGNED  # noqa: E402
+from library import GATES, SENSE, SIGNED, STARVED  # noqa: E402
 
 
 # sizes and flavours the kit or the row can't hold
@@ -61,6 +61,18 @@ def test_no_fingers_fails():
         gates.inverter(fingers=0)
     with pytest.raises(GateError, match="at least one column"):
         gates.filler(0)
+
+
+@pytest.mark.parametrize("stack, fingers", [(0, 4), (4, 0), (-1, 1)])
+def test_skewed_inverter_without_an_nfet_or_a_pfet_fails(stack, fingers):
+    with pytest.raises(GateError, match=f"at least one nfet and one pfet, not {stack} and {fingers}"):
+        gates.skewed(stack=stack, fingers=fingers)
+
+
+def test_weak_length_below_the_kit_models_fails():
+    assert gates.starved(weak=0.15).name == "starved_n420_p630svt_w150"
+    with pytest.raises(DeviceError, match=r"nfet_01v8: L = 0.145 um is below 0.15 um, the shortest device"):
+        gates.starved(weak=0.145)
 
 
 def test_lvtn_next_to_hvtp_fails_when_the_row_cannot_part_them():
@@ -108,6 +120,55 @@ def test_transmission_gate_passes_only_when_enabled():
     for data in (0, 1):
         assert settle(tg, {"A": data, "EN": 1, "ENB": 0})["B"] == data
         assert settle(tg, {"A": data, "EN": 0, "ENB": 1}).get("B") is None
+
+
+def conducting(gate, inputs, start, end):
+    """Every path of on devices from start to end that meets no other rail, as device names from start."""
+    on = [t for t in gate.transistors if inputs.get(t.gate) == (1 if t.band == "n" else 0)]
+    found = []
+
+    def walk(net, seen, path):
+        if net == end:
+            found.append(tuple(path))
+            return
+        for t in on:
+            if t.name in path or net not in (t.left, t.right):
+                continue
+            other = t.right if net == t.left else t.left
+            if other in seen or (other in ("VDD", "VSS") and other != end):
+                continue
+            walk(other, seen | {other}, path + [t.name])
+
+    walk(start, {start}, [])
+    return sorted(found)
+
+
+@pytest.mark.parametrize("stack, fingers", [(4, 4), (3, 2), (2, 3), (1, 1)])
+def test_skewed_inverter_has_one_nfet_stack_and_parallel_pfets(stack, fingers):
+    gate = gates.skewed(stack=stack, fingers=fingers)
+    for a in (0, 1):
+        assert settle(gate, {"A": a})["Y"] == 1 - a
+    assert conducting(gate, {"A": 1}, "VSS", "Y") == [tuple(f"N{k}" for k in range(stack))]
+    assert conducting(gate, {"A": 0}, "VDD", "Y") == [(f"P{k}",) for k in range(fingers)]
+    assert conducting(gate, {"A": 1}, "VDD", "Y") == []
+    assert conducting(gate, {"A": 0}, "VSS", "Y") == []
+
+
+@pytest.mark.parametrize("weak", [0.5, 1.0])
+@pytest.mark.parametrize("t, tb, down, up", [
+    (1, 0, ("NW", "NA"), ("PW", "PA")),
+    (0, 1, ("NS", "NA"), ("PS", "PA")),
+])
+def test_starved_inverter_conducts_through_the_weak_or_the_full_devices(weak, t, tb, down, up):
+    gate = gates.starved(weak=weak)
+    for a in (0, 1):
+        inputs = {"A": a, "T": t, "TB": tb}
+        assert settle(gate, inputs).get("Y") == 1 - a
+        assert conducting(gate, inputs, "VSS", "Y") == ([down] if a else [])
+        assert conducting(gate, inputs, "VDD", "Y") == ([] if a else [up])
+    lengths = {d.name: d.device.l for d in gate.transistors}
+    assert {lengths[down[0]], lengths[up[0]]} == ({weak} if t else {0.15})
+    assert lengths["NA"] == lengths["PA"] == 0.15
 
 
 def clocked(gate, levels, inputs):
@@ -193,10 +254,12 @@ def test_library_holds_every_kind():
 
 
 def test_off_read_path_pfets_are_hvt():
+    read_path = {SENSE.name, STARVED.name}
     for name, gate in GATES.items():
         for _, t in gate.devices():
             if t.band == "p":
-                assert t.device.model == "pfet_01v8_hvt", (name, t.name)
+                wanted = "pfet_01v8" if name in read_path else "pfet_01v8_hvt"
+                assert t.device.model == wanted, (name, t.name)
 
 
 @pytest.mark.parametrize("name", sorted(GATES))
@@ -241,6 +304,31 @@ def test_pullup_has_no_nfet_and_drives_its_output_high():
     assert settle(pullup, {"A": 1}).get("Y") is None
     with pytest.raises(gates.GateError, match="at least one finger"):
         gates.pullup(fingers=0)
+
+
+@pytest.mark.parametrize("gate", [gates.skewed(), gates.skewed(3, 2), gates.skewed(2, 3), gates.starved()],
+                         ids=lambda gate: gate.name)
+def test_read_path_gate_has_inputs_on_the_gate_row_and_y_on_a_spine(gate):
+    layout = db.Layout()
+    drawn = gates.draw_gate(layout, gate)
+    columns = gates._columns(gate)
+    inputs = [p for p in gate.ports if p not in ("Y", "VDD", "VSS")]
+    assert sorted(drawn.ports) == sorted(gate.ports)
+    for net in inputs:
+        layer, box = drawn.ports[net]
+        assert layer == "met1" and (box[1] + box[3]) / 2 == pytest.approx(gates.GATE_Y), net
+    layer, (left, bottom, right, top) = drawn.ports["Y"]
+    assert layer == "met1" and left > columns[-1].x and right < drawn.width
+    assert bottom <= gates.TRACK_N - 0.1 and top >= gates.TRACK_P + 0.1
+
+    # every gate contact of A on one met1 shape
+    met1 = db.Region(drawn.cell.begin_shapes_rec(tech.layer(layout, "met1"))).merged()
+    a_box = db.Box(*(tech.um(v) for v in drawn.ports["A"][1]))
+    joined = met1.interacting(db.Region(a_box))
+    for column in (columns if gate.kind == "skew" else columns[-1:]):
+        point = db.Box(tech.um(column.pad_x()) - 5, tech.um(gates.GATE_Y) - 5,
+                       tech.um(column.pad_x()) + 5, tech.um(gates.GATE_Y) + 5)
+        assert not joined.interacting(db.Region(point)).is_empty(), column.x
 
 
 def netlist_devices(name):

@@ -1,5 +1,7 @@
-"""Logic gates at one row height: inverter, NAND2, NAND3, NOR2, transmission gate, pull-up, D latch and D flip-flop."""
+"""Logic gates at one row height: inverter, NAND2, NAND3, NOR2, transmission gate, pull-up, skewed and
+current-starved inverters, D latch and D flip-flop."""
 
+import math
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -164,6 +166,35 @@ def tgate(wn=0.42, wp=0.42, nmodel="nfet_01v8", pmodel="pfet_01v8_hvt", ln=0.15,
                 columns=2)
 
 
+def skewed(stack=4, fingers=4, wn=0.42, wp=0.63, nmodel="nfet_01v8", pmodel="pfet_01v8"):
+    """Y = not A with `stack` nfets in series and `fingers` pfets in parallel, so that it trips above half supply."""
+    if stack < 1 or fingers < 1:
+        raise GateError(f"a skewed inverter needs at least one nfet and one pfet, not {stack} and {fingers}")
+    n, p = _pair(wn, wp, 0.15, 0.15, nmodel, pmodel)
+    devices_ = []
+    for c in range(stack):
+        left = "VSS" if c == 0 else f"X{c}"
+        right = "Y" if c == stack - 1 else f"X{c + 1}"
+        devices_.append(Transistor(f"N{c}", n, "n", c + fingers - stack if fingers > stack else c, left, "A", right))
+    for c in range(fingers):
+        devices_.append(Transistor(f"P{c}", p, "p", c + stack - fingers if stack > fingers else c, "VDD", "A", "Y"))
+    name = _name("skew", wn, wp, 0.15, 0.15, nmodel, pmodel) + f"_s{stack}x{fingers}"
+    return Gate("skew", name, ("A", "Y", "VDD", "VSS"), tuple(devices_), columns=max(stack, fingers))
+
+
+def starved(wn=0.42, wp=0.63, weak=0.5, nmodel="nfet_01v8", pmodel="pfet_01v8"):
+    """Y = not A through a foot and a head that T starves: with T high only the weak devices of length
+    `weak` carry the current, with T low (TB high) the full-size ones do."""
+    n, p = _pair(wn, wp, 0.15, 0.15, nmodel, pmodel)
+    n_weak = _device(nmodel, "n", 0.42, weak)
+    p_weak = _device(pmodel, "p", 0.42, weak)
+    t = (Transistor("NW", n_weak, "n", 0, "VSS", "T", "X"), Transistor("PS", p, "p", 0, "VDD", "T", "Z"),
+         Transistor("NS", n, "n", 1, "VSS", "TB", "X"), Transistor("PW", p_weak, "p", 1, "VDD", "TB", "Z"),
+         Transistor("NA", n, "n", 2, "X", "A", "Y"), Transistor("PA", p, "p", 2, "Z", "A", "Y"))
+    name = _name("starved", wn, wp, 0.15, 0.15, nmodel, pmodel) + f"_w{tech.um(weak)}"
+    return Gate("starved", name, ("A", "T", "TB", "Y", "VDD", "VSS"), t, columns=3)
+
+
 def pullup(wp=0.42, fingers=1, pmodel="pfet_01v8_hvt", lp=0.15):
     """A pfet from VDD to Y, gate A, with `fingers` columns in parallel and no nfet."""
     if fingers < 1:
@@ -249,7 +280,7 @@ def gap(width):
 
 
 KINDS = {"inv": inverter, "nand2": nand2, "nand3": nand3, "nor2": nor2, "tg": tgate, "pullup": pullup, "dff": dff,
-         "latch": latch,
+         "latch": latch, "skew": skewed, "starved": starved,
          "fill": filler}
 
 
@@ -305,7 +336,10 @@ def _columns(gate):
 
 
 def _width(columns):
-    return round(columns[-1].x + _margin(columns[-1].length), 3)
+    """Right edge of the last column, rounded up to whole columns."""
+    # long devices widen the columns; the slack goes to the right so that the row stays on its grid
+    edge = columns[-1].x + _margin(columns[-1].length)
+    return round(math.ceil(round(edge / PITCH, 6)) * PITCH, 3)
 
 
 class _Builder:
@@ -546,8 +580,54 @@ def _draw_tg(b):
     b.gate_pad(1, "ENB", bands=("p",))
 
 
+def _draw_skewed(b):
+    """nfets in series on li bridges from VSS to Y, pfets in parallel from VDD to Y, every gate A."""
+    n_columns = sorted(t.column for t in b.gate.transistors if t.band == "n")
+    p_columns = sorted(t.column for t in b.gate.transistors if t.band == "p")
+    last = len(b.columns) - 1
+
+    # nfet stack
+    b.to_rail("n", b.columns[n_columns[0]].stripe("n", "left"))
+    for c in n_columns[:-1]:
+        b.bridge("n", c)
+
+    # pfets joined to Y on the pfet track
+    for c in p_columns:
+        b.to_rail("p", b.columns[c].stripe("p", "left"))
+        b.mcon(b.columns[c].strap_x("p"), TRACK_P)
+    b.box("met1", b.columns[p_columns[0]].strap_x("p") - 0.145, TRACK_P - 0.115,
+          b.columns[last].strap_x("p") + 0.145, TRACK_P + 0.115)
+    b.strap(last)
+    b.mcon(b.columns[last].strap_x("n"), TRACK_N)
+
+    # one A, the gate pads joined on met1
+    pads = [b.gate_pad(c, "A" if c == 0 else f"A{c}") for c in range(len(b.columns))]
+    for c in range(1, len(b.columns)):
+        del b.ports[f"A{c}"]
+    b.box("met1", pads[0][0], pads[0][1], pads[-1][2], pads[-1][3])
+    b.port("Y", "met1", b.spine(last))
+
+
+def _draw_starved(b):
+    """Foot and head in columns 0 and 1, the A pair in column 2: X on the nfet track, Z on the pfet track."""
+    tracks = {"n": TRACK_N, "p": TRACK_P}
+    for band in ("n", "p"):
+        for c in (0, 1):
+            b.to_rail(band, b.columns[c].stripe(band, "left"))
+            b.mcon(b.columns[c].strap_x(band), tracks[band])
+        b.box("met1", b.columns[0].strap_x(band) - 0.145, tracks[band] - 0.115,
+              b.columns[1].strap_x(band) + 0.145, tracks[band] + 0.115)
+        b.bridge(band, 1)
+        b.mcon(b.columns[2].strap_x(band), tracks[band])
+    b.strap(2)
+    for c, net in enumerate(("T", "TB", "A")):
+        b.gate_pad(c, net)
+    b.port("Y", "met1", b.spine(2))
+
+
 _DRAW = {"fill": lambda b: None, "inv": _draw_fingers, "nand2": _draw_nand2, "nand3": _draw_nand3,
-         "nor2": _draw_nor2, "tg": _draw_tg, "pullup": lambda b: _draw_fingers(b, bands=("p",))}
+         "nor2": _draw_nor2, "tg": _draw_tg, "pullup": lambda b: _draw_fingers(b, bands=("p",)),
+         "skew": _draw_skewed, "starved": _draw_starved}
 
 
 def draw_gate(layout, gate, labels=True):

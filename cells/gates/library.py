@@ -21,11 +21,14 @@ NOR2 = gates.nor2()                          # access window in ctrl
 PRECHARGE = gates.pullup(wp=0.63, fingers=2)
 WRITE_INV = gates.inverter(wn=0.65, wp=0.63)  # write driver, with WRITE_TG in series
 WRITE_TG = gates.tgate(wn=0.65, wp=0.63)
+# read path: regular pfets, for the sense trip point and the speed of the trim delay
+SENSE = gates.skewed(stack=4, fingers=4)     # sense and replica inverters, trip above half supply
+STARVED = gates.starved(weak=0.5)            # one stage of the trim delay
 FILL = gates.filler(1)
 FILL2 = gates.filler(2)
 COLUMN_GAP = gates.gap(0.27)                 # array column pitch 4.27 um past whole columns
 
 GATES = {g.name: g for g in (INV, TG, DFF, INPUT_DFF, LATCH, NAND2, NAND3, NOR2, DRIVER, WL_DRIVER, PRECHARGE, WRITE_INV, WRITE_TG,
-                             FILL, FILL2, COLUMN_GAP)}
+                             SENSE, STARVED, FILL, FILL2, COLUMN_GAP)}
 # cells that sign-off checks on their own; a filler has no devices to compare
 SIGNED = [name for name, g in GATES.items() if g.kind != "fill"]
