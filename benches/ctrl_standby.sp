@@ -37,7 +37,7 @@ Vdin5 din5 0 {vdd * d5}
 Vdin6 din6 0 {vdd * d6}
 Vdin7 din7 0 {vdd * d7}
 
-xctrl clk ce we din0 din1 din2 din3 din4 din5 din6 din7 dwlf ck aclk wen dwl pchb wde
+xctrl clk ce we din0 din1 din2 din3 din4 din5 din6 din7 dwlf ck aclk wen dwl rwl pchb wde
 + d0 d1 d2 d3 d4 d5 d6 d7 vdd vss ctrl
 
 * held register state

@@ -101,7 +101,7 @@ def deck():
         clock(),
         *(source(name) for name in INPUTS),
         "",
-        f"xctrl clk ce we {din} dwl ck aclk wen dwl pchb wde {d} vdd vss ctrl",
+        f"xctrl clk ce we {din} dwl ck aclk wen dwl rwl pchb wde {d} vdd vss ctrl",
         f"xdec addr0 addr1 addr2 addr3 ck aclk wen {' '.join(f'wl{r}' for r in rows)} "
         f"{' '.join(f'w{r}' for r in rows)} {' '.join(f'wb{r}' for r in rows)} vdd vss rowdec16",
         "",

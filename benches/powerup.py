@@ -86,7 +86,7 @@ def stored(initial=INITIAL):
 
 
 def probes():
-    found = ["v(vdd)", "v(clk)", "v(ck)", "v(aclk)", "v(wen)", "v(dwl)", "v(pchb)", "v(wde)",
+    found = ["v(vdd)", "v(clk)", "v(ck)", "v(aclk)", "v(wen)", "v(dwl)", "v(rwl)", "v(pchb)", "v(wde)",
              "v(xctrl.ta)", "v(xctrl.tb)"]
     found += [f"v({kind}{row})" for kind in ("wl", "w", "wb") for row in range(ROWS)]
     found += [f"v(bl{column})" for column in range(COLUMNS)]

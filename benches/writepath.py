@@ -109,7 +109,7 @@ def initial_conditions(initial=INITIAL, registers=REGISTERS):
 
 
 def probes():
-    found = ["v(clk)", "v(ck)", "v(aclk)", "v(wen)", "v(dwl)", "v(pchb)", "v(wde)", "v(xwd.wdeb)"]
+    found = ["v(clk)", "v(ck)", "v(aclk)", "v(wen)", "v(dwl)", "v(rwl)", "v(pchb)", "v(wde)", "v(xwd.wdeb)"]
     found += [f"v(xdec.p{group}{i})" for group in "ab" for i in range(4)]
     found += [f"v({kind}{row})" for kind in ("wl", "w", "wb") for row in range(ROWS)]
     found += [f"v(bl{c})" for c in range(COLUMNS)]
@@ -127,12 +127,11 @@ def instances(dwlf="dwl", aclk_rows="aclk", pchb_rows="pchb"):
     d = " ".join(f"d{c}" for c in range(COLUMNS))
     addr = " ".join(f"addr{b}" for b in range(4))
     return [
-        f"xctrl clk ce we {din} {dwlf} ck aclk wen dwl pchb wde {d} vdd vss ctrl",
+        f"xctrl clk ce we {din} {dwlf} ck aclk wen dwl rwl pchb wde {d} vdd vss ctrl",
         f"xdec {addr} ck {aclk_rows} wen {wl} {w} {wb} vdd vss rowdec16",
         f"xpre {pchb_rows} {bl} rbl vdd vss precharge",
         f"xwd wde {d} {bl} vdd vss writedrv",
-        "* RWL waits for the read side, and the far end of DWL is the array's DWL pin",
-        "Vrwl rwl 0 0",
+        "* the far end of DWL is the array's DWL pin",
         f"xarray {bl} rbl {wl} {w} {wb} rwl dwl vdd vss array16x8",
     ]
 

@@ -381,7 +381,11 @@ transmission gate) and four gates. WEN, which opens the W gates of ``rowdec16``,
 the registered WE, CK and ACLK with a driver, so WEN falls two gates after CK while ACLK is
 still high. This makes W fall and WB rise before WL falls. DWL is driven by a copy of the WL
 gate and driver of ``rowdec16`` (a NAND3 with two inputs tied high and a 3-finger driver), so it
-loads and falls like the slowest WL.
+loads and falls like the slowest WL. The read pulse is one more copy of that gate and driver, with
+one NAND3 input tied high and the others on ACLK and WEQB, the inverted output of the WE
+register. WEQB settles one clock-to-Q after the edge, ahead of ACLK, so RWL rises and falls with
+the selected WL in a read and stays low in a write. RWL drives the gates of the two active replica
+cells of ``array16x8``, whose replica bitline then falls and starts the sense timing.
 
 The access window OPEN is ACLK or DWLF, where DWLF is the far end of DWL, so the window closes
 only when the dummy row has closed. The write drivers are enabled by WDE, which is high only
@@ -422,6 +426,9 @@ they are released, whatever the wiring delays.
    * - DWL
      - output
      - dummy word line of ``array16x8``
+   * - RWL
+     - output
+     - replica word line of ``array16x8``, high with the selected WL in a read
    * - PCHB
      - output
      - precharge, active low, to ``precharge``
@@ -435,7 +442,7 @@ they are released, whatever the wiring delays.
      - supply
      -
 
-The block has 462 transistors, 314 of them in its ten input registers and the follow latch. Its
+The block has 474 transistors, 314 of them in its ten input registers and the follow latch. Its
 schematic is typed out by ``cells/ctrl/schematic.py`` from the gate list in
 ``cells/ctrl/control.py``. The layout, ``cells/ctrl/layout.py``, is 30.75 um by 48.79 um (1500.3
 um2 as sign-off reports it on commit ``581cb4a``). The registers sit in a column beside the VDD
@@ -445,17 +452,18 @@ wires the gates: each pin drops on met2 to one of five met3 tracks of its row, a
 spans rows joins its tracks on a vertical met4 line. The flip-flops' own met3 keeps the tracks
 out of the register column, so the toggle register and the follow latch take D on met2 from the
 row above, beside the straps. The clock pads of the registers and the latch share one met2 line.
-CK, ACLK and WEN leave the upper edge on met4, the inputs enter at the left edge, and DWL, DWLF,
-PCHB, WDE and D[7:0] are at the right edge on met3.
+CK, ACLK and WEN leave the upper edge on met4, the inputs enter at the left edge, and DWL, RWL,
+DWLF, PCHB, WDE and D[7:0] are at the right edge on met3.
 
 ``tests/test_ctrl.py`` runs a unit-delay model of the gate list, in which every gate and the latch
 switch one step after their inputs and a flip-flop three steps after its clock. It requires the
-start and end order above in a write, no WEN or WDE in a read, every output low in standby, TA
-and TB toggling in an access and holding when CE is low, and TB holding while CLK is high. It
-also starts the model from every pair of TA and TB with WE high, as an operating point may leave
-them, and requires TB to equal TA and ACLK, WEN, DWL and WDE to stay low, then and through a
-cycle with CE low. The follow register of the earlier version fails that case with TA and TB
-unequal.
+start and end order above in a write, no WEN or WDE in a read, RWL rising and falling after ACLK
+and with DWL in a read and staying low in a write and with CE low, every output low in standby,
+TA and TB toggling in an access and holding when CE is low, and TB holding while CLK is high. It
+also starts the model from every pair of TA and TB with WE low and with WE high, as an operating
+point may leave them, and requires TB to equal TA and ACLK, WEN, DWL, RWL and WDE to stay low,
+then and through a cycle with CE low. The follow register of the earlier version fails that case
+with TA and TB unequal.
 
 precharge
 ---------

@@ -118,7 +118,7 @@ def fresh():
 def test_standby_leaves_every_output_low():
     model = fresh()
     cycle(model, ce=0, we=1)
-    for net in ("ACLK", "WEN", "DWL", "WDE", "PCHB"):
+    for net in ("ACLK", "WEN", "DWL", "RWL", "WDE", "PCHB"):
         assert model.level[net] == 0, net
 
 
@@ -136,6 +136,7 @@ def test_write_cycle_keeps_the_designed_order():
     aclk_fall = model.first("ACLK", 0, fall)
     assert wen < aclk_fall < model.first("DWL", 0, fall)
     assert model.first("DWL", 0, fall) < model.first("WDE", 0, fall) < model.first("PCHB", 0, fall)
+    assert not [when for when, net, value in model.events if net == "RWL" and value and when > rise]
 
 
 def test_read_cycle_never_enables_the_drivers():
@@ -145,6 +146,26 @@ def test_read_cycle_never_enables_the_drivers():
     assert model.first("ACLK", 1, rise)
     assert all(net not in ("WEN", "WDE") for when, net, _ in model.events if when > rise)
     assert model.first("DWL", 0, fall) < model.first("PCHB", 0, fall)
+
+
+def test_read_pulse_follows_the_row_in_a_read():
+    model = fresh()
+    cycle(model, ce=0, we=0)
+    rise, fall = cycle(model, ce=1, we=0)
+
+    # RWL takes the path of a row's WL, as DWL does
+    assert model.first("RWL", 1, rise) > model.first("ACLK", 1, rise)
+    assert model.first("RWL", 0, fall) > model.first("ACLK", 0, fall)
+    assert (model.first("RWL", 1, rise), model.first("RWL", 0, fall)) == \
+        (model.first("DWL", 1, rise), model.first("DWL", 0, fall))
+
+
+@pytest.mark.parametrize("previous_we", [0, 1])
+def test_read_pulse_stays_low_with_ce_low(previous_we):
+    model = fresh()
+    cycle(model, ce=1, we=previous_we)
+    rise, _ = cycle(model, ce=0, we=0)
+    assert not [when for when, net, value in model.events if net == "RWL" and value and when > rise]
 
 
 def test_replica_toggles_only_in_an_access():
@@ -163,9 +184,9 @@ def test_any_start_with_clk_low_keeps_the_row_closed(ta, tb, we):
     # the registers as an operating point may leave them, TA and TB unequal included
     inputs = {"CLK": 0, "CE": 0, "WE": we, "DWLF": 0, **{f"DIN[{b}]": 1 for b in range(control.BITS)}}
     model = UnitDelay(inputs, {"xtoggle": ta, "xfollow": tb, "xregwe": we})
-    assert [model.level[net] for net in ("TB", "ACLK", "WEN", "DWL", "WDE")] == [ta, 0, 0, 0, 0]
+    assert [model.level[net] for net in ("TB", "ACLK", "WEN", "DWL", "RWL", "WDE")] == [ta, 0, 0, 0, 0, 0]
     rise, _ = cycle(model, ce=0, we=we)
-    assert all(not (net in ("ACLK", "WEN", "DWL", "WDE") and value) for when, net, value in model.events)
+    assert all(not (net in ("ACLK", "WEN", "DWL", "RWL", "WDE") and value) for when, net, value in model.events)
 
 
 def test_follow_latch_holds_while_clk_is_high():
@@ -180,7 +201,7 @@ def test_follow_latch_holds_while_clk_is_high():
 
 def test_device_count():
     # ten input registers with four hold inverters each, the follow latch and the gates
-    assert control.device_count() == 462
+    assert control.device_count() == 474
 
 
 def test_committed_schematic_is_the_scripts_output(tmp_path, monkeypatch):
@@ -208,7 +229,7 @@ def test_every_port_is_labelled_at_its_edge():
     top, right = box.top / 1000, box.right / 1000
     for net in ("CK", "ACLK", "WEN"):
         assert found[net][1] > top - 0.5, net
-    for net in ("DWL", "PCHB", "WDE", "DWLF", *(f"D[{b}]" for b in range(control.BITS))):
+    for net in ("DWL", "RWL", "PCHB", "WDE", "DWLF", *(f"D[{b}]" for b in range(control.BITS))):
         assert found[net][0] > right - 0.8, net
     for net in ("CLK", "CE", "WE", *(f"DIN[{b}]" for b in range(control.BITS))):
         assert found[net][0] < 0.5, net

@@ -84,6 +84,13 @@ def test_line_at_ten_percent_of_the_supply_fails(volts, fails):
     assert bool(failures) == fails
 
 
+@pytest.mark.parametrize("volts, fails", [(0.1 * VDD + 1e-3, True), (0.1 * VDD - 1e-3, False)])
+def test_read_line_at_ten_percent_of_the_supply_fails(volts, fails):
+    _, figures, failures = measure(hold(waves(), "v(rwl)", 5e-9, 6e-9, volts))
+    assert figures["line_max_mv"] == pytest.approx(1e3 * volts)
+    assert [failure.split()[0] for failure in failures] == (["RWL"] if fails else [])
+
+
 @pytest.mark.parametrize("volts, fails", [(0.9 * VDD, True), (0.9 * VDD - 1e-3, True), (0.9 * VDD + 1e-3, False)])
 def test_wb_at_ninety_percent_of_the_supply_fails(volts, fails):
     _, figures, failures = measure(hold(waves(), "v(wb5)", 5e-9, 6e-9, volts))

@@ -27,7 +27,7 @@ LOGIC = {
     "precharge": load("precharge_logic", "cells/precharge/precharge.py"),
     "writedrv": load("writedrv_logic", "cells/writedrv/writedrv.py"),
 }
-DEVICE_COUNTS = {"rowdec16": 600, "ctrl": 462, "precharge": 18, "writedrv": 52}
+DEVICE_COUNTS = {"rowdec16": 600, "ctrl": 474, "precharge": 18, "writedrv": 52}
 
 MARGIN, VDD, StandbyError, Transistor = standby.MARGIN, standby.VDD, standby.StandbyError, standby.Transistor
 BLOCKS, CORNERS, RATIO, FLOOR = standby.BLOCKS, standby.CORNERS, standby.RATIO, standby.FLOOR

@@ -47,6 +47,8 @@ class Waves:
                 self.add(f"v(wb{address})", rise + 1.4e-9, 0, fall + 0.4e-9, 1)
                 self.add("v(wde)", rise + 1.5e-9, 1, fall + 1.2e-9, 0)
                 self.add("v(xwd.wdeb)", rise + 1.6e-9, 0, fall + 1.3e-9, 1)
+            else:
+                self.add("v(rwl)", rise + 1.2e-9, 1, fall + 0.9e-9, 0)
             for row in range(BENCH.ROWS):
                 for column in range(BENCH.COLUMNS):
                     level = (words[cycle][row] >> column) & 1
@@ -372,6 +374,13 @@ def test_limits_at_ten_and_ninety_percent_of_supply(probe, level, fails):
     name = "idle_line_max_mv" if probe.startswith("v(w3") else "idle_wb_min_mv"
     assert figures[name] == pytest.approx(1e3 * level)
     assert bool(found) == fails
+
+
+@pytest.mark.parametrize("level, fails", [(IDLE_LOW + 1e-3, True), (IDLE_LOW - 1e-3, False)])
+def test_read_line_in_a_cycle_with_ce_low_at_ten_percent_of_supply(level, fails):
+    _, figures, found = writepath.measure(Waves().sampled({"v(rwl)": (20e-9, 22e-9, level)}), BENCH, VDD)
+    assert figures["idle_line_max_mv"] == pytest.approx(1e3 * level)
+    assert [message.split()[0] for message in found] == (["RWL"] if fails else [])
 
 
 @pytest.mark.parametrize("first, second", [(0.5, 0.8), (0.8, 0.5)])

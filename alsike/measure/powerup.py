@@ -1,5 +1,5 @@
-"""Post script of the power-up and supply-ramp benches: the stored words at the end, and WL, W, DWL, WDE and WB
-against the supply at every sample while CLK is low."""
+"""Post script of the power-up and supply-ramp benches: the stored words at the end, and WL, W, DWL, RWL, WDE and
+WB against the supply at every sample while CLK is low."""
 
 import os
 import sys
@@ -11,7 +11,7 @@ from . import writepath
 from .bench import script as bench_script
 from .decode import DecodeError
 
-LINE_LIMIT = 0.1     # of the supply at the same moment; WL, W, DWL or WDE at or above it fails
+LINE_LIMIT = 0.1     # of the supply at the same moment; WL, W, DWL, RWL or WDE at or above it fails
 WB_LIMIT = 0.9       # of the supply at the same moment; WB at or below it fails
 SUPPLY = "v(vdd)"
 
@@ -49,13 +49,13 @@ def bit_errors(waves, initial, rows, columns):
 
 
 def line_levels(waves, rows):
-    """Highest WL, W, DWL or WDE in mV and against the supply, lowest WB against the supply, and a message for
+    """Highest WL, W, DWL, RWL or WDE in mV and against the supply, lowest WB against the supply, and a message for
     each line past its limit."""
     supply = waves[SUPPLY]
     if np.any(supply <= 0):
         raise PowerUpError(f"the supply falls to {supply.min():.3f} V, so no line can be set against it")
     time = waves["time"]
-    low = ["v(dwl)", "v(wde)", *(f"v({kind}{row})" for kind in ("wl", "w") for row in range(rows))]
+    low = ["v(dwl)", "v(rwl)", "v(wde)", *(f"v({kind}{row})" for kind in ("wl", "w") for row in range(rows))]
     high = [f"v(wb{row})" for row in range(rows)]
 
     figures = {"line_max_mv": -np.inf, "line_max_fraction": -np.inf, "wb_min_fraction": np.inf}

@@ -13,7 +13,7 @@ from .bench import script as bench_script
 from .decode import DecodeError, crossing, load
 
 SAMPLE_BEFORE_EDGE = 0.5   # ns; Q is read this long before the next rising edge
-IDLE_LOW = 0.1             # of VDD, the most that WL, W, DWL and WDE may reach while no access runs
+IDLE_LOW = 0.1             # of VDD, the most that WL, W, DWL, RWL and WDE may reach while no access runs
 IDLE_HIGH = 0.9            # of VDD, the least that WB may fall to then
 
 
@@ -155,8 +155,9 @@ def idle_windows(cycles, edges, period):
 
 
 def idle_lines(waves, windows, rows, vdd):
-    """Highest WL, W, DWL or WDE and lowest WB in the windows, in mV, and a message for each line past its limit."""
-    low = ["v(dwl)", "v(wde)", *(f"v({kind}{row})" for kind in ("wl", "w") for row in range(rows))]
+    """Highest WL, W, DWL, RWL or WDE and lowest WB in the windows, in mV, and a message for each line past its
+    limit."""
+    low = ["v(dwl)", "v(rwl)", "v(wde)", *(f"v({kind}{row})" for kind in ("wl", "w") for row in range(rows))]
     high = [f"v(wb{row})" for row in range(rows)]
     missing = [probe for probe in low + high if probe not in waves]
     if missing:

@@ -1,4 +1,5 @@
-"""Logic of ctrl: clock buffer, input registers, the access clock from a replica of the address path, and the write and precharge timing."""
+"""Logic of ctrl: clock buffer, input registers, the access clock from a replica of the address path, the write
+and read pulses and the precharge timing."""
 
 import sys
 from pathlib import Path
@@ -15,8 +16,8 @@ def bus(name, width):
     return [f"{name}[{index}]" for index in range(width)]
 
 
-PORTS = ["CLK", "CE", "WE", *bus("DIN", BITS), "DWLF", "CK", "ACLK", "WEN", "DWL", "PCHB", "WDE", *bus("D", BITS),
-         "VDD", "VSS"]
+PORTS = ["CLK", "CE", "WE", *bus("DIN", BITS), "DWLF", "CK", "ACLK", "WEN", "DWL", "RWL", "PCHB", "WDE",
+         *bus("D", BITS), "VDD", "VSS"]
 INPUTS = {"CLK", "CE", "WE", "DWLF", *bus("DIN", BITS)}
 DIRECTIONS = {name: "inout" if name in ("VDD", "VSS") else "in" if name in INPUTS else "out" for name in PORTS}
 
@@ -82,6 +83,12 @@ def gate_instances():
     found += [
         ("xdwln", NAND3, {"A": "VDD", "B": "VDD", "C": "ACLK", "Y": "DWLN"}),
         ("xdwl", WL_DRIVER, {"A": "DWLN", "Y": "DWL"}),
+    ]
+
+    # read pulse and RWL driver
+    found += [
+        ("xrdn", NAND3, {"A": "VDD", "B": "WEQB", "C": "ACLK", "Y": "RDN"}),
+        ("xrwl", WL_DRIVER, {"A": "RDN", "Y": "RWL"}),
     ]
 
     # The access window stays open until the far end of DWL has fallen. The write

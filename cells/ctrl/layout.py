@@ -45,7 +45,7 @@ LOGIC = {
     6: ["xwdeb"] + ["fill"] * 5,
     7: ["xopenb", "xopen"] + ["fill"] * 5,
     8: ["xaclk0", "xaclk1"] + ["fill"] * 2,
-    9: ["xaclkn"] + ["fill"] * 6,
+    9: ["xaclkn", "xrdn", "xrwl"],
     10: ["xrb", "xlb"] + ["fill"] * 4,
     11: ["xra", "xla"] + ["fill"] * 4,
     12: ["fill"] * 4 + ["xcen", "xtoggle0", "xtoggle1", "xtoggled", "xloadra0", "xloadra1", "xloadra2"]
@@ -53,10 +53,10 @@ LOGIC = {
     13: ["fill"] * 3 + ["xloadrb0", "xloadrb1", "xloadrb2"] + ["fill"] * (11 + HOLD),
 }
 LOADS = {f"xload{line}{k}" for line in ("ra", "rb") for k in range(3)}
-TIED_HIGH = {"xdwln": ("A", "B")}
-UNUSED = {"WEQB", *(f"DB{bit}" for bit in range(BITS))}
+TIED_HIGH = {"xdwln": ("A", "B"), "xrdn": ("A",)}
+UNUSED = {f"DB{bit}" for bit in range(BITS)}
 EDGES = {"CK": ("top",), "ACLK": ("top",), "WEN": ("top",), "CLK": ("left",), "CE": ("left",), "DWL": ("right",),
-         "DWLF": ("right",), "PCHB": ("right",), "WDE": ("right",),
+         "RWL": ("right",), "DWLF": ("right",), "PCHB": ("right",), "WDE": ("right",),
          **{f"D[{bit}]": ("right",) for bit in range(BITS)}}
 
 
