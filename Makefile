@@ -15,11 +15,16 @@ include cells/rowdec16/netlist.mk
 include cells/precharge/netlist.mk
 include cells/writedrv/netlist.mk
 include cells/ctrl/netlist.mk
+include cells/sense/netlist.mk
+include cells/replica/netlist.mk
+include cells/trimdelay/netlist.mk
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(GATE_CELLS:%=build/netlist/%.spice) build/netlist/rowdec16.spice \
-  build/netlist/precharge.spice build/netlist/writedrv.spice build/netlist/ctrl.spice
+  build/netlist/precharge.spice build/netlist/writedrv.spice build/netlist/ctrl.spice \
+  build/netlist/sense.spice build/netlist/replica.spice build/netlist/trimdelay.spice
 LAYOUTS := $(CELLS:%=build/gds/%.gds) build/gds/array16x8.gds $(GATE_CELLS:%=build/gds/%.gds) build/gds/rowdec16.gds \
-  build/gds/precharge.gds build/gds/writedrv.gds build/gds/ctrl.gds
+  build/gds/precharge.gds build/gds/writedrv.gds build/gds/ctrl.gds build/gds/sense.gds \
+  build/gds/replica.gds build/gds/trimdelay.gds
 
 .PHONY: all netlists layouts test pytest signoff pending doe column periphery clean
 .DELETE_ON_ERROR:
