@@ -23,7 +23,7 @@ WRITE_INV = gates.inverter(wn=0.65, wp=0.63)  # write driver, with WRITE_TG in s
 WRITE_TG = gates.tgate(wn=0.65, wp=0.63)
 # read path: regular pfets, for the sense trip point and the speed of the trim delay
 SENSE = gates.skewed(stack=4, fingers=4)     # sense and replica inverters, trip above half supply
-STARVED = gates.starved(weak=0.5)            # one stage of the trim delay
+STARVED = gates.starved(weak=0.25)           # one stage of the trim delay
 FILL = gates.filler(1)
 FILL2 = gates.filler(2)
 COLUMN_GAP = gates.gap(0.27)                 # array column pitch 4.27 um past whole columns

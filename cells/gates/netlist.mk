@@ -3,7 +3,7 @@
 GATES_DIR := cells/gates
 GATE_CELLS := inv_n420_p630 tg_n420_p630 dff_n420_p630 dff_n420_p630_h4 latch_n420_p630 nand2_n420_p420 nand3_n650_p420 nor2_n420_p420 \
   inv_n420_p630_x2 inv_n420_p630_x3 pullup_p630_x2 inv_n650_p630 tg_n650_p630 skew_n420_p630svt_s4x4 \
-  starved_n420_p630svt_w500 fill_x1 fill_x2 gap_w270
+  starved_n420_p630svt_w250 fill_x1 fill_x2 gap_w270
 GATE_SOURCES := $(GATES_DIR)/library.py alsike/layout/gates.py
 
 # The schematics and symbols are typed out from the device lists and committed.

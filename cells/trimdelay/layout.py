@@ -20,18 +20,16 @@ from library import FILL  # noqa: E402
 # x, um
 STRAPS = {"VDD": (0.2, 0.8), "VSS": (1.1, 1.7)}
 START = 2.0
-WIDTH = START + 23.0
 LABEL = 0.3
 
-# Placement: row: (offset from START, instances left to right). The chain runs to the
-# right in rows 0 and 2 and back to the left in row 1, whose stages are mirrored about
-# Y so that each output still sits next to the following input. Row 1's stages sit 2 um
-# right of the others, so that each turn lands on an input pad within 0.32 um of the
-# output that drives it.
+# Placement: instances left to right in each row. The chain runs to the right in rows 0
+# and 2 and back to the left in row 1, whose stages are mirrored about Y so that each
+# output still sits next to the following input. Row 1 is shifted so that each turn
+# lands on an input pad within half a um of the output that drives it.
 ROWS = [
-    (0, ["xtrimb0", *(f"xstage{k}" for k in range(5)), "xtrimb1"]),
-    (3, [f"xstage{k}" for k in range(9, 4, -1)]),
-    (0, ["xtrimb2", *(f"xstage{k}" for k in range(10, 14)), "xsaen", "xsae"]),
+    ["xtrimb0", *(f"xstage{k}" for k in range(5)), "xtrimb1"],
+    [f"xstage{k}" for k in range(9, 4, -1)],
+    ["xtrimb2", *(f"xstage{k}" for k in range(10, 14)), "xsaen", "xsae"],
 ]
 MIRRORED = {f"xstage{k}" for k in range(5, 10)}
 
@@ -70,23 +68,29 @@ class Placed:
         self.gates = {name: gate for name, gate, _ in gate_instances()}
         self.drawn = {gate.name: gates.draw_gate(layout, gate) for gate in self.gates.values()}
         self.where = {}
-        for r, (offset, names) in enumerate(ROWS):
-            x = START + offset
-            for name in names:
-                self.where[name] = (r, x)
-                x += self.gates[name].width
-            if x > WIDTH + 1e-6:
-                raise ValueError(f"row {r} ends at {x:.3f} um, past {WIDTH} um")
+        for r in (0, 2):
+            self._row(r, START)
+        stage = self.gates["xstage9"]
+        reach = self.local("xstage9", "Y") + self.local("xstage10", "A") - stage.width
+        self._row(1, self.where["xstage10"][1] + round(reach))
+        self.width = max(x + self.gates[name].width for name, (_, x) in self.where.items())
         missing = set(self.gates) - set(self.where)
         if missing:
             raise ValueError(f"not placed: {', '.join(sorted(missing))}")
 
+    def _row(self, r, x):
+        for name in ROWS[r]:
+            self.where[name] = (r, x)
+            x += self.gates[name].width
+
+    def local(self, name, port):
+        _, box = self.drawn[self.gates[name].name].ports[port]
+        return (box[0] + box[2]) / 2
+
     def x(self, name, port):
-        gate = self.gates[name]
-        _, box = self.drawn[gate.name].ports[port]
-        centre = (box[0] + box[2]) / 2
+        width, centre = self.gates[name].width, self.local(name, port)
         _, x = self.where[name]
-        return round(x + gate.width - centre if name in MIRRORED else x + centre, 3)
+        return round(x + width - centre if name in MIRRORED else x + centre, 3)
 
     def row(self, name):
         return self.where[name][0]
@@ -103,11 +107,11 @@ def place(row, cell, x, width, mirrored):
     row.top.insert(db.CellInstArray(cell.cell_index(), trans))
 
 
-def fill(row, layout, taken):
-    """Fillers over every whole um from START to WIDTH that no gate takes."""
+def fill(row, layout, taken, width):
+    """Fillers over every whole um from START to width that no gate takes."""
     cell = gates.draw_gate(layout, FILL).cell
     x = START
-    while x < WIDTH - 1e-6:
+    while x < width - 1e-6:
         if not any(a - 1e-6 <= x < b - 1e-6 for a, b in taken):
             row.place(cell, x)
         x += 1
@@ -122,14 +126,17 @@ def jumper(row, spine, pad):
 
 
 def turn(top, source, target, spine, pad):
-    """An output to an input in the row above or below, on met2 across the rail that they share."""
+    """An output to an input in the row above or below, on met2 to the rail that the rows share, along it
+    and on to the input."""
     upper = (target.base > source.base) != source.flipped
     local = TURN if upper else JUMP
     source.spine_via(spine, local, "met2")
-    a, b = sorted((source.y(local), target.y(GATE_Y)))
+    rail = max(source.base, target.base)
+    a, b = sorted((source.y(local), rail))
     draw.box(top, "met2", spine - HALF, a, spine + HALF, b)
-    # as tall as the via's pad, to leave no notch beside it
-    target.box("met2", min(spine, pad) - HALF, GATE_Y - 0.13, max(spine, pad) + HALF, GATE_Y + 0.13)
+    draw.box(top, "met2", min(spine, pad) - HALF, rail - HALF, max(spine, pad) + HALF, rail + HALF)
+    a, b = sorted((rail, target.y(GATE_Y)))
+    draw.box(top, "met2", pad - HALF, a, pad + HALF, b)
     target.via("met1", "met2", pad, GATE_Y)
 
 
@@ -148,7 +155,7 @@ def build(path):
         place(rows[r], placed.drawn[gate.name].cell, x, gate.width, name in MIRRORED)
         taken[r].append((x, x + gate.width))
     for r, row in enumerate(rows):
-        fill(row, layout, taken[r])
+        fill(row, layout, taken[r], placed.width)
 
     # chain: every output that drives one input
     drivers = {nets["Y"]: name for name, _, nets in instances}
@@ -169,8 +176,8 @@ def build(path):
             jumper(rows[r0], spine, pad)
 
     # trim lines, RE and SAE on met3 tracks and met4 lines
-    lines = [x for x in (START + 0.3 + BUS_PITCH * k for k in range(40)) if x < WIDTH - 1.0]
-    router = Router(rows, buses=lines, width=WIDTH)
+    lines = [x for x in (START + 0.3 + BUS_PITCH * k for k in range(40)) if x < placed.width - 1.0]
+    router = Router(rows, buses=lines, width=placed.width)
     outside = edges(instances)
     nets = {}
     for name, _, connections in instances:
@@ -192,7 +199,7 @@ def build(path):
     for net, (side, r, _) in outside.items():
         track = router.routes[net][1][r][0]
         a, b = sorted((rows[r].y(track) - 0.15, rows[r].y(track) + 0.15))
-        x0 = 0 if side == "left" else WIDTH - LABEL
+        x0 = 0 if side == "left" else placed.width - LABEL
         ports.label(top, "met3", net, (x0, a, x0 + LABEL, b))
 
     supply_straps(top, [(row, START) for row in rows], STRAPS, len(ROWS) * H, LABEL)
