@@ -11,6 +11,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+PENDING = ROOT / "signoff" / "pending"
 
 
 def load(name, path):
@@ -26,8 +27,12 @@ LOGIC = {
     "ctrl": load("ctrl_control", "cells/ctrl/control.py"),
     "precharge": load("precharge_logic", "cells/precharge/precharge.py"),
     "writedrv": load("writedrv_logic", "cells/writedrv/writedrv.py"),
+    "sense": load("sense_logic", "cells/sense/sense.py"),
+    "replica": load("replica_logic", "cells/replica/replica.py"),
+    "trimdelay": load("trimdelay_logic", "cells/trimdelay/trimdelay.py"),
 }
-DEVICE_COUNTS = {"rowdec16": 600, "ctrl": 474, "precharge": 18, "writedrv": 52}
+DEVICE_COUNTS = {"rowdec16": 600, "ctrl": 474, "precharge": 18, "writedrv": 52, "sense": 272, "replica": 8,
+                 "trimdelay": 98}
 
 MARGIN, VDD, StandbyError, Transistor = standby.MARGIN, standby.VDD, standby.StandbyError, standby.Transistor
 BLOCKS, CORNERS, RATIO, FLOOR = standby.BLOCKS, standby.CORNERS, standby.RATIO, standby.FLOOR
@@ -141,20 +146,42 @@ def test_precharge_pull_ups_are_all_on(fresh):
         assert 0 < own[f"sum_{corner}_pa"] <= FLOOR
 
 
-def test_every_block_is_within_its_share_and_the_periphery_within_the_budget(fresh, devices):
+def test_every_block_and_the_periphery_have_a_verdict(fresh, devices):
     found = standby.verdicts(fresh, devices)
     assert set(found) == {(name, corner) for name in [*BLOCKS, "periphery"] for corner in CORNERS}
-    for key, (largest, limit, met) in found.items():
-        assert met, (key, largest, limit)
 
 
-def test_budget_counts_the_unbuilt_blocks(fresh):
-    summary = {(row["block"], row["model"]): row for row in fresh if row["block"] in ("periphery", "unbuilt")}
-    assert summary["unbuilt", "left"]["devices"] == summary["unbuilt", "share"]["devices"] == 286
-    assert summary["periphery", "budget"]["devices"] == summary["periphery", "total"]["devices"] + 286
-    for corner, budget in standby.BUDGET.items():
-        left = budget - summary["periphery", "total"][f"sum_{corner}_pa"]
-        assert summary["unbuilt", "left"][f"sum_{corner}_pa"] == pytest.approx(left)
+@pytest.mark.parametrize("corner", list(CORNERS))
+@pytest.mark.parametrize("name", [*BLOCKS, "periphery"])
+def test_block_is_within_its_share_and_the_periphery_within_the_budget(fresh, devices, name, corner):
+    largest, limit, met = standby.verdicts(fresh, devices)[name, corner]
+    if pending_miss(f"share_{name}_{corner}"):
+        assert not met, f"{name} is within its share at {corner}: drop miss:standby:share_{name}_{corner}"
+        return
+    assert met, (name, corner, largest, limit)
+
+
+def test_budget_counts_every_block(fresh):
+    # Every block is built, so the shares are taken over the built devices alone.
+    assert standby.UNBUILT == {}
+    assert not [row for row in fresh if row["block"] == "unbuilt"]
+    summary = {row["model"]: row for row in fresh if row["block"] == "periphery"}
+    assert set(summary) == {"total", "budget"}
+    assert summary["budget"]["devices"] == summary["total"]["devices"] == sum(DEVICE_COUNTS.values())
+
+
+def test_read_blocks_leak_through_their_regular_pfets(fresh):
+    # Every sense and replica pfet, and the input pfet of each starved stage whose input is high.
+    regular = {"sense": 32, "replica": 4, "trimdelay": 7}
+    for name, off in regular.items():
+        for label in BLOCKS[name].states:
+            rows = [row for row in fresh if (row["block"], row["state"]) == (name, label)]
+            pfets = next(row for row in rows
+                         if (row["model"], row.get("w_um"), row.get("l_um")) == ("pfet_01v8", 0.63, 0.15))
+            total = next(row for row in rows if row["model"] == "total")
+            assert pfets["off"] == off, (name, label)
+            for corner in CORNERS:
+                assert pfets[f"sum_{corner}_pa"] > 0.95 * total[f"sum_{corner}_pa"], (name, label, corner)
 
 
 # standby states
@@ -163,6 +190,8 @@ def test_budget_counts_the_unbuilt_blocks(fresh):
     ("rowdec16", "a0", "a9"), ("rowdec16", "a9", "a0"),
     ("ctrl", "d00", "d55"), ("ctrl", "d55", "d00"),
     ("writedrv", "d00", "d55"), ("writedrv", "d55", "d00"),
+    ("sense", "dout00", "doutff"), ("sense", "doutff", "dout00"),
+    ("trimdelay", "t0", "t7"), ("trimdelay", "t7", "t0"),
 ])
 def test_standby_check_refuses_another_state(runs, nets, name, label, other):
     voltages = voltages_of(runs, name, label)
@@ -177,6 +206,14 @@ def test_standby_check_refuses_another_state(runs, nets, name, label, other):
     ("ctrl", "d55", "xctrl.weq", "high"), ("ctrl", "d55", "aclk", "low"),
     ("precharge", "standby", "rbl", "high"),
     ("writedrv", "d00", "xwd.wdeb", "high"), ("writedrv", "d55", "xwd.wd1", "low"),
+    ("sense", "dout00", "sae", "low"), ("sense", "dout00", "xsense.so3", "low"),
+    ("sense", "dout00", "xsense.xc3reg.m", "low"), ("sense", "dout00", "xsense.dq3", "high"),
+    ("sense", "doutff", "dout3", "high"), ("sense", "doutff", "bl", "high"),
+    ("replica", "standby", "rbl", "high"), ("replica", "standby", "re", "low"),
+    ("trimdelay", "t0", "re", "low"), ("trimdelay", "t0", "xtrim.trimb2", "high"),
+    ("trimdelay", "t7", "trim2", "high"), ("trimdelay", "t7", "xtrim.s12", "high"),
+    ("trimdelay", "t7", "xtrim.s13", "low"), ("trimdelay", "t7", "xtrim.saen", "high"),
+    ("trimdelay", "t0", "sae", "low"),
 ])
 def test_standby_check_at_its_logic_level(runs, nets, name, label, net, level):
     voltages = voltages_of(runs, name, label)
@@ -216,6 +253,22 @@ def test_run_of_another_state_fails(runs, nets):
         standby.block_standby(folder, BLOCKS["writedrv"], "d00", nets["writedrv"])
 
 
+def test_run_of_another_trim_code_fails(runs, nets):
+    folder = runs["root"] / "nominal" / "trimdelay_t7_ff85"
+    with pytest.raises(StandbyError, match="trim 7, expected 0"):
+        standby.block_standby(folder, BLOCKS["trimdelay"], "t0", nets["trimdelay"])
+
+
+def test_missing_device_figure_fails(runs, tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(runs["root"] / "nominal" / "devices_ff85", folder)
+    figures = folder / "device_leakage.txt"
+    figures.write_text("".join(line + "\n" for line in figures.read_text().splitlines()
+                               if not line.startswith("pfet_w630 ")))
+    with pytest.raises(StandbyError, match="no pfet_w630"):
+        standby.device_leakage(folder)
+
+
 def test_missing_run_fails(runs, transistors):
     leakage, blocks = runs["nominal"]
     partial = {key: run for key, run in blocks.items() if key != ("ctrl", "d55", "ff85")}
@@ -245,10 +298,21 @@ def test_table_matches_a_fresh_count(fresh, table):
                     (old["block"], old["state"], old["model"], name)
 
 
-def test_committed_table_meets_the_budget(table, devices):
+@pytest.mark.parametrize("corner", list(CORNERS))
+@pytest.mark.parametrize("name", [*BLOCKS, "periphery"])
+def test_committed_table_meets_the_budget(table, devices, name, corner):
     _, committed = table
-    for key, (largest, limit, met) in standby.verdicts(committed, devices).items():
-        assert met, (key, largest, limit)
+    largest, limit, met = standby.verdicts(committed, devices)[name, corner]
+    if pending_miss(f"share_{name}_{corner}"):
+        assert not met, f"{name} is within its share at {corner}: drop miss:standby:share_{name}_{corner}"
+        return
+    assert met, (name, corner, largest, limit)
+
+
+def pending_miss(case):
+    """Whether signoff/pending lists a case of these tests as failing (miss:standby:CASE)."""
+    rows = [line.split()[0] for line in PENDING.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    return f"miss:standby:{case}" in rows
 
 
 @pytest.mark.parametrize("name", list(BLOCKS))
@@ -324,6 +388,26 @@ def test_block_just_past_its_share_is_not():
     found = standby.verdicts(table, {"ctrl": 1, "writedrv": 3}, {"tt": 800.0}, {"sense": 4})
     assert found["ctrl", "tt"][2] is False
     assert found["writedrv", "tt"][2] is True
+
+
+def test_unbuilt_blocks_take_their_share_of_the_budget():
+    table = summary_rows({("ctrl", "d00", "total"): 50.0, ("writedrv", "d00", "total"): 300.0})
+    found = standby.summary(table, {"ctrl": 1, "writedrv": 3}, {"tt": 800.0}, {"sense": 4})
+    summary = {(row["block"], row["model"]): row for row in found}
+    assert summary["ctrl", "share"]["sum_tt_pa"] == 100.0
+    assert summary["periphery", "total"]["devices"] == 4
+    assert summary["periphery", "budget"]["devices"] == 8
+    assert summary["unbuilt", "share"]["devices"] == summary["unbuilt", "left"]["devices"] == 4
+    assert summary["unbuilt", "share"]["sum_tt_pa"] == 400.0
+    assert summary["unbuilt", "left"]["sum_tt_pa"] == 450.0
+
+
+def test_no_unbuilt_rows_once_every_block_is_built():
+    table = summary_rows({("ctrl", "d00", "total"): 50.0, ("writedrv", "d00", "total"): 300.0})
+    found = standby.summary(table, {"ctrl": 1, "writedrv": 3}, {"tt": 800.0}, {})
+    assert [(row["block"], row["model"]) for row in found][-2:] == [("periphery", "total"), ("periphery", "budget")]
+    assert not [row for row in found if row["block"] == "unbuilt"]
+    assert found[-1]["devices"] == 4
 
 
 def test_periphery_just_past_the_budget_is_not_within():

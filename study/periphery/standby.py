@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Standby leakage of the periphery blocks built so far, from their off transistors, against each block's own DC
-supply current, and their total against the periphery's standby budget.
+"""Standby leakage of the periphery blocks, from their off transistors, against each block's own DC supply
+current, and their total against the periphery's standby budget.
 
 Run from the project root after make (about 150 core-seconds of ngspice time):
 
@@ -32,7 +32,7 @@ DEVICE_DECK = BENCHES / "device_leakage.sp"
 TABLE = HERE / "standby.csv"
 BUILD = ROOT / "build" / "study" / "periphery"
 SOURCES = ("alsike", "benches", "cells/gates", "cells/rowdec16", "cells/ctrl", "cells/precharge", "cells/writedrv",
-           "study/periphery/standby.py")
+           "cells/sense", "cells/replica", "cells/trimdelay", "study/periphery/standby.py")
 
 VDD = 1.8
 PRIMITIVE = "sky130_fd_pr__"
@@ -44,9 +44,12 @@ CORNERS = {"tt": ("tt", 27), "ff85": ("ff", 85)}
 DEVICES = {
     "nfet_w420": ("nfet_01v8", 0.42, 0.15),
     "nfet_w650": ("nfet_01v8", 0.65, 0.15),
+    "nfet_w420_l250": ("nfet_01v8", 0.42, 0.25),
     "pfet_hvt_w420": ("pfet_01v8_hvt", 0.42, 0.15),
     "pfet_hvt_w630": ("pfet_01v8_hvt", 0.63, 0.15),
     "pfet_w420": ("pfet_01v8", 0.42, 0.15),
+    "pfet_w630": ("pfet_01v8", 0.63, 0.15),
+    "pfet_w420_l250": ("pfet_01v8", 0.42, 0.25),
 }
 
 # A transistor is off when its gate is within this of its source, V, and its
@@ -70,7 +73,7 @@ FLOOR = 0.01
 
 # periphery budget, pA, and the device counts of the blocks not built yet
 BUDGET = {"tt": 50e3, "ff85": 800e3}
-UNBUILT = {"sense": 216, "replica": 10, "trimdelay": 60}
+UNBUILT = {}
 
 
 class StandbyError(RuntimeError):
@@ -158,19 +161,52 @@ def writedrv_levels(held, nets):
     return high
 
 
+def sense_levels(held, nets):
+    """SAE low, every bitline high and sense output low, and each register holding the inverse of its DOUT bit."""
+    high = {nets["SAE"]: False}
+    for bit, value in enumerate(bits(held["dout"], 8)):
+        high[nets[f"BL[{bit}]"]] = True
+        high[f"xsense.so{bit}"] = False
+        high[f"xsense.xc{bit}reg.m"] = False
+        high[f"xsense.dq{bit}"] = not value
+        high[nets[f"DOUT[{bit}]"]] = value
+    return high
+
+
+def replica_levels(held, nets):
+    """RBL high and RE low."""
+    return {nets["RBL"]: True, nets["RE"]: False}
+
+
+def trimdelay_levels(held, nets):
+    """TRIM at its code, RE low, the starved chain alternating from it, SAEN high and SAE low."""
+    high = {nets["RE"]: False, "xtrim.saen": True, nets["SAE"]: False}
+    for bit, value in enumerate(bits(held["trim"], 3)):
+        high[nets[f"TRIM[{bit}]"]] = value
+        high[f"xtrim.trimb{bit}"] = not value
+    for stage in range(14):
+        high[f"xtrim.s{stage}"] = stage % 2 == 0
+    return high
+
+
 def block(name, instance, states, echoes, levels):
     return Block(name, instance, BENCHES / f"{name}_standby.sp", NETLISTS / f"{name}.spice", states, echoes, levels)
 
 
 # The address and data states differ in every register and predecoder. ctrl's
 # follow latch is open while CK is low, so TB equals TA, and the two ctrl states
-# take both values.
+# take both values. The sense columns are alike and each leaks by its own bit
+# alone, so DOUT 00 and FF bound every word. TRIM codes 0 and 7 starve none and
+# all of the stages.
 BLOCKS = {b.name: b for b in (
     block("rowdec16", "xdec", {"a0": {"addr": 0}, "a9": {"addr": 9}}, {"addr": "address"}, rowdec16_levels),
     block("ctrl", "xctrl", {"d00": {"din": 0x00, "we": 0, "ta": 0}, "d55": {"din": 0x55, "we": 1, "ta": 1}},
           {"din": "din", "we": "we"}, ctrl_levels),
     block("precharge", "xpre", {"standby": {}}, {}, precharge_levels),
     block("writedrv", "xwd", {"d00": {"din": 0x00}, "d55": {"din": 0x55}}, {"din": "din"}, writedrv_levels),
+    block("sense", "xsense", {"dout00": {"dout": 0x00}, "doutff": {"dout": 0xFF}}, {}, sense_levels),
+    block("replica", "xrep", {"standby": {}}, {}, replica_levels),
+    block("trimdelay", "xtrim", {"t0": {"trim": 0}, "t7": {"trim": 7}}, {"trim": "trim"}, trimdelay_levels),
 )}
 
 
@@ -640,8 +676,8 @@ def verdicts(table, devices, budget=BUDGET, unbuilt=UNBUILT):
 
 
 def summary(table, devices, budget=BUDGET, unbuilt=UNBUILT):
-    """Rows of each block's worst figure and its share, then the periphery's total and budget, and the share of
-    the unbuilt blocks by device count and what the built ones leave of the budget, pA."""
+    """Rows of each block's worst figure and its share, then the periphery's total and budget, and where blocks
+    are still unbuilt, their share by device count and what the built ones leave of the budget, pA."""
     found = verdicts(table, devices, budget, unbuilt)
     whole = sum(devices.values()) + sum(unbuilt.values())
     left = sum(unbuilt.values())
@@ -661,6 +697,8 @@ def summary(table, devices, budget=BUDGET, unbuilt=UNBUILT):
         total[f"sum_{corner}_pa"], limit[f"sum_{corner}_pa"], _ = found["periphery", corner]
         share[f"sum_{corner}_pa"] = whole_budget * left / whole
         rest[f"sum_{corner}_pa"] = whole_budget - total[f"sum_{corner}_pa"]
+    if not unbuilt:
+        return summary_rows + [total, limit]
     return summary_rows + [total, limit, share, rest]
 
 
