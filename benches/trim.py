@@ -25,11 +25,12 @@ DELAY_EDGE = 0.1
 DELAY_STEP = 10        # ps
 
 # trimstep and readpath: reads from ideal word lines
-READ_PERIOD = 6.0      # ns
-PRECHARGE_OFF = 0.2    # PCHB rises, from the start of an access
+PRECHARGE_OFF = 0.2    # ns, PCHB rises, from the start of an access
 WL_RISE = 0.5
-WL_FALL = 3.5
-PRECHARGE_ON = 3.7
+# (period, WL falls, PCHB falls) in ns. The read path keeps WL open 4.5 ns, because at ss
+# and 1.62 V SAE at code 7 comes 3.2 ns after WL.
+STEP_TIMING = (6.0, 3.5, 3.7)
+PATH_TIMING = (8.0, 5.0, 5.2)
 READ_STEP = 10         # ps
 # On trimstep.sp at tt (schematic, one mismatch sample), ngspice's default solver with this
 # chgtol and a 25 ps step put the trim delays up to 21 ps off a run at a 2 ps step. With
@@ -128,23 +129,24 @@ def read_side(title):
     return out
 
 
-def access_sources(rows, writes=None):
-    """PCHB, RWL, WDE and every WL, W and WB for accesses to rows in turn, one READ_PERIOD each.
+def access_sources(rows, timing, writes=None):
+    """PCHB, RWL, WDE and every WL, W and WB for accesses to rows in turn, one period of timing each.
 
     writes: {access index: data} for the accesses that write, the others read."""
     writes = writes or {}
-    starts = [FIRST + READ_PERIOD * k for k in range(len(rows))]
+    period, wl_fall, precharge_on = timing
+    starts = [FIRST + period * k for k in range(len(rows))]
     pchb, rwl, wde = [], [], []
     word = {r: [] for r in range(ROWS)}
     write = {r: [] for r in range(ROWS)}
     for k, (row, start) in enumerate(zip(rows, starts)):
-        pchb += [(start + PRECHARGE_OFF, 1), (start + PRECHARGE_ON, 0)]
-        word[row] += [(start + WL_RISE, 1), (start + WL_FALL, 0)]
+        pchb += [(start + PRECHARGE_OFF, 1), (start + precharge_on, 0)]
+        word[row] += [(start + WL_RISE, 1), (start + wl_fall, 0)]
         if k in writes:
-            write[row] += [(start + WL_RISE, 1), (start + WL_FALL - 0.3, 0)]
-            wde += [(start + WL_RISE, 1), (start + WL_FALL + 0.1, 0)]
+            write[row] += [(start + WL_RISE, 1), (start + wl_fall - 0.3, 0)]
+            wde += [(start + WL_RISE, 1), (start + wl_fall + 0.1, 0)]
         else:
-            rwl += [(start + WL_RISE, 1), (start + WL_FALL, 0)]
+            rwl += [(start + WL_RISE, 1), (start + wl_fall, 0)]
     out = [f"Vpchb pchb 0 {pwl(pchb)}", f"Vrwl rwl 0 {pwl(rwl)}", f"Vwde wde 0 {pwl(wde)}"]
     for r in range(ROWS):
         out.append(f"Vwl{r} wl{r} 0 {pwl(word[r])}")
@@ -165,12 +167,12 @@ STEP_ROWS = list(range(ROWS))
 
 def step_deck():
     out = read_side("trimstep: 128 read-0 bitline times and the delay of each trim code, in one mismatch run")
-    starts, sources = access_sources(STEP_ROWS)
+    starts, sources = access_sources(STEP_ROWS, STEP_TIMING)
     codes = [k % CODES for k in range(len(STEP_ROWS))]
     out += ["", "* ideal row lines, precharge and replica word line; the write drivers stay off"] + sources
     out += ["", "* code k % 8 in read k"] + trim_sources(codes, [start for start in starts])
     out += ["", "* every data cell starts at 0"] + initial_zeros(".ic")
-    stop = starts[-1] + READ_PERIOD
+    stop = starts[-1] + STEP_TIMING[0]
     out += [""] + control(stop, READ_STEP) + ["let half = v(vdd)[0] / 2"]
     for k, (row, start) in enumerate(zip(STEP_ROWS, starts)):
         for c in range(COLUMNS):
@@ -204,7 +206,7 @@ def path_deck():
     out = read_side("readpath: the checkerboard written to words 0 and 15, then read at each of the eight trim codes")
     plan = read_plan()
     writes = {k: data for k, (_, code, data) in enumerate(plan) if code is None}
-    starts, sources = access_sources([row for row, _, _ in plan], writes)
+    starts, sources = access_sources([row for row, _, _ in plan], PATH_TIMING, writes)
     out += ["", "* ideal row lines, precharge, replica word line and write drivers"] + sources
     out += ["", "* the sense inverter's trip point, its input tied to its output",
             "xtrip trip trip vdd vss skew_n420_p630svt_s4x4"]
@@ -212,11 +214,11 @@ def path_deck():
     codes = [plan[k][1] for k, _ in reads]
     out += ["", "* the code of each read, set before its access"] + trim_sources(codes, [start for _, start in reads])
     out += ["", "* every data cell starts at 0"] + initial_zeros(".ic")
-    stop = starts[-1] + READ_PERIOD
+    stop = starts[-1] + PATH_TIMING[0]
     out += [""] + control(stop, READ_STEP) + ["let half = v(vdd)[0] / 2"]
     out.append("meas tran trip find v(trip) at=1n")
     for k, start in reads:
-        end = start + READ_PERIOD - 0.1
+        end = start + PATH_TIMING[0] - 0.1
         out.append(f"meas tran sae{k} when v(sae)=$&half td={start:g}n rise=1")
         for c in range(COLUMNS):
             out.append(f"meas tran dout{k}_{c} find v(dout{c}) at={end:g}n")
