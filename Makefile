@@ -26,7 +26,7 @@ LAYOUTS := $(CELLS:%=build/gds/%.gds) build/gds/array16x8.gds $(GATE_CELLS:%=bui
   build/gds/precharge.gds build/gds/writedrv.gds build/gds/ctrl.gds build/gds/sense.gds \
   build/gds/replica.gds build/gds/trimdelay.gds
 
-.PHONY: all netlists layouts test pytest signoff pending doe column periphery clean
+.PHONY: all netlists layouts test pytest signoff pending doe column periphery readpath clean
 .DELETE_ON_ERROR:
 
 all: build/python.stamp netlists layouts
@@ -75,13 +75,20 @@ column: all
 
 # periphery outside CI: WL timing into the extracted array at five corners (about 40 core-minutes),
 # the write path at five corners and four low-supply points, the input hold sweep, the row lines
-# from an operating point and through a supply ramp, and the standby leakage by device count
+# from an operating point and through a supply ramp, the standby leakage by device count, and the
+# trimdelay and trimstep benches as sign-off runs them, with their cost
 periphery: all
 	$(PYTHON) study/periphery/wl_timing.py
 	$(PYTHON) study/periphery/writepath.py
 	$(PYTHON) study/periphery/hold.py
 	$(PYTHON) study/periphery/powerup.py
 	$(PYTHON) study/periphery/standby.py
+	$(PYTHON) study/periphery/trim.py
+
+# read side outside CI: the checkerboard read at every trim code on the extracted blocks, at the
+# five corners and at ss with 1.62 V (about 40 core-minutes)
+readpath: all
+	$(PYTHON) study/readpath/run.py
 
 clean:
 	rm -rf build

@@ -29,7 +29,9 @@ the last column says "not built yet" and the item stands in ``signoff/pending``.
        Quiet decks set a maximum step. The budget is kept in core-minutes and measured
        under ``taskset -c 0,1``.
      - The bitcell's share is measured (``doc/bitcell7t.rst``, section "Run time").
-       The trimdelay and pattern benches are not built yet.
+       trim_monotonic comes from the trimdelay bench on the extracted ``trimdelay`` alone, and the
+       trim_bits_reversed fault reruns only that bench (``doc/periphery.rst``, section "Read
+       side", which gives the cost of both trim benches). Not built yet: the pattern bench.
    * - 2
      - With a regular-Vt access device, a 1 written at fs and 1.62 V reaches only
        0.815 V after 5 ns against a trip point of 0.78 V, and 33 of 200 mismatch
@@ -48,7 +50,12 @@ the last column says "not built yet" and the item stands in ``signoff/pending``.
      - high
      - An output register clocked by the rising edge of SAE. The pattern bench checks
        DOUT at the end of every cycle.
-     - Not built yet (sense block, pattern bench).
+     - ``sense`` registers each column in a flip-flop clocked by SAE and drives DOUT from its Q
+       (``doc/periphery.rst``, section "Read side"). The read-path bench on the extracted read
+       side reads both checkerboard words at every code and samples DOUT at the end of each
+       access, once the bitlines are precharged again, so a value that followed the precharged
+       bitline would read as FF. Not built yet: the pattern bench,
+       which checks DOUT through the write cycles that follow a read.
    * - 4
      - A precharge that starts 200 to 275 ps before WL, W and WB close flips a
        freshly written 0.
@@ -68,8 +75,9 @@ the last column says "not built yet" and the item stands in ``signoff/pending``.
      - medium
      - Starved stages that TRIM switches fully between their starved and full-current
        state, so no analog bias exists.
-     - Not built yet (trimdelay, and the retention bench whose first read comes at the
-       edge that raises CE).
+     - ``trimdelay`` switches each starved stage between weak and full devices by TRIM and its
+       inverse, with no bias line (``doc/periphery.rst``, section "Read side"). Not built yet:
+       the retention bench, whose first read comes at the edge that raises CE.
    * - 6
      - A predictor of the mean plus half-effect times x, with x in {0, 1}, predicts
        the all-zero state of a linear response at 29.1 instead of 30.0.
@@ -109,7 +117,12 @@ the last column says "not built yet" and the item stands in ``signoff/pending``.
      - medium
      - trim_margin is 0 when the first clean code is 7 or the code above it fails. One
        calibration read reads both words.
-     - Not built yet (calibration arithmetic and its unit tests).
+     - ``alsike/measure/calibration.py`` with ``tests/test_calibration.py``: first clean code 7
+       gives trim_margin 0 and 8 reads, no clean code gives 9 reads, only code 0 clean gives
+       margin 0, a code clean by luck below a failing one gives margin 0, and a table that
+       stops before the code above the first clean one fails. The read-path bench hands its
+       pass tables to it (``study/readpath/readpath.csv``). Not built yet: the pattern bench,
+       which carries the rows in sign-off.
    * - 10
      - Written at 1.0 V through the nfet, Q reaches only 0.32 to 0.42 V, so a bench
        that writes at the hold supply loses every 1.
@@ -143,7 +156,9 @@ the last column says "not built yet" and the item stands in ``signoff/pending``.
      - high
      - t_access is measured at TRIM = 7 for both DOUT edges, and the bench fails unless
        the checkerboard reads clean at 1.62 V with the code calibrated at 1.8 V.
-     - Not built yet (access bench). The rule stands in its pending row.
+     - Not built yet (access bench). The rule stands in its pending row. The read-path bench
+       reads the checkerboard at every code at ss and 1.62 V as well as at the five corners at
+       1.8 V (``doc/periphery.rst``, section "Read side"), which the access bench will need.
    * - 13
      - A delay of 1/(8 - code) gives small steps at low codes (0.375, 0.43 and
        0.50 ns). One code of margin can then add under 4% to the WL-to-SAE time,
@@ -153,8 +168,10 @@ the last column says "not built yet" and the item stands in ``signoff/pending``.
      - A delay linear in the code, and the trim_step row: the smallest step minus three
        sigma of the bitline times of at least 128 cells, both from one mismatch run at
        each corner, must be at least 0 ps.
-     - Not built yet (trimdelay, trimstep bench). The row trim_step stands in
-       ``signoff/pending``.
+     - The trimdelay bench gives seven equal steps at every corner, and the trimstep bench holds
+       the least step against three sigma of 128 bitline times in each mismatch run; sign-off
+       meets trim_monotonic and trim_step at the five corners (``doc/periphery.rst``, section
+       "Read side").
    * - R2-1
      - In cycle 11 of the pattern (read w0 after writing w15 = AA), an enable taken
        from the buffered clock is high about 0.15 ns after the edge, but the registered
@@ -170,14 +187,19 @@ the last column says "not built yet" and the item stands in ``signoff/pending``.
        extracted blocks ACLK reaches the row gates 188 ps (ff) to 332 ps (ss) after the last
        predecoded line at 1.8 V, and 422 ps at ss and 1.62 V (section "Write path").
        ``tests/test_hazards.py`` moves ACLK 0, 100 and 200 ps earlier over cycles 10 to 13 on
-       the schematic at tt, and every bit of w0 and w15 is kept. Not built yet: RWL, which
-       waits for the read side, and the pattern bench that prints the slack in sign-off.
+       the schematic at tt, and every bit of w0 and w15 is kept. RWL comes from a copy of the WL
+       gate and driver on ACLK and the registered read (section "ctrl"). Not built yet: the
+       pattern bench that prints the slack in sign-off.
    * - R2-2
      - With parallel binary-weighted starving devices the delay goes as 1/(a + 7 -
        code), so with 3 ns at code 7 the smallest step at ff is 52 to 64 ps.
      - high
      - TRIM bit b switches 2\ :sup:`b` unit starved stages, so every step is equal.
-     - Not built yet (trimdelay, its bench, and the trim_bits_reversed fault).
+     - Every TRIM bit starves its own 2\ :sup:`b` units of two stages, so on the trimdelay bench every
+       step is within 3 % of the mean step at its corner (``doc/periphery.rst``, section "Read side").
+       ``tests/test_trimdelay.py`` checks that bit b reaches exactly 2 x 2\ :sup:`b` stages. The
+       trim_bits_reversed fault leaves 4 of 7 steps rising and sign-off's faults check catches it
+       on the trim_monotonic row.
    * - R2-3
      - A sigma taken once at tt on a bare array bitline lacks the load of precharge,
        write driver and sense inverter, holds the ss step against the tt spread, and
@@ -185,9 +207,11 @@ the last column says "not built yet" and the item stands in ``signoff/pending``.
      - medium
      - The trimstep bench measures the steps and the spread in one mismatch run at its
        own corner, from at least 128 cells with their real bitline load.
-     - The column bench gives the spread of the read-0 time at tt on the bare array,
-       sigma 2.2 to 2.9 ps over 40 samples (``doc/array.rst``), as a design aid only. Not
-       built yet: the trimstep bench, which carries the row.
+     - The trimstep bench reads 128 cells of the extracted array with the extracted precharge,
+       write drivers and sense row on their bitlines, and takes the spread and the steps from one
+       mismatch run at each corner, two runs a corner in sign-off (``doc/periphery.rst``, section
+       "Read side"). The column bench's sigma of 2.2 to 2.9 ps at tt on the bare array
+       (``doc/array.rst``) stays a design aid.
    * - R2-4
      - A macro of about 2,100 transistors over 840 ns a corner takes about 230 s before
        parasitics and 6 to 8 minutes with them, against the 4 minutes budgeted.
@@ -240,8 +264,9 @@ the last column says "not built yet" and the item stands in ``signoff/pending``.
      - The trimstep bench drives WL from ideal sources at a read period of about 5 ns and steps
        TRIM through the codes twice over 16 reads, about 80 ns a run and 11 core-minutes for
        the line.
-     - Not built yet (the trimstep bench waits for the read side). The row trim_step stands in
-       ``signoff/pending``.
+     - The trimstep bench reads 16 words from ideal word lines at a 6 ns period (98 ns a run)
+       and steps TRIM through the codes twice. Its measured cost is in ``doc/periphery.rst``,
+       section "Read side", and is above the 11 core-minutes of the line.
    * - R3-3
      - A bench that starts from an operating point with CLK low and the registers at a middle
        address with WE high has WL, W and the write drivers of that word on from t = 0, so the
@@ -256,6 +281,6 @@ the last column says "not built yet" and the item stands in ``signoff/pending``.
        bench fails a run in which a row line or WDE reaches 10% of VDD before the first edge
        or in a CE-low cycle, and the extracted runs at nine points stay below 3 mV. The
        operating-point and supply-ramp runs (section "Row lines from an operating point")
-       flip 6 bits of word 5 on the earlier ``ctrl`` and none on this one. Not built yet: RWL,
-       which waits for the read side, and the retention deck, which must check the same
-       lines from t = 0.
+       flip 6 bits of word 5 on the earlier ``ctrl`` and none on this one. RWL is gated by ACLK,
+       and the write-path and power-up post scripts hold it low with DWL. Not built yet: the
+       retention deck, which must check the same lines from t = 0.

@@ -5,9 +5,10 @@ The periphery of ``sram16x8`` is built from the gate primitives of ``alsike``. T
 ``rowdec16`` takes the address at the rising edge of the buffered clock and drives WL, W and WB
 of the 16 rows of ``array16x8``. The control block ``ctrl`` buffers the clock, registers the
 other inputs and times every access, ``precharge`` holds the bitlines at VDD between accesses,
-and ``writedrv`` drives them in a write. The read side (sense, the replica periphery and the
-trim delay, with the read pulse and RWL in ``ctrl``) is listed in ``signoff/pending`` until it
-exists.
+and ``writedrv`` drives them in a write. In a read, ``ctrl`` raises RWL with the selected WL,
+``replica`` turns the falling replica bitline into the edge RE, ``trimdelay`` delays it by the
+TRIM code into the sense enable SAE, and ``sense`` registers each bitline at the rising edge of
+SAE and drives DOUT (section "Read side").
 
 Gate primitives
 ---------------
@@ -38,8 +39,9 @@ and hvtp implants 0.74 um apart.
 The gates that the blocks use, and one of each kind, are listed in ``cells/gates/library.py``.
 ``cells/gates/schematic.py`` types out an xschem schematic and symbol for each from its device
 list, and xschem netlists them. Each is a ``[[cell]]`` of its own in ``signoff/gates.toml``,
-which ``signoff/sram16x8.toml`` includes, and passes DRC and LVS there. Every pfet of the
-library is an hvt pfet, since none of these gates is on the read path.
+which ``signoff/sram16x8.toml`` includes, and passes DRC and LVS there. Every pfet off the
+read path is an hvt pfet. The two gates of the read path (section "Read side") use regular
+pfets, one for its trip point and one for its speed.
 
 .. list-table::
    :header-rows: 1
@@ -68,7 +70,7 @@ library is an hvt pfet, since none of these gates is on the read path.
      - 0.42/0.15
      - 0.63/0.15
      - 52.275
-     - no block yet
+     - output registers of ``sense``
    * - ``dff_n420_p630_h4``
      - D flip-flop, 4 inverters of hold delay
      - 0.42/0.15
@@ -110,7 +112,19 @@ library is an hvt pfet, since none of these gates is on the read path.
      - 0.42/0.15
      - 0.63/0.15
      - 10.455
-     - WL
+     - WL, DWL, RWL, SAE
+   * - ``skew_n420_p630svt_s4x4``
+     - skewed inverter, four nfets in series under four pfets in parallel
+     - 0.42/0.15
+     - pfet_01v8 0.63/0.15
+     - 13.940
+     - sense and replica inverters
+   * - ``starved_n420_p630svt_w250``
+     - current-starved inverter, foot and head switched by T and TB
+     - 0.42/0.15, foot 0.42/0.25 and 0.42/0.15
+     - pfet_01v8 0.63/0.15, head 0.42/0.25 and 0.63/0.15
+     - 13.940
+     - trim delay stages
 
 The area is the width between the cell edges times the row height, which is what a row of
 abutted gates takes. The nwell runs 0.05 um past both edges, so the bounding box that sign-off
@@ -528,6 +542,363 @@ met2, WDE and WDEB run along the row on met3, and the bitlines cross it on met2 
 ``ctrl``, ``precharge`` and ``writedrv`` are ``[[cell]]`` entries of ``signoff/sram16x8.toml``
 and pass DRC, LVS and extraction there.
 
+Read side
+---------
+
+A read runs through four blocks. ``ctrl`` raises RWL with the selected WL, from a copy of the WL
+gate and driver that only a registered read opens (section "ctrl"). The two active replica cells
+at the top of the replica column then pull RBL down about twice as fast as one cell pulls its
+bitline. ``replica`` turns the falling RBL into the rising edge RE, ``trimdelay`` delays RE by the
+TRIM code into SAE, and at the rising edge of SAE each output register of ``sense`` takes the
+output of its column's sense inverter. SAE rises only in reads, so DOUT holds its value through
+writes and standby until the next read. When CLK falls, WL and RWL fall, the bitlines and RBL are
+precharged again, and RE and then SAE fall. The RBL pull-up is the one in ``precharge``, beside
+those of the data bitlines.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 12 16 18
+
+   * - Block
+     - Contents
+     - Transistors
+     - Size (um)
+     - Ports
+   * - ``sense``
+     - for each column a skewed inverter under its bitline, an output register
+       (``dff_n420_p630``) clocked by SAE, and a 2-finger output driver for a 10 fF load
+     - 272
+     - 42.25 x 17.425
+     - SAE, BL[7:0], DOUT[7:0]
+   * - ``replica``
+     - a copy of the sense inverter, RBL to RE
+     - 8
+     - 7.165 x 3.485
+     - RBL, RE
+   * - ``trimdelay``
+     - fourteen current-starved stages, an inverter for each TRIM bit, and a 3-finger SAE
+       driver
+     - 98
+     - 24.33 x 10.455
+     - RE, TRIM[2:0], SAE
+
+Every block is drawn from the library's gates and wired by ``alsike/layout/rows.py``, each is a
+``[[cell]]`` of ``signoff/sram16x8.toml``, and each passes DRC, LVS and extraction there. The
+sense row is as wide as the array, and its top row holds the eight sense inverters on the array's
+column pitch, so every bitline can run down to its inverter on met2. The registers and drivers
+sit two to a row below them, and DOUT leaves the lower edge on met4. In ``trimdelay`` the stages
+snake through three rows in chain order, with the middle row mirrored about Y so that every
+output sits next to the input it drives.
+
+Sense inverter
+~~~~~~~~~~~~~~
+
+The sense inverter must trip above half supply at every corner, so that a bitline that reads 0
+is seen early and one that reads 1 is well clear of it. With hvt pfets the trip point stays
+low at sf, because sf is this kit's strong-nfet corner. The gate ``skew_n420_p630svt_s4x4``
+puts four nfets of 0.42/0.15 um in series under four regular pfets of
+0.63/0.15 um. In a DC sizing sweep of candidate schematics at the five corners (not kept),
+this one tripped at 0.935 V at sf, against 0.896 V with two pfets over the same stack and
+0.857 V with two pfets over one nfet of 0.5 um length, and no candidate with hvt pfets reached
+0.9 V at sf. The replica inverter is the same gate, so its trip point follows the sense trip
+point over the corners, and RBL carries the same gate load as a data bitline.
+
+.. list-table:: Trip point of the extracted sense inverter, its input tied to its output
+   (``study/readpath/readpath.csv``)
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+     - ss, 1.62 V
+   * - Trip (mV)
+     - 1050
+     - 1032
+     - 1080
+     - 935
+     - 1164
+     - 922
+   * - Of VDD
+     - 0.583
+     - 0.573
+     - 0.600
+     - 0.519
+     - 0.646
+     - 0.569
+
+The four pfets are off in standby with their inputs at VDD, and they are the largest leakage of
+the periphery at ff and 85 C (section "Standby").
+
+Trim delay
+~~~~~~~~~~
+
+``starved_n420_p630svt_w250`` is an inverter whose nfet has a foot and whose pfet has a head,
+each a full-size device beside a weak one of 0.25 um length. With T low and TB high the full
+devices carry the current, and with T high only the weak ones do. TRIM bit b drives T of 2\
+:sup:`b` units of two stages each, so every code adds the same number of starved stages, and a
+unit of two stages delays both edges of RE alike. The switching is digital, so no bias line
+exists. With weak devices of 0.5 um, code 7 took 4.03 ns at ss and 1.62 V on the extracted block,
+past the 3 ns that the access budget gives the trim delay. With 0.25 um it takes 2.97 ns there.
+
+``benches/trimdelay.sp`` (typed out by ``benches/trim.py``) drives RE of the extracted block with
+one 100 ps edge for each code, loads SAE with the clocks of eight output registers, and prints
+the time from RE to SAE at half supply for each code and steps_up, the number of codes slower
+than the code below. It carries the trim_monotonic row. ``study/periphery/trim.py`` ran it as
+sign-off does, on commit ``dcc843c`` (``study/periphery/trimdelay.csv``).
+
+.. list-table:: RE to SAE of the extracted trimdelay (ns)
+   :header-rows: 1
+
+   * - Code
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - 0
+     - 1.349
+     - 1.758
+     - 1.064
+     - 1.377
+     - 1.379
+   * - 1
+     - 1.416
+     - 1.836
+     - 1.121
+     - 1.449
+     - 1.444
+   * - 2
+     - 1.482
+     - 1.913
+     - 1.178
+     - 1.519
+     - 1.509
+   * - 3
+     - 1.549
+     - 1.990
+     - 1.235
+     - 1.591
+     - 1.573
+   * - 4
+     - 1.616
+     - 2.068
+     - 1.294
+     - 1.662
+     - 1.640
+   * - 5
+     - 1.683
+     - 2.146
+     - 1.351
+     - 1.733
+     - 1.705
+   * - 6
+     - 1.749
+     - 2.222
+     - 1.409
+     - 1.803
+     - 1.770
+   * - 7
+     - 1.816
+     - 2.300
+     - 1.466
+     - 1.874
+     - 1.834
+   * - steps_up
+     - 7
+     - 7
+     - 7
+     - 7
+     - 7
+
+Every step lies within 3 % of the mean step at its corner, which is 67 ps at tt, 77 ps at ss
+and 57 ps at ff. At ss and 1.62 V the codes run from 2.217 to 2.969 ns (a ``signoff sim`` run at
+that point on ``dcc843c``). The extracted delays are about twice those of the schematic (0.70 to
+0.94 ns at tt), because the schematic's devices have no junction areas and its nets no wiring.
+
+One figure is held by hand (``study/periphery/trim_hand.py``, ``trim_hand.csv``). Each stage
+takes C x (VDD/2) / I plus the ramp term of ``study/periphery/hand.py``, with C from AC runs of
+the extracted block and I the mean current of the stage's pull path (NA with NS or NW, PA with
+PS or PW) at the far rail and at half supply, from one operating point. Each stage's own foot
+and head nodes are held at their rails in the AC runs, because they start and end at their rail
+and lend the output charge early. Counted as load they made code 7 come out 46 % slow with the
+0.5 um weak devices. At tt the hand gives 1129 ps for code 0 and 1671 ps for code 7, against the
+bench's 1349 and 1816 ps, and ``tests/test_trim_hand.py`` holds both within 30 %.
+
+The planted fault trim_bits_reversed (``tests/faults/trim_bits_reversed.patch``) reverses the
+TRIM bus in the gate list, which the schematic and the layout are both made from, so LVS still
+matches. Bit 0 then starves four units and bit 2 one, the codes run 0, 4, 2, 6, 1, 5, 3, 7 units,
+and only 4 of the 7 steps rise. Sign-off's faults check catches it on the trim_monotonic row.
+
+Trim step
+~~~~~~~~~
+
+``benches/trimstep.sp`` reads the extracted array through the extracted precharge, write
+drivers, sense row, replica and trim delay, with WL, RWL and PCHB from ideal sources at a 6 ns
+period. It reads each of the 16 words once, every cell holding 0, and steps TRIM through the
+codes twice over the 16 reads. It prints the time from WL at half supply to each sense
+inverter's output at half supply, which is where the bitline has crossed that inverter's own
+trip point, and the time from RE to SAE of each read. The post script
+(``alsike/measure/readside.py``) takes the sigma of the 128 bitline times and the least step
+between neighbouring codes, and prints step_margin, the least step less three sigma, which the
+trim_step row holds at or above 0 ps. Sign-off runs it in two mismatch samples at each corner.
+
+.. list-table:: Trim step in each mismatch sample, extracted (``study/periphery/trimstep.csv``,
+   commit ``dcc843c``)
+   :header-rows: 1
+
+   * - Corner
+     - Bitline time, mean (ps)
+     - Sigma (ps)
+     - Least step (ps)
+     - step_margin (ps)
+   * - tt
+     - 291.6 / 291.3
+     - 8.21 / 6.57
+     - 59.1 / 63.2
+     - 34.5 / 43.5
+   * - ss
+     - 355.6 / 352.4
+     - 17.37 / 14.86
+     - 67.5 / 72.1
+     - 15.4 / 27.6
+   * - ff
+     - 230.0 / 229.3
+     - 6.16 / 5.25
+     - 51.4 / 55.1
+     - 32.9 / 39.3
+   * - sf
+     - 283.5 / 284.7
+     - 10.22 / 6.06
+     - 62.8 / 65.9
+     - 32.1 / 47.7
+   * - fs
+     - 302.0 / 302.2
+     - 9.46 / 7.39
+     - 57.7 / 62.4
+     - 29.3 / 40.2
+
+Every sample meets the row, the least by 15.4 ps at ss. The spread is two to six times the
+column bench's 2.2 to 2.9 ps at tt (``doc/array.rst``), because the sense inverters' own
+mismatch and their load on the bitline now count. Under mismatch the steps are less even than
+in the trimdelay bench. The steps that bit 0 alone makes (to codes 1, 3, 5 and 7) and the others
+differ by up to 20 %, and the step from code 3 to 4, which swaps seven units, is the largest in
+every sample.
+
+Read path
+~~~~~~~~~
+
+``benches/readpath.sp`` uses the same blocks and ideal drives, writes the checkerboard
+(w0 = 55, w15 = AA) through the extracted write drivers, and reads both words at each of the
+eight codes. Each access takes 8 ns with WL open for 4.5 ns, because at ss and 1.62 V SAE at
+code 7 comes 3.2 ns after WL (with a 6 ns access it came after WL had closed). DOUT is sampled
+0.1 ns before the end of each access, when the bitlines are charged again. The post script counts the wrong bits of each code, a DOUT
+within 10 % of the wrong rail or between the rails counting as wrong, and hands the pass table
+to the calibration arithmetic (``alsike/measure/calibration.py``). The sense margin is the
+bitline's distance from the sense trip point at the rising edge of SAE, below it for a 0 and
+above it for a 1, the least over the 16 bits of a code. The bench carries no row, because the
+pattern bench of the macro takes its place in sign-off, so ``make readpath``
+(``study/readpath/run.py``) runs it at the five corners and at ss and 1.62 V, on commit
+``421afb9`` (``study/readpath/readpath.csv`` and ``pass_tables.csv``, 39.3 core-minutes).
+
+.. list-table:: Calibration on the extracted read side
+   :header-rows: 1
+
+   * - Point
+     - Clean codes
+     - First clean code
+     - Calibrated code
+     - trim_margin
+     - Sense margin at the calibrated code (mV)
+     - WL to SAE at code 0 (ps)
+   * - tt, 1.8 V
+     - 8
+     - 0
+     - 1
+     - 1
+     - 732
+     - 1514
+   * - ss, 1.8 V
+     - 8
+     - 0
+     - 1
+     - 1
+     - 734
+     - 1975
+   * - ff, 1.8 V
+     - 8
+     - 0
+     - 1
+     - 1
+     - 704
+     - 1193
+   * - sf, 1.8 V
+     - 8
+     - 0
+     - 1
+     - 1
+     - 843
+     - 1551
+   * - fs, 1.8 V
+     - 8
+     - 0
+     - 1
+     - 1
+     - 621
+     - 1542
+   * - ss, 1.62 V
+     - 8
+     - 0
+     - 1
+     - 1
+     - 675
+     - 2481
+
+Every code reads clean at every point, so calibration stops after one read at code 0 and sets
+code 1, with one code of margin. The sense margin is set by the bitlines that read 1, which sit
+near VDD, against a trip point above half supply. A bitline that reads 0 is fully discharged by
+the time SAE rises, even at code 0, because the shortest trim delay is far longer than the gap
+it has to cover. At ss and 1.8 V, RE comes about 160 ps after WL and the slowest of the 128
+cells' sense outputs about 410 ps after it (mean and three sigma of the trimstep bench), a gap
+of about 250 ps against 1.76 ns at code 0. The fourteen stages that the linear law needs cost
+1.06 to 1.76 ns at 1.8 V even at full current, so every code reads clean and calibration has
+little to correct. The cost is access time: SAE comes about 1.5 ns later at ss than the data
+need. The WL to SAE column is read from the SAE edge of each read and the WL edge of the ideal
+source in the same runs.
+
+For the access time at ss and 1.62 V these tables add up to about 6.8 ns at code 7: WL at about
+3.0 ns after CLK (2.27 ns to the last predecoded line and 0.42 ns of slack in the write-path
+table, 0.30 ns from ACLK to WL in the decode table), 3.23 ns from WL to SAE, and about 0.55 ns
+taken for the output register and driver, which no run has measured yet. That is under the 8 ns
+row, and the access bench of the macro will measure it.
+
+Timing options
+~~~~~~~~~~~~~~
+
+The trimdelay deck runs at a 10 ps maximum step with chgtol 0.1 fC. On the schematic at tt the
+same deck at a 25 ps step put code 6 4.8 ps slow against a run at a 2 ps step, and at 10 ps it is
+within 1.5 ps. The trimstep and readpath decks add ``.option klu``. On trimstep.sp at tt
+(schematic, one mismatch sample) ngspice's default solver with chgtol 0.1 fC and a 25 ps step put
+the trim delays up to 21 ps off a run at a 2 ps step, while KLU at a 10 ps step kept every printed
+time within 2.8 ps of it and a run at a fixed 10 ps step with the default chgtol within 1.9 ps.
+On the extracted deck at tt a 20 ps step moved the trim delays by up to 69 ps against the
+committed 10 ps, so the step stays at 10 ps.
+
+Cost
+~~~~
+
+``study/periphery/trim.py`` ran both benches as sign-off does, three runs side by side on an
+eight-core machine, on commit ``dcc843c``. The trimdelay bench took 1.3 core-minutes for the
+five corners (1 in the architecture's budget), and the trimstep bench 46.9 core-minutes for its
+ten runs, 4.7 a run, of which about 1.2 is ngspice reading the deck (11 in the budget). The
+trimstep line is therefore about four times its budget. Its 98 ns at a 10 ps step are what the
+accuracy above needs, and a shorter read period or fewer reads would have to come from the
+architecture's budget review. A whole ``signoff run signoff/sram16x8.toml`` on commit
+``421afb9`` took 11.2 minutes of wall time and 48.9 core-minutes on eight cores, 584 s of it in
+the spec check.
+
 Write path
 ----------
 
@@ -912,63 +1283,138 @@ it leaks into the well. The 66 nfets in NAND stacks with an inner node are not s
 whole block's current (187.2 pA at tt, 4949 pA at ff, 85 C) is within 1.1% of the sum. The off
 pfets of the WL and W drivers carry about two thirds of it.
 
-The study covers ``ctrl``, ``precharge`` and ``writedrv`` in the same way, each in its own
-deck and held state (``benches/ctrl_standby.sp``, ``benches/precharge_standby.sp`` and
-``benches/writedrv_standby.sp``), and the sum agrees with each block's own current within 1%.
-The precharge pull-ups are on in standby and leak 2.6 fA themselves. The bitline leakage of the
-array that flows through them belongs to the array's budget. Half of the current of
-``writedrv`` at ff, 85 C enters from the bitlines, which in the macro are fed by the precharge.
+The study covers the other six blocks in the same way, each in its own deck and held states
+(``benches/ctrl_standby.sp``, ``benches/precharge_standby.sp``, ``benches/writedrv_standby.sp``,
+``benches/sense_standby.sp``, ``benches/replica_standby.sp`` and
+``benches/trimdelay_standby.sp``). In every block and state the sum is within 1.5% of the
+block's own current. The precharge pull-ups are on in standby and leak 2.6 fA themselves. The
+bitline leakage of the array that flows through them belongs to the array's budget. Half of the
+current of ``writedrv`` at ff, 85 C enters from the bitlines, which in the macro are fed by the
+precharge.
+
+On the read side RWL, RE and SAE are low, and the precharge holds RBL and every bitline at VDD.
+``sense`` is run with its registers holding DOUT 00 and DOUT FF, while their master latches
+follow the sense inverters, whose outputs are low. Each column leaks by its own bit alone, so
+these two words bound all 256. ``trimdelay`` is run at TRIM 0 and TRIM 7, where none and all of
+its stages are starved. Its weak head and foot devices (0.42/0.25 um) are either on or have no
+bias across them, so the two codes differ by less than 1%.
+
+The sense and replica inverters and the input pfet of each starved stage are regular pfets of
+0.63 um. In standby the gate of every sense and replica inverter is at VDD, so all 36 of their
+pfets are off, and so is the input pfet of the seven starved stages whose input is high. These
+carry 97% or more of the sum of each of the three blocks at both corners.
+
+.. list-table:: Off current of one pfet
+   :header-rows: 1
+
+   * - Device
+     - W/L (um)
+     - tt (pA)
+     - ff 85 C (pA)
+   * - pfet_01v8_hvt
+     - 0.63/0.15
+     - 1.444
+     - 36.42
+   * - pfet_01v8
+     - 0.63/0.15
+     - 116.9
+     - 13200
+   * - pfet_01v8
+     - 0.42/0.15
+     - 14.52
+     - 3138
+
+Note that the regular pfet of 0.63 um leaks eight times as much as the one of 0.42 um at tt,
+and 81 times as much as the hvt pfet of its own size (362 times at ff, 85 C).
 
 The periphery's budget is 50 nA at tt and 800 nA at ff, 85 C, for every block together. Each
 block takes the fraction of it that its devices make of the periphery's devices, counted from
-the netlists of the blocks built so far and estimated for the rest (216 for sense with its output
-registers, 10 for the replica and 60 for trimdelay), 1418 in all. The table gives the worst held
-state of each block (``study/periphery/standby.csv``, commit ``e5f67e9``).
+the netlists of the seven blocks, 1522 in all. The table gives the worst held state of each
+block on commit ``ac392ef`` (``study/periphery/standby.csv``).
 
-.. list-table:: Standby current of the periphery built so far
+.. list-table:: Standby current of the periphery
    :header-rows: 1
 
    * - Block
      - Devices
      - Worst state
-     - tt (pA)
-     - ff 85 C (pA)
+     - tt (nA)
+     - ff 85 C (nA)
      - Share, tt / ff 85 C (nA)
+     - Within its share, tt / ff 85 C
    * - ``rowdec16``
      - 600
      - address 9
-     - 190.0
-     - 4999
-     - 21.16 / 338.5
+     - 0.1900
+     - 4.999
+     - 19.71 / 315.4
+     - yes / yes
    * - ``ctrl``
-     - 462
+     - 474
      - DIN 55, WE 1
-     - 163.4
-     - 3964
-     - 16.29 / 260.6
+     - 0.1678
+     - 4.075
+     - 15.57 / 249.1
+     - yes / yes
    * - ``precharge``
      - 18
      - standby
-     - 0.0026
-     - 0.0027
-     - 0.635 / 10.16
+     - 2.6e-6
+     - 2.7e-6
+     - 0.591 / 9.461
+     - yes / yes
    * - ``writedrv``
      - 52
      - D 00
-     - 24.68
-     - 838.8
-     - 1.834 / 29.34
-   * - periphery so far
-     - 1132
+     - 0.02468
+     - 0.8388
+     - 1.708 / 27.33
+     - yes / yes
+   * - ``sense``
+     - 272
+     - DOUT 00
+     - 3.848
+     - 424.7
+     - 8.936 / 143.0
+     - yes / no
+   * - ``replica``
+     - 8
+     - standby
+     - 0.4678
+     - 52.78
+     - 0.263 / 4.205
+     - no / no
+   * - ``trimdelay``
+     - 98
+     - TRIM 7
+     - 0.8276
+     - 92.68
+     - 3.219 / 51.51
+     - yes / no
+   * - periphery
+     - 1522
      -
-     - 378.1
-     - 9802
+     - 5.526
+     - 580.1
      - 50 / 800
+     - yes / yes
 
-The periphery built so far uses 0.38 nA of its 50 nA at tt and 9.8 nA of its 800 nA at ff,
-85 C, which leaves 49.6 nA and 790 nA for sense, replica and trimdelay. In ``ctrl`` the ten
-input registers with their hold inverters and the follow latch carry more than half of the
-current. The hold inverters and the follow latch added 0.04 nA at tt and 1.25 nA at ff, 85 C
-to the two blocks (against the table on commit ``36aa9e8``). With the hvt
-pfets no nfet had to be stacked or lengthened for standby, because an off nfet_01v8 of 0.42 um
-leaks only 11.4 pA at ff, 85 C. A regular pfet of the same size would leak 3138 pA there.
+The periphery uses 5.5 nA of its 50 nA at tt and 580 nA of its 800 nA at ff, 85 C, so it meets
+its budget at both corners. ``rowdec16``, ``ctrl``, ``precharge`` and ``writedrv`` stay within
+their shares by a factor of 32 or more (``writedrv`` at ff, 85 C). In ``ctrl`` the ten input
+registers with their hold inverters and the follow latch carry more than half of the current.
+The hold inverters and the follow latch added 0.04 nA at tt and 1.25 nA at ff, 85 C to the two
+blocks (against the table on commit ``36aa9e8``). With the hvt pfets no nfet had to be stacked
+or lengthened for standby, because an off nfet_01v8 of 0.42 um leaks only 11.4 pA at ff, 85 C.
+
+The read side is over its shares. ``replica`` draws 1.8 times its share at tt and 12.6 times at
+ff, 85 C, and at ff, 85 C ``sense`` draws 3.0 times and ``trimdelay`` 1.8 times theirs.
+``sense`` alone takes 425 nA there, more than half of the periphery's budget. The shares go by
+device count, while one off regular pfet leaks as much as 81 hvt ones at tt. The sense and
+replica inverters need their regular pfets for a trip point above half supply at sf, and the
+trim stages need theirs for a code 7 within 3 ns at ss and 1.62 V. The share tests of
+``tests/test_standby.py`` fail for these four cases on the design as it stands, and each is
+listed in ``signoff/pending`` as a miss. A pfet of 0.42 um leaks eight times less than one of
+0.63 um at tt, so six 0.42 um fingers in place of four 0.63 um ones would cut the sense row's
+share by about five at tt and three at ff, 85 C, at the cost of two more columns a bitline, which
+the 4.27 um pitch of the sense row does not have. That was not tried.
