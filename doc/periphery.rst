@@ -896,7 +896,7 @@ ten runs, 4.7 a run, of which about 1.2 is ngspice reading the deck (11 in the b
 trimstep line is therefore about four times its budget. Its 98 ns at a 10 ps step are what the
 accuracy above needs, and a shorter read period or fewer reads would have to come from the
 architecture's budget review. A whole ``signoff run signoff/sram16x8.toml`` on commit
-``421afb9`` took 11.2 minutes of wall time and 48.9 core-minutes on eight cores, 584 s of it in
+``d114d8f`` took 11.2 minutes of wall time and 48.9 core-minutes on eight cores, 584 s of it in
 the spec check.
 
 Write path
