@@ -858,7 +858,10 @@ pattern bench of the macro takes its place in sign-off, so ``make readpath``
 
 Every code reads clean at every point, so calibration stops after one read at code 0 and sets
 code 1, with one code of margin. The sense margin is set by the bitlines that read 1, which sit
-near VDD, against a trip point above half supply. A bitline that reads 0 is fully discharged by
+near VDD, against a trip point above half supply. By hand that margin is VDD less the trip
+point, 750 mV at tt against the bench's 732 mV, and ``tests/test_readside.py`` holds the two
+within 10 %. The trip point itself agrees with the DC sizing sweep of the schematic gate at tt
+(1.050 V) to 1 mV. A bitline that reads 0 is fully discharged by
 the time SAE rises, even at code 0, because the shortest trim delay is far longer than the gap
 it has to cover. At ss and 1.8 V, RE comes about 160 ps after WL and the slowest of the 128
 cells' sense outputs about 410 ps after it (mean and three sigma of the trimstep bench), a gap

@@ -213,3 +213,10 @@ def test_committed_figures_follow_from_the_pass_tables():
         result = calibrate(tables[row["corner"], row["vdd"]])
         assert (result.clean_codes, result.reads, result.margin, result.code) == (
             float(row["trim_codes"]), float(row["trim_reads"]), float(row["trim_margin"]), float(row["trim_code"]))
+
+
+def test_sense_margin_at_tt_against_the_hand_figure():
+    # A bitline that reads 1 stays at VDD, so its margin by hand is VDD less the trip point.
+    row = next(row for row in committed("readpath.csv") if (row["corner"], row["vdd"]) == ("tt", "1.8"))
+    hand = 1800.0 - float(row["v_trip_mv"])
+    assert abs(float(row["sense_margin_mv"]) - hand) < 0.1 * hand
