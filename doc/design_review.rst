@@ -253,10 +253,14 @@ the last column says "not built yet" and the item stands in ``signoff/pending``.
        fine step only where a figure is read and short schematic hazard runs as the levers,
        each held against a fixed 10 ps run.
      - Measured for the flow as it stands: ``.ci/run`` on a clean clone of commit
-       ``28f0622`` under ``taskset -c 0,1`` took 7 minutes 52 seconds (11.8 core-minutes), 6.6
-       minutes of it in the tests. The hazard tests are short schematic runs. Not built
-       yet: the pattern, access, standby and retention benches whose cost the rest of the
-       budget holds, and the two-period cost measurement of the macro.
+       ``1e3a5a5`` under ``taskset -c 0,1`` took 37 minutes 9 seconds (67 core-minutes), 10.1
+       minutes of it in pytest and 25.3 minutes in sign-off's spec check, which runs the
+       trimstep bench ten times. The budget's lines for what now exists add up to 41
+       core-minutes (21 for the earlier flow, 6 for the new cells, 1 for trimdelay, 11 for
+       trimstep and 2 for the trim fault), and most of the difference is the trimstep bench,
+       47 core-minutes against its 11 (``doc/periphery.rst``, section "Read side"). The hazard tests are short schematic
+       runs. Not built yet: the pattern, access, standby and retention benches whose cost the
+       rest of the budget holds, and the two-period cost measurement of the macro.
    * - R3-2
      - Five core-minutes for the trimstep line leave 30 core-seconds a run, about 38 ns of
        the extracted column, while 128 bitline times at the 20 ns period need 320 ns.
