@@ -32,9 +32,10 @@ WL_RISE = 0.5
 STEP_TIMING = (6.0, 3.5, 3.7)
 PATH_TIMING = (8.0, 5.0, 5.2)
 READ_STEP = 10         # ps
-# On trimstep.sp at tt (schematic, one mismatch sample), ngspice's default solver with this
-# chgtol and a 25 ps step put the trim delays up to 21 ps off a run at a 2 ps step. With
-# KLU and a 10 ps step every printed time stayed within 2.8 ps of it (6.5 ps at 25 ps).
+# On trimstep.sp at tt (schematic, one mismatch sample, the first trim stages with 0.5 um weak
+# devices), ngspice's default solver with this chgtol and a 25 ps step put the trim delays up
+# to 21 ps off a run at a 2 ps step. With KLU and a 10 ps step every printed time stayed
+# within 2.8 ps of it (6.5 ps at 25 ps).
 KLU = ("* KLU: see benches/trim.py", ".option klu")
 FIRST = 2.0            # ns, start of the first access
 
@@ -170,7 +171,7 @@ def step_deck():
     starts, sources = access_sources(STEP_ROWS, STEP_TIMING)
     codes = [k % CODES for k in range(len(STEP_ROWS))]
     out += ["", "* ideal row lines, precharge and replica word line; the write drivers stay off"] + sources
-    out += ["", "* code k % 8 in read k"] + trim_sources(codes, [start for start in starts])
+    out += ["", "* code k % 8 in read k"] + trim_sources(codes, starts)
     out += ["", "* every data cell starts at 0"] + initial_zeros(".ic")
     stop = starts[-1] + STEP_TIMING[0]
     out += [""] + control(stop, READ_STEP) + ["let half = v(vdd)[0] / 2"]

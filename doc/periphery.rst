@@ -716,9 +716,10 @@ sign-off does, on commit ``dcc843c`` (``study/periphery/trimdelay.csv``).
 Every step lies within 3 % of the mean step at its corner, which is 67 ps at tt, 77 ps at ss
 and 57 ps at ff. At ss and 1.62 V the codes run from 2.217 to 2.969 ns (a ``signoff sim`` run at
 that point on ``dcc843c``). The extracted delays are about twice those of the schematic (0.70 to
-0.94 ns at tt), because the schematic's devices have no junction areas and its nets no wiring.
+0.94 ns at tt, in a ``signoff sim --schematic`` run on the same tree that was not kept), because the schematic's devices have no junction areas and its nets no wiring.
 
-One figure is held by hand (``study/periphery/trim_hand.py``, ``trim_hand.csv``). Each stage
+Two figures are compared with a hand calculation (``study/periphery/trim_hand.py``,
+``trim_hand.csv``). Each stage
 takes C x (VDD/2) / I plus the ramp term of ``study/periphery/hand.py``, with C from AC runs of
 the extracted block and I the mean current of the stage's pull path (NA with NS or NW, PA with
 PS or PW) at the far rail and at half supply, from one operating point. Each stage's own foot
@@ -858,10 +859,10 @@ pattern bench of the macro takes its place in sign-off, so ``make readpath``
 
 Every code reads clean at every point, so calibration stops after one read at code 0 and sets
 code 1, with one code of margin. The sense margin is set by the bitlines that read 1, which sit
-near VDD, against a trip point above half supply. By hand that margin is VDD less the trip
-point, 750 mV at tt against the bench's 732 mV, and ``tests/test_readside.py`` holds the two
-within 10 %. The trip point itself agrees with the DC sizing sweep of the schematic gate at tt
-(1.050 V) to 1 mV. A bitline that reads 0 is fully discharged by
+near VDD, against a trip point above half supply. Worked out from the trip point alone, that
+margin is VDD less the trip point, 750 mV at tt against the bench's 732 mV, and ``tests/test_readside.py`` holds the two
+within 10 %. The trip point itself agrees to 1 mV with the DC sizing sweep of the schematic gate
+at tt (1.050 V, section "Sense inverter", not kept). A bitline that reads 0 is fully discharged by
 the time SAE rises, even at code 0, because the shortest trim delay is far longer than the gap
 it has to cover. At ss and 1.8 V, RE comes about 160 ps after WL and the slowest of the 128
 cells' sense outputs about 410 ps after it (mean and three sigma of the trimstep bench), a gap
@@ -880,14 +881,16 @@ row, and the access bench of the macro will measure it.
 Timing options
 ~~~~~~~~~~~~~~
 
-The trimdelay deck runs at a 10 ps maximum step with chgtol 0.1 fC. On the schematic at tt the
-same deck at a 25 ps step put code 6 4.8 ps slow against a run at a 2 ps step, and at 10 ps it is
-within 1.5 ps. The trimstep and readpath decks add ``.option klu``. On trimstep.sp at tt
-(schematic, one mismatch sample) ngspice's default solver with chgtol 0.1 fC and a 25 ps step put
-the trim delays up to 21 ps off a run at a 2 ps step, while KLU at a 10 ps step kept every printed
-time within 2.8 ps of it and a run at a fixed 10 ps step with the default chgtol within 1.9 ps.
-On the extracted deck at tt a 20 ps step moved the trim delays by up to 69 ps against the
-committed 10 ps, so the step stays at 10 ps.
+The trimdelay deck runs at a 10 ps maximum step with chgtol 0.1 fC. The comparisons below were
+scratch runs at tt on the first version of the trim stages, with 0.5 um weak devices, and were not
+kept. On the schematic, the trimdelay deck with chgtol 0.1 fC and a 25 ps step put code 6 4.8 ps
+slow against a run at a 2 ps step, and the deck at a fixed 10 ps step with ngspice's default
+chgtol came within 1.5 ps of it. The trimstep and readpath decks add ``.option klu``. On
+trimstep.sp (schematic, one mismatch sample) ngspice's default solver with chgtol 0.1 fC and a
+25 ps step put the trim delays up to 21 ps off a run at a 2 ps step, while KLU at a 10 ps step
+kept every printed time within 2.8 ps of it, and a run at a fixed 10 ps step with the default
+chgtol within 1.9 ps. On the extracted trimstep deck of commit ``dcc843c`` at tt, a 20 ps step
+moved the trim delays by up to 69 ps against the committed 10 ps, so the step stays at 10 ps.
 
 Cost
 ~~~~

@@ -159,7 +159,13 @@ def test_a_zero_above_the_trip_gives_a_negative_margin(tmp_path):
 
 def test_a_missing_bit_fails(tmp_path):
     path_log(tmp_path / "run.log", missing={(3, 15, 4)})
-    with pytest.raises(ReadSideError, match="different numbers of bits"):
+    with pytest.raises(ReadSideError, match="read with 16 bits"):
+        readside.readpath(tmp_path, VDD)
+
+
+def test_the_same_bit_missing_at_every_code_fails(tmp_path):
+    path_log(tmp_path / "run.log", missing={(code, 15, 4) for code in range(8)})
+    with pytest.raises(ReadSideError, match=r"read with 16 bits, not \[15\]"):
         readside.readpath(tmp_path, VDD)
 
 
@@ -216,7 +222,7 @@ def test_committed_figures_follow_from_the_pass_tables():
 
 
 def test_sense_margin_at_tt_against_the_hand_figure():
-    # A bitline that reads 1 stays at VDD, so its margin by hand is VDD less the trip point.
+    # A bitline that reads 1 stays at VDD, so its margin worked out from the trip point alone is VDD less the trip.
     row = next(row for row in committed("readpath.csv") if (row["corner"], row["vdd"]) == ("tt", "1.8"))
     hand = 1800.0 - float(row["v_trip_mv"])
     assert abs(float(row["sense_margin_mv"]) - hand) < 0.1 * hand

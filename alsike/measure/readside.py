@@ -16,6 +16,7 @@ READ = re.compile(r"v_read(\d+)_code(\d+)_row(\d+)_bit(\d+)_expect([01])")
 LEVEL = re.compile(r"v_bl(\d+)_(\d+)")
 BITLINE_TIMES = 128   # at least, for the spread
 RESOLVED = 0.1        # DOUT within this fraction of the supply from a rail counts as a level
+BITS_READ = 16        # at each code: both words of the checkerboard
 
 
 class ReadSideError(ValueError):
@@ -116,8 +117,8 @@ def pass_table(results):
         table[code] = table.get(code, 0) + wrong(expected, level)
         bits.setdefault(code, set()).add((row, bit))
     sizes = {len(found) for found in bits.values()}
-    if len(sizes) != 1:
-        raise ReadSideError(f"the codes were read with different numbers of bits: {sorted(sizes)}")
+    if sizes != {BITS_READ}:
+        raise ReadSideError(f"each code must be read with {BITS_READ} bits, not {sorted(sizes)}")
     return sorted(table.items())
 
 

@@ -191,12 +191,18 @@ def deck():
 
 def operating_points():
     """name: value of the deck's printed figures, from one ngspice run in a scratch folder."""
+    text, names = deck()
+    return run_deck(text, names, "hand.sp")
+
+
+def run_deck(text, names, file_name):
+    """name: value of the printed names of one operating-point deck, run by ngspice in a scratch folder. Every
+    name must be printed, finite, and positive where it is a current (i_...)."""
     if shutil.which("ngspice") is None:
         raise HandError("ngspice is not on PATH")
-    text, names = deck()
     with tempfile.TemporaryDirectory() as folder:
-        (Path(folder) / "hand.sp").write_text(text)
-        done = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=folder, capture_output=True, text=True,
+        (Path(folder) / file_name).write_text(text)
+        done = subprocess.run(["ngspice", "-b", file_name], cwd=folder, capture_output=True, text=True,
                               env=dict(os.environ, OMP_NUM_THREADS="1"))
     if done.returncode != 0:
         raise HandError(f"ngspice exited with {done.returncode}: {done.stdout[-1000:]}{done.stderr[-1000:]}")
@@ -228,16 +234,21 @@ def currents(points):
 
 def chain(stages, points, edge=EDGE):
     """(delay in ps, [(net, C fF, I uA, ps)]) of stages in series from a source edge of edge ps."""
-    drive = currents(points)
     factor = {"n": slope_factor(points["vt_n"], points["i_n_vdd"], points["i_n_low"])[0],
               "p": slope_factor(points["vt_p"], points["i_p_vdd"], points["i_p_low"])[0]}
+    return stage_delays(stages, CAPACITANCE, currents(points), factor, TURNS_ON, edge)
+
+
+def stage_delays(stages, capacitance, drive, factor, turns_on, edge):
+    """(delay in ps, [(net, C fF, I uA, ps)]) of stages (net, path, fingers) in series from a source edge of edge
+    ps: C in fF by net, drive in A by path, the slope factor by the device that turns_on gives for a path."""
     ramp, total, rows = edge, 0.0, []
     for net, kind, fingers in stages:
-        capacitance = CAPACITANCE[net] * 1e-15
+        farads = capacitance[net] * 1e-15
         current = drive[kind] * fingers
-        step = capacitance * (VDD / 2) / current
-        delay = step * 1e12 + factor[TURNS_ON[kind]] * ramp
-        rows.append((net, capacitance * 1e15, current * 1e6, delay))
+        step = farads * (VDD / 2) / current
+        delay = step * 1e12 + factor[turns_on[kind]] * ramp
+        rows.append((net, farads * 1e15, current * 1e6, delay))
         total += delay
         ramp = 2 * step * 1e12
     return total, rows

@@ -7,12 +7,7 @@ Writes trim_hand.csv in this folder. Run from the project root (one ngspice oper
 """
 
 import csv
-import math
-import os
-import shutil
-import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -22,7 +17,7 @@ sys.path.insert(0, str(HERE))
 
 from alsike import spice  # noqa: E402
 from alsike.source import commit  # noqa: E402
-from hand import NUMBER, VDD, HandError, slope_factor  # noqa: E402
+from hand import VDD, HandError, run_deck, slope_factor, stage_delays  # noqa: E402
 
 SOURCES = ("study/periphery/trim_hand.py", "study/periphery/hand.py")
 TABLE = HERE / "trim_hand.csv"
@@ -157,27 +152,8 @@ def deck():
 
 def operating_points():
     """name: value of the deck's printed figures, from one ngspice run in a scratch folder."""
-    if shutil.which("ngspice") is None:
-        raise HandError("ngspice is not on PATH")
     text, names = deck()
-    with tempfile.TemporaryDirectory() as folder:
-        (Path(folder) / "trim_hand.sp").write_text(text)
-        done = subprocess.run(["ngspice", "-b", "trim_hand.sp"], cwd=folder, capture_output=True, text=True,
-                              env=dict(os.environ, OMP_NUM_THREADS="1"))
-    if done.returncode != 0:
-        raise HandError(f"ngspice exited with {done.returncode}: {done.stdout[-1000:]}{done.stderr[-1000:]}")
-    found = {}
-    for line in done.stdout.splitlines():
-        match = NUMBER.match(line.strip())
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise HandError(f"ngspice printed no {', '.join(missing)}")
-    bad = [name for name in names if not math.isfinite(found[name]) or (name.startswith("i_") and found[name] <= 0)]
-    if bad:
-        raise HandError(f"not a positive current: {', '.join(bad)}")
-    return found
+    return run_deck(text, names, "trim_hand.sp")
 
 
 # stage model
@@ -193,17 +169,7 @@ def factors(points):
 
 def chain(code, points, edge=EDGE):
     """(delay in ps, [(net, C fF, I uA, ps)]) from RE at half supply to SAE at half supply."""
-    drive, factor = currents(points), factors(points)
-    ramp, total, rows = edge, 0.0, []
-    for net, kind, fingers in stages(code):
-        capacitance = CAPACITANCE[code][net] * 1e-15
-        current = drive[kind] * fingers
-        step = capacitance * (VDD / 2) / current
-        delay = step * 1e12 + factor[TURNS_ON[kind]] * ramp
-        rows.append((net, capacitance * 1e15, current * 1e6, delay))
-        total += delay
-        ramp = 2 * step * 1e12
-    return total, rows
+    return stage_delays(stages(code), CAPACITANCE[code], currents(points), factors(points), TURNS_ON, edge)
 
 
 def describe(rows):
