@@ -48,6 +48,18 @@ cell does. The dummy row is never written: its W is tied to VSS and its WB to VD
 left straps, which keeps its loop closed. The active replica cells sit in the two top rows,
 at the far end of RBL and RWL from the periphery below the array.
 
+A dummy cell therefore keeps the state it powers up in, which is chance. One that holds 0 is
+read by DWL in every access and never flips, so it draws read current from VDD, through the
+bitline inside the cell, M1, the transmission gate and M5, for as long as DWL is high. The
+current is that of a data cell holding 0, 135.6 uA at tt (section "Hand calculation"), so at
+1.8 V eight such cells spend the 2 pJ of the specification's read-energy stretch row in
+about 1 ns, and two cells in about 4 ns. At the bench period of 20 ns DWL is high for most
+of the 10 ns high half of CLK (``doc/periphery.rst``, section "ctrl"), so two dummy cells
+that hold 0 are enough to put a read over the stretch row, and the built blocks already miss
+it. With every dummy cell holding 1 a read also took more than 2 pJ at tt, in a run of the
+assembled extracted blocks that the project does not keep. The read-energy bench is not
+built yet (``signoff/pending``).
+
 Each cell has its own substrate tap under VSS and well tap under VDD. The rails meet li
 through contacts over the taps rather than along the rail, because mirrored rows put their
 rails back to back and rail contacts would face the neighbour's 0.06 um away. For the same

@@ -929,16 +929,16 @@ that loses bits still shows how many. ``tests/test_writepath.py`` holds the post
 synthetic waveforms.
 
 ``make periphery`` runs the bench with ``signoff sim`` through ``study/periphery/writepath.py``,
-at the five corners at 1.8 V and 27 C and at the points of the specification's rows at low
-supply: ss at 1.62 V and 27 C and -40 C (the access row), and ff and sf at 1.62 V and 85 C (hot
-and fast). The deck carries no temperature of its own, so sign-off sets it. The table is
-``study/periphery/writepath.csv``, made on commit ``c415cba``, where the nine runs took 13.5
-minutes side by side and 55.3 core-minutes, about 6 core-minutes for 190 ns. No cell was wrong
-at any point. The deck sets chgtol to 0.1 fC, because at ngspice's default of 10 fC the error
-control never shortens a step on these small gates and the edges came out 60 to 130 ps late at a
-100 ps maximum step. With it the edges agree with a fixed 10 ps step within 4 ps (the schematic
-at tt, in runs that were not kept), and the maximum step of 250 ps only bounds the quiet
-stretches.
+at the five corners at 1.8 V and 27 C, at ss with 1.62 V and 27 C (the access row of the
+specification), and at ff and sf with 1.62 V and 85 C (hot and fast). It also ran ss at 1.62 V
+and -40 C, which lies outside the macro's temperature range (README). The deck carries no
+temperature of its own, so sign-off sets it. The table is ``study/periphery/writepath.csv``,
+made on commit ``c415cba``, where the nine runs took 13.5 minutes side by side and 55.3
+core-minutes, about 6 core-minutes for 190 ns. No cell was wrong at any point. The deck sets
+chgtol to 0.1 fC, because at ngspice's default of 10 fC the error control never shortens a step
+on these small gates and the edges came out 60 to 130 ps late at a 100 ps maximum step. With it
+the edges agree with a fixed 10 ps step within 4 ps (the schematic at tt, in runs that were not
+kept), and the maximum step of 250 ps only bounds the quiet stretches.
 
 .. list-table:: Write path on the extracted blocks, smallest gaps (ps) and highest idle row line (mV)
    :header-rows: 1
@@ -1050,6 +1050,14 @@ row gates 188 ps (ff) to 422 ps (ss, 1.62 V) after the last predecoded line has 
 the last predecoded line includes the clock buffer of ``ctrl``, about 0.28 ns at tt. No row line
 rose above 3 mV before the first edge or in the cycle with CE low.
 
+At fs, 1.62 V and -40 C a write of 1 can fail under device mismatch, so -40 C lies outside the
+macro's temperature range. The 1 enters the cell through M1 alone, so Q rises only to about VDD
+less the threshold of M1 with its body effect. Cold and on the weak-nfet corner, that level sits
+at the trip point of inverter A, and a cell whose Q stays below it falls back to 0 when W falls
+and the loop closes. No bench of the project runs that point. This bench has no mismatch and
+runs -40 C only at ss, and the write-margin rows of the specification, with mismatch at fs and
+1.62 V, are held at 27 C (``doc/bitcell7t.rst``).
+
 Before the registers had their hold delay and the follow latch, the same bench lost 40 bits at
 ss, 1.62 V and 27 C and 63 at -40 C. Rising inputs changed 0.5 ns after CLK were taken at that
 same edge, so a read took DIN as data and a write of word 0 went to word 15. WL0 opened about
@@ -1071,19 +1079,22 @@ core-minutes a corner in the architecture's budget.
 Input hold
 ~~~~~~~~~~
 
-The datasheet gives a hold time of 0.5 ns for ADDR, DIN, WE and CE at every corner from 1.62 V
-to 1.8 V and from -40 C to 85 C. ``benches/hold.py`` types out a deck of the extracted ``ctrl``
-and ``rowdec16`` clocked at 4 ns, in which every registered input changes once a cycle at an
-offset after CLK that steps through 20 values (the deck parameters ``hold_start`` and
-``hold_step``), each once up and once down. CE is read from the toggle register TA, which turns
-over only at an edge where CE is high. The post script ``alsike/measure/hold.py`` reads each
-change from the input's own waveform and each register just before the next edge. For each
-input and sense it gives the hold requirement, the earliest offset from which every later change
-was left to the next edge, and the margin is 0.5 ns less the worst requirement. A register that
-sits between 10% and 90% of VDD at the sample has not resolved, and counts as not held.
-``tests/test_hold.py`` holds the post script to synthetic waveforms. ``study/periphery/hold.py``
-runs a coarse sweep from -1000 ps in 100 ps steps at each point, and then a fine sweep from the
-earliest offset that any input still took at its edge to the latest requirement.
+The datasheet gives a hold time of 0.5 ns for ADDR, DIN, WE and CE from 1.62 V to 1.8 V. The
+sweep below ran at 27 C and -40 C, and no point at 85 C was run, so the hold time at 85 C is not
+measured. The -40 C points lie outside the macro's temperature range (README), because a write
+of 1 can fail there (section "Write path"), so they describe the input registers alone.
+``benches/hold.py`` types out a deck of the extracted ``ctrl`` and ``rowdec16`` clocked at 4 ns,
+in which every registered input changes once a cycle at an offset after CLK that steps through
+20 values (the deck parameters ``hold_start`` and ``hold_step``), each once up and once down. CE
+is read from the toggle register TA, which turns over only at an edge where CE is high. The post
+script ``alsike/measure/hold.py`` reads each change from the input's own waveform and each
+register just before the next edge. For each input and sense it gives the hold requirement, the
+earliest offset from which every later change was left to the next edge, and the margin is 0.5
+ns less the worst requirement. A register that sits between 10% and 90% of VDD at the sample has
+not resolved, and counts as not held. ``tests/test_hold.py`` holds the post script to synthetic
+waveforms. ``study/periphery/hold.py`` runs a coarse sweep from -1000 ps in 100 ps steps at each
+point, and then a fine sweep from the earliest offset that any input still took at its edge to
+the latest requirement.
 
 .. list-table:: Hold requirement of the extracted input registers (``study/periphery/hold.csv``)
    :header-rows: 1

@@ -25,8 +25,8 @@ from wl_timing import CONFIG, CORNERS, SOURCES, StudyError, figures, simulate_ap
 
 FIGURES = ("errors", "gap_w_wl_ps", "gap_wb_wl_ps", "gap_wl_release_ps", "gap_release_pchb_ps", "gap_wl_pchb_ps",
            "slack_aclk_ps", "t_clk_predecode_ps", "idle_line_max_mv", "idle_wb_min_mv")
-# (corner, supply, temperature): the access row at ss and 1.62 V, cold and at room
-# temperature, and the fast corners hot at 1.62 V, where the standby row is taken
+# (corner, supply, temperature): ss at 1.62 V at 27 C (the access row) and at -40 C, below
+# the macro's range, and the fast corners hot at 1.62 V, where the standby row is taken
 LOW_SUPPLY = [("ss", 1.62, 27), ("ss", 1.62, -40), ("ff", 1.62, 85), ("sf", 1.62, 85)]
 
 

@@ -6,7 +6,10 @@ access nfet to a single bitline, two inverters, and a transmission gate that the
 so that a write does not fight the feedback. Low standby current and safe retention at a reduced
 supply matter more here than speed. The macro is drawn with `alsike`, our Python library of
 layout primitives, which places devices from Magic's sky130 generators with klayout.db and
-wires them.
+wires them. The specification states its figures at 27 C and its fast-corner standby at 85 C,
+so the macro is specified from 27 C to 85 C, with VDD from 1.62 V to 1.8 V (1.0 V for
+retention). It is not specified below 27 C, and at -40 C a write of 1 can fail
+(`doc/periphery.rst`, section "Write path").
 
 What exists today is the bitcell `bitcell7t`, with the threshold flavours that the DOE-ILP
 study of `study/doe/` chose (`doc/doe.rst`), its schematic, layout and read SNM bench, its
