@@ -53,12 +53,15 @@ read by DWL in every access and never flips, so it draws read current from VDD, 
 bitline inside the cell, M1, the transmission gate and M5, for as long as DWL is high. The
 current is that of a data cell holding 0, 135.6 uA at tt (section "Hand calculation"), so at
 1.8 V eight such cells spend the 2 pJ of the specification's read-energy stretch row in
-about 1 ns, and two cells in about 4 ns. At the bench period of 20 ns DWL is high for most
-of the 10 ns high half of CLK (``doc/periphery.rst``, section "ctrl"), so two dummy cells
-that hold 0 are enough to put a read over the stretch row, and the built blocks already miss
-it. With every dummy cell holding 1 a read also took more than 2 pJ at tt, in a run of the
-assembled extracted blocks that the project does not keep. The read-energy bench is not
-built yet (``signoff/pending``).
+about 1 ns, and two cells in about 4 ns. At the bench period of 20 ns, DWL falls only after
+CK has fallen (``doc/periphery.rst``, section "ctrl"), and it rises a NAND3 and a driver
+after ACLK. At tt ACLK rose about 1.6 ns after CLK in ``study/periphery/writepath.csv``
+(commit ``c415cba``, before ``ctrl`` gained the read pulse), 249 ps after the last
+predecoded line at 1339 ps. DWL is therefore high for at least about 8 ns of the 10 ns high
+half of CLK, so two dummy cells that hold 0 are enough to put a read over the stretch row,
+and the built blocks already miss it. With every dummy cell holding 1 a read also took more
+than 2 pJ at tt, in a run of the assembled extracted blocks that the project does not keep.
+The read-energy bench is not built yet (``signoff/pending``).
 
 Each cell has its own substrate tap under VSS and well tap under VDD. The rails meet li
 through contacts over the taps rather than along the rail, because mirrored rows put their
